@@ -1,0 +1,51 @@
+korbist channel: gain and power from a supply ramp, +10 mV then -10 mV
+.include ../circuits/korbist_top.spice
+.param vdd=1.2
+
+* SUPPLY
+* No .ic and no operating point: every charge starts at zero, as at power-up.
+VSUP SUP 0 pwl(0 0 10u {vdd})
+RSUP SUP VDD 1
+VSS VSS 0 0
+VEXC EXC 0 pwl(0 0 10u {vdd})
+
+* BRIDGE
+* 5 kOhm arms; VSIG adds the differential signal behind each output's 2.5 kOhm.
+RB1 EXC BP 5k
+RB2 BP 0 5k
+RB3 EXC BN 5k
+RB4 BN 0 5k
+VSIGP INP BP pwl(0 5m 1m 5m 1.0001m -5m)
+VSIGN BN INN pwl(0 5m 1m 5m 1.0001m -5m)
+
+* CONTROL PINS
+VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
+RCLK CLKS CLK 100
+RTEST TEST 0 1k
+RPHASE PHASE 0 1k
+RHALF HALF 0 1k
+
+* DEVICE AND LOADS
+XDUT VDD VSS INP INN OUTP OUTN CLK TEST PHASE HALF OSC korbist_top
+CLP OUTP 0 2p
+CLN OUTN 0 2p
+COSC OSC 0 20f
+
+.control
+save v(outp) v(outn) i(vsup) v(xdut.vgp) v(xdut.vgn) v(xdut.vocm) v(xdut.op) v(xdut.on)
+tran 50n 2m 0 200n
+let vout = v(outp) - v(outn)
+let pwr = -i(vsup) * v(vdd)
+meas tran vpos avg vout from=0.6m to=1.0m
+meas tran vneg avg vout from=1.6m to=2.0m
+meas tran pavg avg pwr from=0.6m to=1.0m
+let vgcm = (v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vocm)
+meas tran vgerr avg vgcm from=0.6m to=1.0m
+let gain = (vpos - vneg) / 20m
+let power_uw = pavg * 1e6
+let vg_cm_err_mv = vgerr * 1e3
+echo "gain = $&gain"
+echo "power_uw = $&power_uw"
+echo "vg_cm_err_mv = $&vg_cm_err_mv"
+.endc
+.end
