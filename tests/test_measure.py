@@ -30,8 +30,9 @@ def test_rising_and_falling_edges_are_told_apart():
     time, value = sampled(100e3, 50e-6, points=200000, duty=0.3)
     rise = measure.crossings(time, value, 0.6, "rise")
     fall = measure.crossings(time, value, 0.6, "fall")
-    assert rise[0] < 1e-7
-    assert fall[0] == pytest.approx(3e-6, abs=1e-8)
+    assert rise[0] == pytest.approx(10e-6, abs=1e-9)
+    assert fall[0] == pytest.approx(3e-6, abs=1e-9)
+    assert fall[1:] - rise == pytest.approx(np.full(rise.size, 3e-6), abs=1e-9)
 
 
 def test_window_limits_the_edges():
