@@ -32,7 +32,7 @@ CLN OUTN 0 2p
 COSC OSC 0 20f
 
 .control
-save v(outp) v(outn) i(vsup) v(xdut.vgp) v(xdut.vgn) v(xdut.vocm) v(xdut.op) v(xdut.on)
+save v(vdd) v(outp) v(outn) i(vsup) v(xdut.vgp) v(xdut.vgn) v(xdut.vocm) v(xdut.op) v(xdut.on)
 tran 50n 2m 0 200n
 let vout = v(outp) - v(outn)
 let pwr = -i(vsup) * v(vdd)
@@ -42,9 +42,11 @@ meas tran pavg avg pwr from=0.6m to=1.0m
 let vgcm = (v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vocm)
 meas tran vgerr avg vgcm from=0.6m to=1.0m
 let gain = (vpos - vneg) / 20m
+let out_pos_err_pct = abs(vpos - 0.32) / 0.32 * 100
 let power_uw = pavg * 1e6
 let vg_cm_err_mv = vgerr * 1e3
 echo "gain = $&gain"
+echo "out_pos_err_pct = $&out_pos_err_pct"
 echo "power_uw = $&power_uw"
 echo "vg_cm_err_mv = $&vg_cm_err_mv"
 .endc

@@ -15,7 +15,7 @@ XCVBP VBP VDD cap_cmim w=25.8u l=25.8u $ 1 pF decoupling against the clock logic
 * XMSUS sinks more than that and holds the start-up device off.
 XMSUP SU T3 VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
 XMSUS SU VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-XMSUK VBP SU VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMSUK VBP SU VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ long, so its leakage when fast and hot stays under 1 nA
 
 * COMMON-MODE REFERENCE
 XRT1 VDD T1 VSS rhigh w=0.5u l=122u b=2 $ 1 MOhm units, 0.2 uA at 1.2 V
@@ -46,7 +46,7 @@ XRSH12 SH11 VOCM VSS rppd w=0.5u l=90u b=5
 XMFP FOLD VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1
 XMFN FOLD FOLD VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 XMSHS VOCM FOLD VSS VSS sg13_lv_nmos w=0.9u l=8u ng=1
-XMREP VPR VPR SREP SREP sg13_lv_pmos w=1.8u l=5u ng=12 $ 12 fingers of the 0.15u/5u element
+XMREP VPR VPR SREP SREP sg13_lv_pmos w=0.75u l=5u ng=5 $ 5 fingers of the 0.15u/5u element
 XMREPS VPR FOLD VSS VSS sg13_lv_nmos w=0.3u l=80u ng=1 $ a few nA, only its logarithm matters
 
 * WIRE LOADS

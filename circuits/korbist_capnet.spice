@@ -75,16 +75,27 @@ XCFP VGP OUTN cap_cmim w=18.26u l=18.26u $ same unit as Cin, gain 32 by ratio
 XCFN VGN OUTP cap_cmim w=18.26u l=18.26u
 
 * PSEUDO-RESISTORS
-* Each device has its well on the middle node, so neither drain junction is forward biased for either
-* sign of the output swing.
-XMPSPA VGP VPR MIDP MIDP sg13_lv_pmos w=0.3u l=5u ng=1 $ long and narrow, same size as the bias replica
-XMPSPB OUTN VPR MIDP MIDP sg13_lv_pmos w=0.3u l=5u ng=1
-XMPSNA VGN VPR MIDN MIDN sg13_lv_pmos w=0.3u l=5u ng=1
-XMPSNB OUTP VPR MIDN MIDN sg13_lv_pmos w=0.3u l=5u ng=1
+* Six minimum-width elements per side. At 125 C each P+ junction conducts like about 45 GOhm at zero
+* bias, so two elements could never reach 70 GOhm at ff_hot. Elements pair up on a shared well, so exactly
+* one junction sits across each element and none carries DC current.
+XMPSP1 VGP VPR PXA PXA sg13_lv_pmos w=0.15u l=5u ng=1 $ same finger as the bias replica
+XMPSP2 PXB VPR PXA PXA sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSP3 PXB VPR PXM PXM sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSP4 PXC VPR PXM PXM sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSP5 PXC VPR PXD PXD sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSP6 OUTN VPR PXD PXD sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSN1 VGN VPR NXA NXA sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSN2 NXB VPR NXA NXA sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSN3 NXB VPR NXM NXM sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSN4 NXC VPR NXM NXM sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSN5 NXC VPR NXD NXD sg13_lv_pmos w=0.15u l=5u ng=1
+XMPSN6 OUTP VPR NXD NXD sg13_lv_pmos w=0.15u l=5u ng=1
 
 * RESET SWITCHES
-XMRSTP VGP RST OUTN VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long enough to keep off-state leakage in the fA range
-XMRSTN VGN RST OUTP VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+* Minimum width: the N+ junction on the virtual ground leaks about 0.1 pA to the substrate at 125 C,
+* and the drain overlap adds gate tunnelling when RST is low.
+XMRSTP VGP RST OUTN VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMRSTN VGN RST OUTP VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 
 * OUTPUT PULL-DOWN
 XMLOP OUTP RSTLO VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ overrides the 1 uA stage-2 load

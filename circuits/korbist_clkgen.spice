@@ -2,12 +2,16 @@
 + SHN SHP SLN SLP RST RSTLO
 
 * SUPPLY LEVEL DETECTOR
-* SUPLOW is high while the bias runs and VDD is below two NMOS gate drops. Both NMOS sit near their
+* The stack pulls DETHI down once VDD exceeds two NMOS gate drops at about 20 nA. Both NMOS sit near their
 * zero-temperature-coefficient current density, so the trip stays between about 0.72 and 0.99 V over the
-* corners. With no bias current SUPLOW stays low, and the delay ramps below cannot charge either.
-XMDETP SUPLOW VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ about 20 nA, the idle current of the block
-XMDETA SUPLOW VDD DETMID VSS sg13_lv_nmos w=0.15u l=50u ng=1
+* corners. DETHI can only fall to DETMID, so the next stage takes DETMID as its source to be fully off.
+XMDETP DETHI VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ about 20 nA, the idle current of the block
+XMDETA DETHI VDD DETMID VSS sg13_lv_nmos w=0.15u l=50u ng=1
 XMDETB DETMID DETMID VSS VSS sg13_lv_nmos w=0.15u l=50u ng=1
+XMDETE DETOK DETHI DETMID VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ long, so a few tens of mV leave it off when hot
+XMDETI DETOK VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
+XMDETK SUPLOW DETOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMDETL SUPLOW VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 $ weak pull-down, draws current only while the supply is low
 
 * POWER-ON DELAY
 * Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 4 us later.

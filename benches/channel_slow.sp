@@ -1,0 +1,54 @@
+korbist channel_slow: gain after a 10 ms supply ramp, +10 mV then -10 mV
+.include ../circuits/korbist_top.spice
+.param vdd=1.2
+
+* SUPPLY
+* No .ic and no operating point. The clock starts once the supply is up, to keep the ramp cheap to
+* simulate.
+VSUP SUP 0 pwl(0 0 10m {vdd})
+RSUP SUP VDD 1
+VSS VSS 0 0
+VEXC EXC 0 pwl(0 0 10m {vdd})
+
+* BRIDGE
+* 5 kOhm arms; VSIG adds the differential signal behind each output's 2.5 kOhm.
+RB1 EXC BP 5k
+RB2 BP 0 5k
+RB3 EXC BN 5k
+RB4 BN 0 5k
+VSIGP INP BP pwl(0 5m 11m 5m 11.0001m -5m)
+VSIGN BN INN pwl(0 5m 11m 5m 11.0001m -5m)
+
+* CONTROL PINS
+VCLK CLKS 0 pulse(0 {vdd} 10.02m 10n 10n 99.99u 200u)
+RCLK CLKS CLK 100
+RTEST TEST 0 1k
+RPHASE PHASE 0 1k
+RHALF HALF 0 1k
+
+* DEVICE AND LOADS
+XDUT VDD VSS INP INN OUTP OUTN CLK TEST PHASE HALF OSC korbist_top
+CLP OUTP 0 2p
+CLN OUTN 0 2p
+COSC OSC 0 20f
+
+.control
+save v(vdd) v(outp) v(outn) i(vsup) v(xdut.vgp) v(xdut.vgn) v(xdut.vocm) v(xdut.op) v(xdut.on)
+tran 100n 12m 0 1u
+let vout = v(outp) - v(outn)
+let pwr = -i(vsup) * v(vdd)
+meas tran vpos avg vout from=10.6m to=11.0m
+meas tran vneg avg vout from=11.6m to=12.0m
+meas tran pavg avg pwr from=10.6m to=11.0m
+let vgcm = (v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vocm)
+meas tran vgerr avg vgcm from=10.6m to=11.0m
+let gain = (vpos - vneg) / 20m
+let out_pos_err_pct = abs(vpos - 0.32) / 0.32 * 100
+let power_uw = pavg * 1e6
+let vg_cm_err_mv = vgerr * 1e3
+echo "gain = $&gain"
+echo "out_pos_err_pct = $&out_pos_err_pct"
+echo "power_uw = $&power_uw"
+echo "vg_cm_err_mv = $&vg_cm_err_mv"
+.endc
+.end

@@ -1,0 +1,171 @@
+"""Single-fault coverage of the OTA and both choppers, scored by the test-mode frequency."""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from korbist.measure import MeasurementError, coverage, detected  # noqa: E402
+
+FAULTED_CELLS = ("korbist_ota", "korbist_chopper_in", "korbist_chopper_out")
+OPEN = "10meg"
+SHORT = "10"
+WINDOWS = ("f_w00_khz", "f_w01_khz", "f_w10_khz", "f_w11_khz")
+BAND = (0.75, 1.25)  # of the fault-free frequency, as the datasheet's pass band
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+# NETLIST
+def subcircuits(text):
+    """Lines of each subcircuit, by name, with continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    found, name = {}, None
+    for line in joined:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = [line]
+        elif name:
+            found[name].append(line)
+            if words[:1] and words[0].lower() == ".ends":
+                name = None
+    return found
+
+
+def faults_of(cell, lines):
+    """Every single fault of the cell's devices: (name, line index, replacement lines)."""
+    listed = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next((word for word in words[1:] if "=" not in word and not word.startswith("(")
+                      and word.startswith(("sg13_", "rhigh", "rppd", "rsil", "cap_cmim", "cparasitic"))), None)
+        if model is None or model == "cparasitic":
+            continue
+        device = words[0]
+        pins = words[1:words.index(model)]
+        tag = f"{cell}/{device}"
+        # A switch conducts both ways, so a source open is the same fault as a drain open.
+        if model.startswith("sg13_"):
+            drain, gate, source = pins[0], pins[1], pins[2]
+            listed.append((f"{tag}:open_d", index, opened(words, 1, device)))
+            if cell == "korbist_ota":
+                listed.append((f"{tag}:open_s", index, opened(words, 3, device)))
+            listed.append((f"{tag}:short_ds", index, shorted(line, device, drain, source)))
+            listed.append((f"{tag}:short_gd", index, shorted(line, device, gate, drain)))
+            listed.append((f"{tag}:short_gs", index, shorted(line, device, gate, source)))
+        else:
+            listed.append((f"{tag}:open", index, opened(words, 1, device)))
+            listed.append((f"{tag}:short", index, shorted(line, device, pins[0], pins[1])))
+    return listed
+
+
+def opened(words, position, device):
+    node = words[position]
+    split = f"{node}_{device}_open"
+    changed = list(words)
+    changed[position] = split
+    return [" ".join(changed), f"RFAULT {node} {split} {OPEN}"]
+
+
+def shorted(line, device, first, second):
+    return [line, f"RFAULT {first} {second} {SHORT}"]
+
+
+# DECKS
+def deck(header, cells, bench, extra):
+    """The test-mode bench on a netlist of its own, with the core and top levels from the circuits."""
+    parents = []
+    for name in ("korbist_core", "korbist_top"):
+        text = (ROOT / "circuits" / f"{name}.spice").read_text()
+        parents.append("\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")))
+    body = [line for line in bench.splitlines()[1:]
+            if not line.lower().startswith((".include", ".param vdd"))]
+    return "\n".join(["* korbist fault run", header, cells, *parents, *extra, *body, ""])
+
+
+def run(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in WINDOWS:
+            figures[match[1]] = float(match[2])
+    if done.returncode != 0 or set(figures) != set(WINDOWS):
+        return None
+    return {window: (value * 1e3 if value > 0 else None) for window, value in figures.items()}
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n.option num_threads=1\n"
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    bench = (ROOT / "benches" / "testmode.sp").read_text()
+    blocks = subcircuits(netlist)
+
+    reference = run(work / "reference", deck(header, netlist, bench, []))
+    if reference is None:
+        sys.exit("the fault-free run failed or printed no window figures")
+    frequencies = [value for value in reference.values() if value is not None]
+    if len(frequencies) != len(WINDOWS):
+        sys.exit(f"the fault-free channel does not oscillate in every window: {reference}")
+    nominal = min(frequencies)
+    low, high = BAND[0] * nominal, BAND[1] * nominal
+
+    jobs = []
+    for cell in FAULTED_CELLS:
+        if cell not in blocks:
+            sys.exit(f"cell {cell} is not in the netlist")
+        for name, index, replacement in faults_of(cell, blocks[cell]):
+            lines = list(blocks[cell])
+            lines[index:index + 1] = replacement
+            faulted = netlist.replace("\n".join(blocks[cell]), "\n".join(lines))
+            if faulted == netlist:
+                sys.exit(f"could not place fault {name}")
+            jobs.append((name, faulted))
+
+    def score(job):
+        name, faulted = job
+        folder = work / "faults" / re.sub(r"[^\w]+", "_", name)
+        return name, run(folder, deck(header, faulted, bench, []))
+
+    results, unrun = {}, []
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+        for name, windows in pool.map(score, jobs):
+            if windows is None:
+                unrun.append(name)
+                results[name] = False
+                print(f"fault {name}: simulation failed, counted as missed")
+                continue
+            try:
+                results[name] = detected(reference, windows, low, high)
+            except MeasurementError as error:
+                sys.exit(f"fault {name} could not be scored: {error}")
+            shown = " ".join(f"{windows[w] / 1e3:.1f}" if windows[w] else "none" for w in WINDOWS)
+            print(f"fault {name}: {'caught' if results[name] else 'MISSED'} ({shown} kHz)")
+
+    missed = sorted(name for name, caught in results.items() if not caught)
+    print(f"reference windows: {' '.join(f'{reference[w] / 1e3:.1f}' for w in WINDOWS)} kHz,"
+          f" band {low / 1e3:.1f} to {high / 1e3:.1f} kHz")
+    for name in missed:
+        print(f"miss: {name}")
+    print(f"faults_scored = {len(results)}")
+    print(f"faults_missed = {len(missed)}")
+    print(f"faults_unrun = {len(unrun)}")
+    print(f"coverage_pct = {coverage(results):.1f}")
+
+
+if __name__ == "__main__":
+    main()

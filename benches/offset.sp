@@ -1,0 +1,42 @@
+korbist offset: chopped residual input offset with a balanced bridge
+.include ../circuits/korbist_top.spice
+.param vdd=1.2
+
+* SUPPLY AND BRIDGE
+VSUP SUP 0 pwl(0 0 10u {vdd})
+RSUP SUP VDD 1
+VSS VSS 0 0
+VEXC EXC 0 pwl(0 0 10u {vdd})
+RB1 EXC INP 5k
+RB2 INP 0 5k
+RB3 EXC INN 5k
+RB4 INN 0 5k
+
+* CONTROL PINS
+VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
+RCLK CLKS CLK 100
+RTEST TEST 0 1k
+RPHASE PHASE 0 1k
+RHALF HALF 0 1k
+
+XDUT VDD VSS INP INN OUTP OUTN CLK TEST PHASE HALF OSC korbist_top
+CLP OUTP 0 2p
+CLN OUTN 0 2p
+
+.control
+save v(outp) v(outn) v(xdut.op) v(xdut.on)
+tran 50n 1m 0 200n
+
+* Average over two whole chopping periods, referred to the input by the nominal gain
+let vout = v(outp) - v(outn)
+meas tran vavg avg vout from=0.6m to=1.0m
+let offset_uv = abs(vavg) / 32 * 1e6
+echo "offset_uv = $&offset_uv"
+
+* Unchopped OTA offset at its output in the same window, for comparison
+let vota = v(xdut.op) - v(xdut.on)
+meas tran vota_pp pp vota from=0.6m to=1.0m
+let ota_pp_mv = vota_pp * 1e3
+echo "ota_pp_mv = $&ota_pp_mv"
+.endc
+.end
