@@ -15,6 +15,9 @@ OPEN = "10meg"
 SHORT = "10"
 WINDOWS = ("f_w00_khz", "f_w01_khz", "f_w10_khz", "f_w11_khz")
 BAND = (0.75, 1.25)  # of the fault-free frequency, as the datasheet's pass band
+KIT_OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+SPICEINIT = "".join(f"osdi {KIT_OSDI / name}\n" for name in
+                    ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")) + "set num_threads=1\n"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -95,6 +98,7 @@ def deck(header, cells, bench, extra):
 
 def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
@@ -110,7 +114,7 @@ def run(folder, text):
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n.option num_threads=1\n"
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     bench = (ROOT / "benches" / "testmode.sp").read_text()
     blocks = subcircuits(netlist)

@@ -18,10 +18,12 @@ XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB korbist_ota
 XCAP VDD VSS CP CN VGP VGN OP ON VPR RST RSTLO korbist_capnet
 CLP OP 0 1p
 CLN ON 0 1p
+
 * Bridge at half supply behind its 2.5 kOhm, from its own source so that idd is the channel's alone
 VBRG BRGS 0 pwl(0 0 {tramp} {vdd/2})
 RCP CP BRGS 2.5k
 RCN CN BRGS 2.5k
+
 RRST RST VDD 1k
 RRSTLO RSTLO 0 1k
 RTEST TEST 0 1k

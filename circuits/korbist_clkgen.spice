@@ -3,50 +3,53 @@
 
 * SUPPLY LEVEL DETECTOR
 * The stack pulls DETHI down once VDD exceeds two NMOS gate drops at about 20 nA. Both NMOS sit near their
-* zero-temperature-coefficient current density, so the trip stays between about 0.72 and 0.99 V over the
-* corners. DETHI can only fall to DETMID, so the next stage takes DETMID as its source to be fully off.
+* zero-temperature-coefficient current density, so the trip stays between about 0.68 and 0.98 V over the
+* corners. DETHI can only fall to DETMID, so the pull-down of the next stage takes DETMID as its source
+* to stay off. DETOK rests near DETMID while the supply is low, which costs current only during power-up.
 XMDETP DETHI VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ about 20 nA, the idle current of the block
-XMDETA DETHI VDD DETMID VSS sg13_lv_nmos w=0.15u l=50u ng=1
-XMDETB DETMID DETMID VSS VSS sg13_lv_nmos w=0.15u l=50u ng=1
-XMDETE DETOK DETHI DETMID VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ long, so a few tens of mV leave it off when hot
-XMDETI DETOK VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
-XMDETK SUPLOW DETOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMDETL SUPLOW VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 $ weak pull-down, draws current only while the supply is low
+XMDETA DETHI VDD DETMID VSS sg13_lv_nmos w=0.15u l=60u ng=1
+XMDETB DETMID DETMID VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1
+XMDETK DETOK DETHI VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMDETE DETOK DETHI DETMID VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
-* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 4 us later.
+* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 5 us later.
 XMRLOI RAMPLO VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
-XMRLOC RAMPLO SUPLOW VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 $ long to keep leakage far below 20 nA when hot
+XMRLOC RAMPLO SUPLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum length leaks least here (halo implant)
 XCRLO RAMPLO VSS cap_cmim w=18.26u l=18.26u
 XIRLO RSTLOREQ RAMPLO VDD VSS sg13g2_inv_1
 XMRPI RAMPPOR VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
-XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCRP RAMPPOR VSS cap_cmim w=9.3u l=9.3u
 XIRP PORREQ RAMPPOR VDD VSS sg13g2_inv_1
 
 * MODE EDGE RESET
-* Each edge of TEST, PHASE or HALF gives a pulse of about 1.5 ns that empties the ramp capacitor, and RST
-* then stays high until the ramp is back above the inverter threshold.
+* Each edge of TEST, PHASE or HALF gives a pulse of about 2 ns that empties the ramp capacitor, and RST
+* then stays high until the ramp is back above the inverter threshold. One small discharge device is
+* used because its leakage at ff and 125 C competes with the 20 nA ramp current.
 XDT1 TESTD1 TEST VDD VSS sg13g2_dlygate4sd3_1
 XDT2 TESTD2 TESTD1 VDD VSS sg13g2_dlygate4sd3_1
 XDT3 TESTD3 TESTD2 VDD VSS sg13g2_dlygate4sd3_1
 XDT4 TESTD4 TESTD3 VDD VSS sg13g2_dlygate4sd3_1
-XET TESTEDGE TEST TESTD4 VDD VSS sg13g2_xor2_1
+XDT5 TESTD5 TESTD4 VDD VSS sg13g2_dlygate4sd3_1
+XET TESTEDGE TEST TESTD5 VDD VSS sg13g2_xor2_1
 XDP1 PHASED1 PHASE VDD VSS sg13g2_dlygate4sd3_1
 XDP2 PHASED2 PHASED1 VDD VSS sg13g2_dlygate4sd3_1
 XDP3 PHASED3 PHASED2 VDD VSS sg13g2_dlygate4sd3_1
 XDP4 PHASED4 PHASED3 VDD VSS sg13g2_dlygate4sd3_1
-XEP PHASEEDGE PHASE PHASED4 VDD VSS sg13g2_xor2_1
+XDP5 PHASED5 PHASED4 VDD VSS sg13g2_dlygate4sd3_1
+XEP PHASEEDGE PHASE PHASED5 VDD VSS sg13g2_xor2_1
 XDH1 HALFD1 HALF VDD VSS sg13g2_dlygate4sd3_1
 XDH2 HALFD2 HALFD1 VDD VSS sg13g2_dlygate4sd3_1
 XDH3 HALFD3 HALFD2 VDD VSS sg13g2_dlygate4sd3_1
 XDH4 HALFD4 HALFD3 VDD VSS sg13g2_dlygate4sd3_1
-XEH HALFEDGE HALF HALFD4 VDD VSS sg13g2_xor2_1
+XDH5 HALFD5 HALFD4 VDD VSS sg13g2_dlygate4sd3_1
+XEH HALFEDGE HALF HALFD5 VDD VSS sg13g2_xor2_1
+XEANY ANYEDGE TESTEDGE PHASEEDGE HALFEDGE VDD VSS sg13g2_or3_1
 XMREI RAMPEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
-XMRET RAMPEDGE TESTEDGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMREP RAMPEDGE PHASEEDGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMREH RAMPEDGE HALFEDGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCRE RAMPEDGE VSS cap_cmim w=9.3u l=9.3u
+XMREC RAMPEDGE ANYEDGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u
 XIRE EDGEREQ RAMPEDGE VDD VSS sg13g2_inv_1
 
 * RESET COMBINE
@@ -115,7 +118,7 @@ XDB2N B2N B2NI VDD VSS sg13g2_buf_4
 XDB2P B2P B2PI VDD VSS sg13g2_buf_8
 XDPH1 P1 PH1 VDD VSS sg13g2_buf_2
 XDPH2 P2 PH2 VDD VSS sg13g2_buf_2
-XDTB TESTB TEST VDD VSS sg13g2_inv_2
+XDTB TESTB TEST VDD VSS sg13g2_inv_4
 
 * ISOLATION AND STIMULUS SELECT
 * Each of the three switch groups closes only after the other two have been open for three delay cells.

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan of korbist was reviewed once before any design work, by reading and hand calculation
+against the specification and the kit's corner files. Each finding below was fixed in the plan and
+then in the first transistor cut, and each names the bench or test that covers it. Figures are from
+the runs named in the last column; a figure marked *open* is not met yet and stands in
+``signoff/pending``.
+
+A second reading of the plan raised four more cases (S1 to S4). They are listed after the first
+table, with what the first cut does about each.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with this run's figure
+   * - R1
+     - Virtual grounds settle near the bridge CM after a supply ramp, leaving the PMOS tail no headroom.
+     - critical
+     - Reset switches across each Cf, closed until the bias runs and pulsed on every TEST, PHASE or
+       HALF edge.
+     - channel bench from a ramp with no .ic: @R1@
+   * - R2
+     - A pseudo-resistor sized for 64 GOhm at 125 C carries only aA at -40 C against the input pair's
+       gate current.
+     - critical
+     - Pseudo-resistor gates from a replica in the bias block, R between 70 GOhm (ff_hot) and about
+       300 GOhm (ss_cold), at most 0.15 pA into each virtual ground.
+     - loop and highpass benches, operating point with abstol and gmin of 1e-18: @R2@
+   * - R3
+     - With no reset, 34 times the OTA offset sits at the OTA output and can stop the test-mode
+       oscillation.
+     - major
+     - The reset of R1 leaves one times the offset.
+     - ``make mismatch``, testmode over ten fixed-seed samples at tt: @R3@
+   * - R4
+     - Stimulus lag and limiter delay take 3 to 25% of the half period and move with the MOS corner.
+     - major
+     - Test mode slows the loop four times; part of Cc is MOS gate capacitance.
+     - testmode bench at 27 C, tt, ss and ff at 1.08, 1.20 and 1.32 V (``lag_ns``): @R4@
+   * - R5
+     - Gain error at ss reaches 2.6 to 2.8% with the source resistance in front of Cin.
+     - major
+     - A_OL of at least 80 dB, TGs at most 1 kOhm at ss_cold, Rs Cin under 0.1 us.
+     - channel bench at ss_cold and ss_hot (row gain): @R5@
+   * - R6
+     - Minimum-width TGs are tens of kOhm at VDD/2 at ss_cold.
+     - critical
+     - TGs of 80 um NMOS and 160 um PMOS at minimum length.
+     - noise bench, Ron against input voltage (own row tg_ron at ss_cold): @R6@
+   * - R7
+     - A test-mode bench started from a TEST-high operating point never oscillates and scores every
+       fault as caught.
+     - major
+     - Test-mode benches start in normal mode with INP = INN and raise TEST in the transient; a
+       window that does not oscillate reads 0 kHz.
+     - testmode bench and faults command, which stops when the fault-free run does not oscillate in
+       every window: @R7@
+   * - R8
+     - An open NMOS in a held TG is carried by its PMOS, so the count passes.
+     - major
+     - Pin HALF enables one TG half in test mode; four windows per test.
+     - faults command, drain opens of every TG device, misses printed: @R8@
+   * - R9
+     - About 280 faults in one serial command take 25 to 80 minutes.
+     - major
+     - One ngspice per core, four short windows per fault.
+     - faults command timing: @R9@
+   * - R10
+     - At cap bcs Cf is 0.45 pF, so 64 GOhm gives a 5.5 Hz corner.
+     - minor
+     - R at least 70 GOhm at ff_hot.
+     - highpass bench at ff_hot (rows hp_corner, droop): @R10@
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Case
+     - Outcome
+     - Covered by
+   * - S1
+     - Reset stores the applied input as zero, so the test loop never starts and normal mode clips.
+     - Held for the plan. During every reset the clock generator turns on both chopper TGs of input A
+       and neither of input B, so both Cin plates see one node (the bridge output in normal mode, the
+       selected tap in test mode).
+     - own row out_at_power_up (channel bench, +10 mV from power-up against 320 mV) and system bench:
+       @S1@
+   * - S2
+     - A slow supply ramp latches the OTA with its virtual grounds at VDD.
+     - Held for the plan. Reset starts with RSTLO pulling both OTA outputs, and through the reset
+       switches both virtual grounds, low. RST ends only after a supply-level detector has seen the
+       supply high enough for the input pair, and the bias runs.
+     - own row gain_slow_ramp (channel_slow bench, 10 ms ramp at ss_cold): @S2@
+   * - S3
+     - A window counter that samples ``osc`` with the tester clock aliases an 800 kHz faulty
+       oscillation into the pass band at 1 MHz.
+     - Held for the plan. The edge counter is clocked by ``osc`` and read after the window closes.
+     - tests/test_counter.py, 800 kHz and 1.2 MHz at a 1 MHz tester clock: 819 and 1228 counts, no
+       PASS.
+   * - S4
+     - The PMOS half of the output chopper cannot conduct near VOCM at ss_cold, so HALF = 1 stops a good
+       channel.
+     - Held for the plan. The output chopper is NMOS only and HALF acts on the input chopper and the
+       stimulus TGs alone. Each phase's figure is the lower of its two HALF windows.
+     - testmode bench at every corner (rows test_osc_ph1, test_osc_ph2): @S4@
