@@ -1,9 +1,11 @@
-korbist cmrr: 50 Hz common mode on a balanced bridge
+korbist cmrr: common-mode rejection from a 100 mV common-mode step on a balanced bridge
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
 
 * SUPPLY AND BRIDGE
-* VCM moves both bridge outputs together by 100 mV peak at 50 Hz.
+* A whole 50 Hz period takes over an hour per sample at 5 kHz chopping, so the 50 Hz figure is taken
+* from a step. 50 Hz lies far above the 3 Hz high-pass corner and far below the chopping frequency,
+* and the 0.5 ms after the step stand for it. VCMP and VCMN move both bridge outputs together.
 VSUP SUP 0 pwl(0 0 10u {vdd})
 RSUP SUP VDD 1
 VSS VSS 0 0
@@ -12,8 +14,8 @@ RB1 EXC BP 5k
 RB2 BP 0 5k
 RB3 EXC BN 5k
 RB4 BN 0 5k
-VCMP INP BP sin(0 0.1 50 1m)
-VCMN INN BN sin(0 0.1 50 1m)
+VCMP INP BP pwl(0 0 500u 0 510u 0.1)
+VCMN INN BN pwl(0 0 500u 0 510u 0.1)
 
 * CONTROL PINS
 VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
@@ -27,11 +29,15 @@ CLP OUTP 0 2p
 CLN OUTN 0 2p
 
 .control
-save v(inp) v(bp) v(outp) v(outn)
-tran 100n 21m 0 500n
-let vcm = v(inp) - v(bp)
+save v(outp) v(outn)
+tran 50n 1m 0 200n
+
+* Whole chopping periods before and after the step
 let vout = v(outp) - v(outn)
-linearize vcm vout
-wrdata cmrr.txt vcm vout
+meas tran vbefore avg vout from=0.1m to=0.5m
+meas tran vafter avg vout from=0.6m to=1.0m
+let leak = abs(vafter - vbefore)
+let cmrr_db = 20 * log10(32 * 0.1 / leak)
+echo "cmrr_db = $&cmrr_db"
 .endc
 .end

@@ -106,7 +106,10 @@ def run(folder, text):
     for line in done.stdout.splitlines():
         match = FIGURE.match(line)
         if match and match[1] in WINDOWS:
-            figures[match[1]] = float(match[2])
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"{folder.name}: unreadable figure in {line!r}") from None
     if done.returncode != 0 or set(figures) != set(WINDOWS):
         return None
     return {window: (value * 1e3 if value > 0 else None) for window, value in figures.items()}

@@ -1,32 +1,41 @@
 .subckt korbist_ota VDD VSS INP INN OUTP OUTN VBP VOCM TEST TESTB
 
 * STAGE 1 TAIL, 3 UA
+* Test mode runs the stage on XMT1 alone, a sixth of the current, which slows the loop by about four with
+* the same Cc (gm falls less than the current in moderate inversion). The switch sits at VDD, so TEST low
+* gives it the whole supply as gate drive at every corner.
 XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT2 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT3 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT4 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT5 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT6 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT2 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT3 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT4 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT5 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT6 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
+XMTS TSW TEST VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * INPUT PAIR
 * Gate tunnelling flows from these gates into the virtual grounds, where only the pseudo-resistors can
-* carry it. Even this small gate passes 0.2 to 0.3 pA, so the area is held near the minimum at the cost
-* of 1/f noise.
+* carry it (0.4 pA at tt, 1.7 pA at ff_hot). The area is held near the minimum at the cost of 1/f noise.
 XMIP DP INP TAIL TAIL sg13_lv_pmos w=1u l=0.13u ng=1
 XMIN DN INN TAIL TAIL sg13_lv_pmos w=1u l=0.13u ng=1
 
 * CASCODES
-* Gates on VSS: each source then sits one Vsg above ground, near the virtual-ground level, so the pair
-* keeps about VOCM across it at every corner with no bias line.
-XMKP AP VSS DP DP sg13_lv_pmos w=2u l=0.5u ng=1
-XMKN AN VSS DN DN sg13_lv_pmos w=2u l=0.5u ng=1
+* Gates at VDD/6 leave the pair about VDD/6 and give the rest above AP to the cascode. With the gates on
+* VSS the cascodes sat near triode and stage 1 lost 10 dB when hot.
+XMKP AP VKC DP DP sg13_lv_pmos w=4u l=1u ng=1
+XMKN AN VKC DN DN sg13_lv_pmos w=4u l=1u ng=1
+XRK1 VDD K1 VSS rhigh w=0.5u l=122u b=2 $ 1 MOhm units, 0.2 uA
+XRK2 K1 K2 VSS rhigh w=0.5u l=122u b=2
+XRK3 K2 K3 VSS rhigh w=0.5u l=122u b=2
+XRK4 K3 K4 VSS rhigh w=0.5u l=122u b=2
+XRK5 K4 VKC VSS rhigh w=0.5u l=122u b=2
+XRK6 VKC VSS VSS rhigh w=0.5u l=122u b=2
 
 * STAGE 1 LOADS
 * Self-cascoded: the narrow lower device runs near triode under a wide upper one, which raises the output
 * resistance within the low drain voltage that AP leaves. The CMFB diode is built the same way.
-XMLPT AP VCF LP VSS sg13_lv_nmos w=5.4u l=2u ng=1
+XMLPT AP VCF LP VSS sg13_lv_nmos w=10.8u l=4u ng=1
 XMLPB LP VCF VSS VSS sg13_lv_nmos w=1.35u l=4u ng=1 $ 1.5 uA against 0.54 uA in the diode
-XMLNT AN VCF LN VSS sg13_lv_nmos w=5.4u l=2u ng=1
+XMLNT AN VCF LN VSS sg13_lv_nmos w=10.8u l=4u ng=1
 XMLNB LN VCF VSS VSS sg13_lv_nmos w=1.35u l=4u ng=1
 
 * STAGE 2, 1 UA PER SIDE
@@ -41,28 +50,14 @@ XMPN2 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * COMPENSATION
 * Nulling resistor of the same rppd as the bias resistor, so Rz gm2 holds over process
-XRZP OUTP ZP VSS rppd w=0.5u l=40u b=0
-XRZN OUTN ZN VSS rppd w=0.5u l=40u b=0
+XRZP OUTP ZP VSS rppd w=0.5u l=160u b=0
+XRZN OUTN ZN VSS rppd w=0.5u l=160u b=0
 XCCP ZP AP cap_cmim w=10.5u l=10.5u
 XCCN ZN AN cap_cmim w=10.5u l=10.5u
 * Oxide part of Cc, well on the resistor side. With about 0.1 V across it sits in depletion, so only
 * part of its value follows the oxide.
 XMCP ZP AP ZP ZP sg13_lv_pmos w=5u l=5u ng=1
 XMCN ZN AN ZN ZN sg13_lv_pmos w=5u l=5u ng=1
-
-* TEST MODE COMPENSATION
-* In normal mode the extra capacitors are shorted onto AP and AN, which gives their inner plates a DC
-* path and leaves nothing to kick the loop when TEST rises.
-XSWPN ZP TEST TP VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XSWPP ZP TESTB TP VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XSWNN ZN TEST TN VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XSWNP ZN TESTB TN VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XSKP TP TESTB AP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSKN TN TESTB AN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XCTP TP AP cap_cmim w=18.5u l=18.5u
-XCTN TN AN cap_cmim w=18.5u l=18.5u
-XMTCP TP AP TP TP sg13_lv_pmos w=9u l=9u ng=1
-XMTCN TN AN TN TN sg13_lv_pmos w=9u l=9u ng=1
 
 * CMFB
 * The pairs are degenerated to cut their gm by about four. The common-mode loop has no 1/34 feedback
@@ -77,8 +72,16 @@ XMCB1 VCF OUTN SB1 SB1 sg13_lv_pmos w=1u l=2u ng=1
 XMCB2 VSS VOCM SB2 SB2 sg13_lv_pmos w=1u l=2u ng=1
 XRDA SA1 SA2 VSS rhigh w=0.5u l=368u b=0 $ 1 MOhm
 XRDB SB1 SB2 VSS rhigh w=0.5u l=368u b=0
-XMDCT VCF VCF LC VSS sg13_lv_nmos w=2u l=2u ng=1
+XMDCT VCF VCF LC VSS sg13_lv_nmos w=4u l=4u ng=1
 XMDCB LC VCF VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+
+* TEST-MODE DIODE
+* The added diode follows the tail down to a sixth, so the CMFB keeps its normal share and the output
+* common mode stays within 30 mV of its normal-mode level. It is 4.5 units, not 5, because the loads run
+* at a lower current density there. The CMFB gain is low, so each unit moves the common mode by 0.1 V.
+XMDTT VCF VCF LT VSS sg13_lv_nmos w=18u l=4u ng=1
+XMDTB LT VCF ST VSS sg13_lv_nmos w=2.25u l=4u ng=1
+XMDTS ST TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * WIRE LOADS
 XCPAP AP VSS cparasitic c=10f

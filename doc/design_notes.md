@@ -57,3 +57,25 @@ rows that are still missed.
   1u/0.13u device. A pair with 30 nV/rtHz needs about 240 um2 per device, which would put tens of pA on
   each virtual ground, against the 0.15 pA that the pseudo-resistor carries with a 50 mV drop. Both the
   leakage bound and the noise row cannot be met with a thin-oxide input pair in this kit.
+
+## Clock generator
+
+- **Reset never released.** The supply detector's node could fall only to its diode node, near
+  0.35 V, so the device clearing the power-on ramp stayed half on. Fix: that node is read by a PMOS
+  referred to VDD and a pull-down whose source is the diode node, followed by an inverter.
+- **Detector trip spread.** Weak-inversion threshold stacks tripped anywhere from 0.23 to 0.69 V over
+  the corners. Fix: both NMOS run near their zero-temperature-coefficient current density
+  (w=0.15u l=60u), which gives 0.68 to 0.98 V, below the 1.08 V minimum supply.
+- **Ramp clear device leaked.** Long lv NMOS leak more than short ones at ff_hot (12.8 nA for
+  0.3u/2u against a 28 nA ramp current). Fix: minimum length on the clear devices.
+- **Convergence at reset release and at clock edges.** Whole-channel transients stopped with
+  "timestep too small, trouble with node vdd" when the reset ended (29 us at tt). A charge tolerance
+  of 1e-17 C (`chgtol`) cured that one; later runs still stopped at some CLK breakpoints and not at
+  others, and moving the edge by 0.37 us or halving the largest step avoided it.
+
+## Limiter
+
+- **Limiter delay.** With 1 uA tails and 1 um loads the limiter took 44 to 46 ns at tt, over 2% of
+  the half period. Fix: 2 uA tails and 0.5 um mirror and gain devices, 17 to 30 ns over the corners.
+- **Ladder switch leakage.** An 80u/0.13u switch leaked 1.2 uA at ff_hot in normal mode. Fix:
+  120u/0.3u, 0.42 uA at the same on-resistance.
