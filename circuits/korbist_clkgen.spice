@@ -24,129 +24,136 @@ XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCRP RAMPPOR VSS cap_cmim w=9.3u l=9.3u
 XIRP PORREQ RAMPPOR VDD VSS sg13g2_inv_1
 
+* MODE EDGE DETECT
+* Each input and its complement pass through slow inverters, and a series NMOS pair per edge direction
+* empties the ramp capacitor while the input and its late copy disagree (10 to 40 ns). Every pair has
+* one device off at rest, which keeps the leakage against the 16 nA ramp current low at ff and 125 C.
+XIHA HALFB HALF VDD VSS sg13g2_inv_1
+XMTLP TESTLATEB TEST VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 $ long, for a delay of tens of ns
+XMTLN TESTLATEB TEST VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
+XMTFP TESTLATE TESTB VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1
+XMTFN TESTLATE TESTB VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
+XMTR1 RAMPEDGE TEST TESTRISE VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTR2 TESTRISE TESTLATEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTF1 RAMPEDGE TESTB TESTFALL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTF2 TESTFALL TESTLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPLP PHASELATEB PHASE VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1
+XMPLN PHASELATEB PHASE VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
+XMPFP PHASELATE PHASEB VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1
+XMPFN PHASELATE PHASEB VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
+XMPR1 RAMPEDGE PHASE PHASERISE VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPR2 PHASERISE PHASELATEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPF1 RAMPEDGE PHASEB PHASEFALL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPF2 PHASEFALL PHASELATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMHLP HALFLATEB HALF VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1
+XMHLN HALFLATEB HALF VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
+XMHFP HALFLATE HALFB VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1
+XMHFN HALFLATE HALFB VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
+XMHR1 RAMPEDGE HALF HALFRISE VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMHR2 HALFRISE HALFLATEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMHF1 RAMPEDGE HALFB HALFFALL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMHF2 HALFFALL HALFLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * MODE EDGE RESET
-* Each edge of TEST, PHASE or HALF gives a pulse of about 2 ns that empties the ramp capacitor, and RST
-* then stays high until the ramp is back above the inverter threshold. One small discharge device is
-* used because its leakage at ff and 125 C competes with the 20 nA ramp current.
-XDT1 TESTD1 TEST VDD VSS sg13g2_dlygate4sd3_1
-XDT2 TESTD2 TESTD1 VDD VSS sg13g2_dlygate4sd3_1
-XDT3 TESTD3 TESTD2 VDD VSS sg13g2_dlygate4sd3_1
-XDT4 TESTD4 TESTD3 VDD VSS sg13g2_dlygate4sd3_1
-XDT5 TESTD5 TESTD4 VDD VSS sg13g2_dlygate4sd3_1
-XET TESTEDGE TEST TESTD5 VDD VSS sg13g2_xor2_1
-XDP1 PHASED1 PHASE VDD VSS sg13g2_dlygate4sd3_1
-XDP2 PHASED2 PHASED1 VDD VSS sg13g2_dlygate4sd3_1
-XDP3 PHASED3 PHASED2 VDD VSS sg13g2_dlygate4sd3_1
-XDP4 PHASED4 PHASED3 VDD VSS sg13g2_dlygate4sd3_1
-XDP5 PHASED5 PHASED4 VDD VSS sg13g2_dlygate4sd3_1
-XEP PHASEEDGE PHASE PHASED5 VDD VSS sg13g2_xor2_1
-XDH1 HALFD1 HALF VDD VSS sg13g2_dlygate4sd3_1
-XDH2 HALFD2 HALFD1 VDD VSS sg13g2_dlygate4sd3_1
-XDH3 HALFD3 HALFD2 VDD VSS sg13g2_dlygate4sd3_1
-XDH4 HALFD4 HALFD3 VDD VSS sg13g2_dlygate4sd3_1
-XDH5 HALFD5 HALFD4 VDD VSS sg13g2_dlygate4sd3_1
-XEH HALFEDGE HALF HALFD5 VDD VSS sg13g2_xor2_1
-XEANY ANYEDGE TESTEDGE PHASEEDGE HALFEDGE VDD VSS sg13g2_or3_1
 XMREI RAMPEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
-XMREC RAMPEDGE ANYEDGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u
 XIRE EDGEREQ RAMPEDGE VDD VSS sg13g2_inv_1
 
 * RESET COMBINE
 XRN RUN PORREQ EDGEREQ VDD VSS sg13g2_nor2_1
-XRI RESET RUN VDD VSS sg13g2_inv_1
-XBRST RST RESET VDD VSS sg13g2_buf_2
+XRST RST RUN VDD VSS sg13g2_inv_2
 XBRLO RSTLO RSTLOREQ VDD VSS sg13g2_buf_2
 
 * RESET ORDERING
 * RSTLATE rises late and falls at once, RUNLATE likewise, so the B switches open before the A switches
 * close on entry and the A switches open before the B switches close on exit.
-XIRA RSTLATEB RESET VDD VSS sg13g2_inv_1
 XMRAI RSTLATES VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ unit current, about 30 ns per ramp
-XMRAS RSTLATER RSTLATEB RSTLATES VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMRAN RSTLATER RSTLATEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRAS RSTLATER RUN RSTLATES VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMRAN RSTLATER RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCRA RSTLATER VSS cap_cmim w=3.6u l=3.6u
 XBRA RSTLATE RSTLATER VDD VSS sg13g2_buf_1
-XIRB RUNLATEB RUN VDD VSS sg13g2_inv_1
 XMRBI RUNLATES VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMRBS RUNLATER RUNLATEB RUNLATES VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMRBN RUNLATER RUNLATEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRBS RUNLATER RST RUNLATES VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMRBN RUNLATER RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCRB RUNLATER VSS cap_cmim w=3.6u l=3.6u
 XBRB RUNLATE RUNLATER VDD VSS sg13g2_buf_1
 
 * PHASE SOURCE
+* SOURCEB is the inverted CLK in normal mode and PHASE in test mode.
 XIPH PHASEB PHASE VDD VSS sg13g2_inv_1
-XMSRC SOURCE CLK PHASEB TEST VDD VSS sg13g2_mux2_1
+XSRC SOURCEB CLK TESTB PHASEB TEST VDD VSS sg13g2_a22oi_1
+XISRC SOURCE SOURCEB VDD VSS sg13g2_inv_1
 
 * NON-OVERLAP
-* Each phase may start only after the other has been off for one slow rising edge (about 30 ns).
-XNE1 PH1REQ PH2 SOURCE VDD VSS sg13g2_nor2b_1
-XNE2 PH2REQ SOURCE PH1 VDD VSS sg13g2_nor2_1
-XNI1 PH1REQB PH1REQ VDD VSS sg13g2_inv_1
+* Each phase node charges from the unit current only while its source level is present and the other
+* phase is off, so a phase starts one slow rising edge (about 30 ns) after the other has ended.
 XMN1I PH1S VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMN1S PH1R PH1REQB PH1S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN1N PH1R PH1REQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN1A PH1T SOURCEB PH1S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN1B PH1R P2 PH1T VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN1C PH1R SOURCEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN1D PH1R P2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCN1 PH1R VSS cap_cmim w=3.6u l=3.6u
-XBN1 PH1 PH1R VDD VSS sg13g2_buf_1
-XNI2 PH2REQB PH2REQ VDD VSS sg13g2_inv_1
+XIN1 P1B PH1R VDD VSS sg13g2_inv_1
+XDN1 P1 P1B VDD VSS sg13g2_inv_2
 XMN2I PH2S VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMN2S PH2R PH2REQB PH2S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN2N PH2R PH2REQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN2A PH2T SOURCE PH2S VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN2B PH2R P1 PH2T VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN2C PH2R SOURCE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN2D PH2R P1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCN2 PH2R VSS cap_cmim w=3.6u l=3.6u
-XBN2 PH2 PH2R VDD VSS sg13g2_buf_1
+XIN2 P2B PH2R VDD VSS sg13g2_inv_1
+XDN2 P2 P2B VDD VSS sg13g2_inv_2
 
 * HALF ENABLES
 XENN ENN TEST HALF VDD VSS sg13g2_nand2_1
-XENP ENP HALF TEST VDD VSS sg13g2_nand2b_1
+XENP ENP HALFB TEST VDD VSS sg13g2_nand2_1
+XRENN RUNENNB RUNLATE ENN VDD VSS sg13g2_nand2_1
+XRENP RUNENPB RUNLATE ENP VDD VSS sg13g2_nand2_1
 
 * CHOPPER GATES
-XGA1N A1NI PH1 ENN RSTLATE VDD VSS sg13g2_a21o_1
-XGA1P A1PI PH1 ENP RSTLATE VDD VSS sg13g2_a21oi_1
-XGB1N B1NI PH1 RUNLATE ENN VDD VSS sg13g2_and3_1
-XGB1P B1PI PH1 RUNLATE ENP VDD VSS sg13g2_nand3_1
-XGA2N A2NI PH2 ENN RSTLATE VDD VSS sg13g2_a21o_1
-XGA2P A2PI PH2 ENP RSTLATE VDD VSS sg13g2_a21oi_1
-XGB2N B2NI PH2 RUNLATE ENN VDD VSS sg13g2_and3_1
-XGB2P B2PI PH2 RUNLATE ENP VDD VSS sg13g2_nand3_1
-XDA1N A1N A1NI VDD VSS sg13g2_buf_4
+XGA1N A1NB P1 ENN RSTLATE VDD VSS sg13g2_a21oi_1
+XGA1P A1PI P1 ENP RSTLATE VDD VSS sg13g2_a21oi_1
+XGB1N B1N P1B RUNENNB VDD VSS sg13g2_nor2_2
+XGB1P B1PI P1B RUNENPB VDD VSS sg13g2_nor2_1
+XGA2N A2NB P2 ENN RSTLATE VDD VSS sg13g2_a21oi_1
+XGA2P A2PI P2 ENP RSTLATE VDD VSS sg13g2_a21oi_1
+XGB2N B2N P2B RUNENNB VDD VSS sg13g2_nor2_2
+XGB2P B2PI P2B RUNENPB VDD VSS sg13g2_nor2_1
+XDA1N A1N A1NB VDD VSS sg13g2_inv_4
 XDA1P A1P A1PI VDD VSS sg13g2_buf_8
-XDB1N B1N B1NI VDD VSS sg13g2_buf_4
-XDB1P B1P B1PI VDD VSS sg13g2_buf_8
-XDA2N A2N A2NI VDD VSS sg13g2_buf_4
+XDB1P B1P B1PI VDD VSS sg13g2_inv_8
+XDA2N A2N A2NB VDD VSS sg13g2_inv_4
 XDA2P A2P A2PI VDD VSS sg13g2_buf_8
-XDB2N B2N B2NI VDD VSS sg13g2_buf_4
-XDB2P B2P B2PI VDD VSS sg13g2_buf_8
-XDPH1 P1 PH1 VDD VSS sg13g2_buf_2
-XDPH2 P2 PH2 VDD VSS sg13g2_buf_2
+XDB2P B2P B2PI VDD VSS sg13g2_inv_8
 XDTB TESTB TEST VDD VSS sg13g2_inv_4
 
 * ISOLATION AND STIMULUS SELECT
-* Each of the three switch groups closes only after the other two have been open for three delay cells.
+* Each of the three switch groups closes only after the other two have been open for a few ns, set by
+* the weak pull-up of the delay nodes. A group that opens blocks the others at once.
 XQSH SHREQB LIM TEST VDD VSS sg13g2_nand2b_1
 XQSL SLREQB TEST LIM VDD VSS sg13g2_nand2_1
 XSISO ISOON TEST SHOND SLOND VDD VSS sg13g2_nor3_1
 XSSH SHON SHREQB ISOOND SLOND VDD VSS sg13g2_nor3_1
 XSSL SLON SLREQB ISOOND SHOND VDD VSS sg13g2_nor3_1
-XDI1 ISOD1 ISOON VDD VSS sg13g2_dlygate4sd3_1
-XDI2 ISOD2 ISOD1 VDD VSS sg13g2_dlygate4sd3_1
-XDI3 ISOOND ISOD2 VDD VSS sg13g2_dlygate4sd3_1
-XDS1 SHD1 SHON VDD VSS sg13g2_dlygate4sd3_1
-XDS2 SHD2 SHD1 VDD VSS sg13g2_dlygate4sd3_1
-XDS3 SHOND SHD2 VDD VSS sg13g2_dlygate4sd3_1
-XDL1 SLD1 SLON VDD VSS sg13g2_dlygate4sd3_1
-XDL2 SLD2 SLD1 VDD VSS sg13g2_dlygate4sd3_1
-XDL3 SLOND SLD2 VDD VSS sg13g2_dlygate4sd3_1
-XGSHN SHNI SHON ENN VDD VSS sg13g2_and2_1
+XMIDS ISOR ISOON VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ weak pull-up, a few ns of delay
+XMIDN ISOR ISOON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIID ISOOND ISOR VDD VSS sg13g2_inv_1
+XMSDS SHR SHON VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+XMSDN SHR SHON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XISD SHOND SHR VDD VSS sg13g2_inv_1
+XMLDS SLR SLON VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+XMLDN SLR SLON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XILD SLOND SLR VDD VSS sg13g2_inv_1
+XGSHN SHNB SHON ENN VDD VSS sg13g2_nand2_1
 XGSHP SHPI SHON ENP VDD VSS sg13g2_nand2_1
-XGSLN SLNI SLON ENN VDD VSS sg13g2_and2_1
+XGSLN SLNB SLON ENN VDD VSS sg13g2_nand2_1
 XGSLP SLPI SLON ENP VDD VSS sg13g2_nand2_1
-XDSHN SHN SHNI VDD VSS sg13g2_buf_8
+XDSHN SHN SHNB VDD VSS sg13g2_inv_8
 XDSHP SHP SHPI VDD VSS sg13g2_buf_16
-XDSLN SLN SLNI VDD VSS sg13g2_buf_8
+XDSLN SLN SLNB VDD VSS sg13g2_inv_8
 XDSLP SLP SLPI VDD VSS sg13g2_buf_16
 XDISN ISON ISOON VDD VSS sg13g2_buf_8
 XDISP ISOP ISOON VDD VSS sg13g2_inv_8
-
 * WIRE LOADS
 XCPA1N A1N VSS cparasitic c=30f
 XCPA1P A1P VSS cparasitic c=30f
