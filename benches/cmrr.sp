@@ -6,8 +6,9 @@ korbist cmrr: common-mode rejection from a 100 mV common-mode step on a balanced
 * A whole 50 Hz period takes over an hour per sample at 5 kHz chopping, so the 50 Hz figure is taken
 * from a step. 50 Hz lies far above the 3 Hz high-pass corner and far below the chopping frequency,
 * and the 0.5 ms after the step stand for it. VCMP and VCMN move both bridge outputs together.
-VSUP SUP 0 pwl(0 0 10u {vdd})
-RSUP SUP VDD 1
+* The supply drives the pins directly: with 1 Ohm in series, Newton could not settle node VDD at the
+* input-chopper edges (design notes, Benches).
+VSUP VDD 0 pwl(0 0 10u {vdd})
 VSS VSS 0 0
 VEXC EXC 0 pwl(0 0 10u {vdd})
 RB1 EXC BP 5k
@@ -24,6 +25,9 @@ RTEST TEST 0 1k
 RPHASE PHASE 0 1k
 RHALF HALF 0 1k
 
+* Bond pad, ESD and board load on each input pin
+CPADP INP 0 2p
+CPADN INN 0 2p
 XDUT VDD VSS INP INN OUTP OUTN CLK TEST PHASE HALF OSC korbist_top
 CLP OUTP 0 2p
 CLN OUTN 0 2p

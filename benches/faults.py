@@ -20,6 +20,19 @@ SPICEINIT = "".join(f"osdi {KIT_OSDI / name}\n" for name in
                     ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")) + "set num_threads=1\n"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
+# SUBSET
+# The full list has 338 faults; one test-mode run takes about 8 minutes of CPU, so the list would take
+# some 45 hours. The CI run scores this fixed subset, chosen by name and not at random, one run per core
+# in a single round: drain opens of the NMOS and the PMOS half of two input TG classes (chopper phase 1
+# and stimulus high), and in the OTA an input-device open, a shorted Miller capacitor and the test-mode
+# slowdown stuck off. The other TG classes (isolation, stimulus low, chopper phase 2), the output
+# switches and every other fault are not run in CI; KORBIST_FAULTS=all runs the whole list.
+SUBSET = (
+    "korbist_chopper_in/XMA1N:open_d", "korbist_chopper_in/XMA1P:open_d",
+    "korbist_chopper_in/XMSHAN:open_d", "korbist_chopper_in/XMSHAP:open_d",
+    "korbist_ota/XMIP:open_d", "korbist_ota/XCCP:short", "korbist_ota/XMTS:short_ds",
+)
+
 
 # NETLIST
 def subcircuits(text):
@@ -142,6 +155,13 @@ def main():
             if faulted == netlist:
                 sys.exit(f"could not place fault {name}")
             jobs.append((name, faulted))
+    if os.environ.get("KORBIST_FAULTS") != "all":
+        listed = {name for name, _ in jobs}
+        absent = [name for name in SUBSET if name not in listed]
+        if absent:
+            sys.exit(f"faults of the subset are not in the list: {absent}")
+        jobs = [job for job in jobs if job[0] in SUBSET]
+        print(f"scoring the fixed subset of {len(jobs)} faults; the full list has {len(listed)}")
 
     def score(job):
         name, faulted = job

@@ -66,7 +66,21 @@ let aol = (v(outp) - v(outn)) / (v(ip) - v(in))
 let aol_db = db(aol[0])
 meas ac ugf_hz when lg_db=0 fall=1
 meas ac ph_ugf find lg_ph at=ugf_hz
-let pm_deg = 180 + ph_ugf
+* The phase is taken into (-360, 0], so that a lead from a pole in the right half plane reads as a
+* negative margin and not as more than 180 degrees. At 1 Hz it leads by some 30 degrees, from the
+* high-pass corner of the pseudo-resistors.
+let ph_rel = ph_ugf
+while ph_rel > 0
+  let ph_rel = ph_rel - 360
+end
+while ph_rel <= -360
+  let ph_rel = ph_rel + 360
+end
+let pm_deg = 180 + ph_rel
+* Feedback that is positive at 1 Hz has no margin at all.
+if abs(lg_ph[0]) > 90
+  let pm_deg = -180
+end
 let ugf_khz = ugf_hz / 1e3
 echo "aol_db = $&aol_db"
 echo "ugf_khz = $&ugf_khz"
@@ -87,7 +101,17 @@ let lgt_db = db(lgt)
 let lgt_ph = 180 / pi * cph(lgt)
 meas ac ugf_test_hz when lgt_db=0 fall=1
 meas ac ph_test find lgt_ph at=ugf_test_hz
-let pm_test_deg = 180 + ph_test
+let ph_rel = ph_test
+while ph_rel > 0
+  let ph_rel = ph_rel - 360
+end
+while ph_rel <= -360
+  let ph_rel = ph_rel + 360
+end
+let pm_test_deg = 180 + ph_rel
+if abs(lgt_ph[0]) > 90
+  let pm_test_deg = -180
+end
 let ugf_test_khz = ugf_test_hz / 1e3
 echo "ugf_test_khz = $&ugf_test_khz"
 echo "pm_test_deg = $&pm_test_deg"

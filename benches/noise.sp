@@ -1,7 +1,16 @@
 korbist noise: input-referred noise at 5 kHz with the choppers static, and TG on-resistance
-.include ../circuits/korbist_top.spice
+.include ../circuits/korbist_bias.spice
+.include ../circuits/korbist_chopper_in.spice
+.include ../circuits/korbist_capnet.spice
+.include ../circuits/korbist_ota.spice
+.include ../circuits/korbist_chopper_out.spice
+.include ../circuits/korbist_core.spice
 .param vdd=1.2
-.option abstol=1e-15 gmin=1e-15
+* The whole channel's operating point did not converge (clock generator ramps, limiter ladder and the
+* pseudo-resistor loops together), so this bench takes the signal path alone: bias, input chopper,
+* capacitor network, OTA and output chopper, with every switch gate held at a rail. A 1 TOhm shunt on
+* each node lets the pseudo-resistor loops converge, as in the loop bench.
+.option rshunt=1e12
 
 * SUPPLY AND BRIDGE
 VSUP VDD 0 {vdd}
@@ -14,14 +23,13 @@ RB4 BN 0 5k
 VSIG INP BP dc 0 ac 1
 RSIGN BN INN 0.001
 
-* CONTROL PINS
-* CLK held low, so the choppers stay in their crossed phase.
-RCLK CLK 0 1k
-RTEST TEST 0 1k
-RPHASE PHASE 0 1k
-RHALF HALF 0 1k
-
-XDUT VDD VSS INP INN OUTP OUTN CLK TEST PHASE HALF OSC korbist_top
+* SIGNAL PATH
+* Chopper phase 1 (A1 and B1 on, A2 and B2 off), isolation on, stimulus off, no reset, normal mode.
+XBIAS VDD VSS VBP VOCM VPR korbist_bias
+XCORE VDD VSS INP INN STLO STLO CP CN VGP VGN OP ON DP DN OUTP OUTN VBP VOCM VSS VDD
++ VDD VSS VSS VDD VSS VDD VDD VSS VDD VSS VSS VDD VSS VDD VDD VSS korbist_core
+XCAP VDD VSS CP CN VGP VGN OP ON VPR VSS VSS korbist_capnet
+RSTLO STLO 0 1
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 
@@ -42,15 +50,14 @@ ITB TB 0 1u
 .control
 save all
 op
-let vg_cm_err_mv = ((v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vocm)) * 1e3
+let vg_cm_err_mv = ((v(vgp) + v(vgn)) / 2 - v(vocm)) * 1e3
 echo "vg_cm_err_mv = $&vg_cm_err_mv"
 
 * NOISE
-noise v(outp, outn) vsig dec 20 1k 10k
+* One frequency point at 5 kHz: ngspice's meas does not read noise plots.
+noise v(outp, outn) vsig lin 1 5k 5k
 setplot noise1
-let vn = inoise_spectrum
-meas noise vn5k find vn at=5k
-let vn_nv = vn5k * 1e9
+let vn_nv = inoise_spectrum * 1e9
 echo "vn_nv = $&vn_nv"
 setplot const
 

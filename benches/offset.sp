@@ -3,8 +3,9 @@ korbist offset: chopped residual input offset with a balanced bridge
 .param vdd=1.2
 
 * SUPPLY AND BRIDGE
-VSUP SUP 0 pwl(0 0 10u {vdd})
-RSUP SUP VDD 1
+* The supply drives the pins directly: with 1 Ohm in series, Newton could not settle node VDD at the
+* input-chopper edges (design notes, Benches).
+VSUP VDD 0 pwl(0 0 10u {vdd})
 VSS VSS 0 0
 VEXC EXC 0 pwl(0 0 10u {vdd})
 RB1 EXC INP 5k
@@ -19,23 +20,27 @@ RTEST TEST 0 1k
 RPHASE PHASE 0 1k
 RHALF HALF 0 1k
 
+* Bond pad, ESD and board load on each input pin
+CPADP INP 0 2p
+CPADN INN 0 2p
 XDUT VDD VSS INP INN OUTP OUTN CLK TEST PHASE HALF OSC korbist_top
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 
 .control
 save v(outp) v(outn) v(xdut.op) v(xdut.on)
-tran 50n 1m 0 200n
+tran 50n 0.7m 0 200n
 
-* Average over two whole chopping periods, referred to the input by the nominal gain
+* Average over one whole chopping period, 0.47 ms after the reset, referred to the input by the
+* nominal gain
 let vout = v(outp) - v(outn)
-meas tran vavg avg vout from=0.6m to=1.0m
+meas tran vavg avg vout from=0.5m to=0.7m
 let offset_uv = abs(vavg) / 32 * 1e6
 echo "offset_uv = $&offset_uv"
 
 * Unchopped OTA offset at its output in the same window, for comparison
 let vota = v(xdut.op) - v(xdut.on)
-meas tran vota_pp pp vota from=0.6m to=1.0m
+meas tran vota_pp pp vota from=0.5m to=0.7m
 let ota_pp_mv = vota_pp * 1e3
 echo "ota_pp_mv = $&ota_pp_mv"
 .endc

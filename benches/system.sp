@@ -1,11 +1,15 @@
 korbist system: whole channel from power-up with the window counter in co-simulation
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
+* The code models would cut trtol to 1 for the whole circuit; the bridges' 1 ns edges need no more than
+* the analog default.
+.option xtrtol=7
 
 * SUPPLY AND BRIDGE
 * No .ic. The bridge carries +10 mV from the start, so a reset that stored it would show here.
-VSUP SUP 0 pwl(0 0 10u {vdd})
-RSUP SUP VDD 1
+* The supply drives the pins directly: with 1 Ohm in series, Newton could not settle node VDD at the
+* input-chopper edges (design notes, Benches).
+VSUP VDD 0 pwl(0 0 10u {vdd})
 VSS VSS 0 0
 VEXC EXC 0 pwl(0 0 10u {vdd})
 RB1 EXC BP 5k
@@ -16,27 +20,32 @@ VSIGP INP BP 5m
 VSIGN BN INN 5m
 
 * CHANNEL PINS
+* Normal mode up to 0.6 ms. Then one window in each (PHASE, HALF) state, 130 us apart; each START comes
+* 24 us after the pin edge, once the reset pulse that the edge starts is over and the loop oscillates.
 VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
 RCLK CLKS CLK 100
-VTEST TESTS 0 pwl(0 0 1.05m 0 1.05001m {vdd})
+VTEST TESTS 0 pwl(0 0 0.6m 0 0.60001m {vdd})
 RTEST TESTS TEST 100
-VPHASE PHASES 0 pwl(0 0 1.33m 0 1.33001m {vdd})
+VPHASE PHASES 0 pwl(0 0 0.86m 0 0.86001m {vdd})
 RPHASE PHASES PHASE 100
-VHALF HALFS 0 pwl(0 0 1.19m 0 1.19001m {vdd} 1.33m {vdd} 1.33001m 0 1.47m 0 1.47001m {vdd})
+VHALF HALFS 0 pwl(0 0 0.73m 0 0.73001m {vdd} 0.86m {vdd} 0.86001m 0 0.99m 0 0.99001m {vdd})
 RHALF HALFS HALF 100
 
+* Bond pad, ESD and board load on each input pin
+CPADP INP 0 2p
+CPADN INN 0 2p
 XDUT VDD VSS INP INN OUTP OUTN CLK TEST PHASE HALF OSC korbist_top
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 
 * TESTER
 * 10 MHz tester clock, so a window of 1024 cycles lasts 102.4 us. The band is the datasheet's.
-VTCLK TCLK 0 pulse(0 {vdd} 1.0m 2n 2n 48n 100n)
-VRSTN RSTN 0 pwl(0 0 1.01m 0 1.01001m {vdd})
-VSTART START 0 pwl(0 0 1.08m 0 1.08001m {vdd} 1.09m {vdd} 1.09001m 0
-+ 1.22m 0 1.22001m {vdd} 1.23m {vdd} 1.23001m 0
-+ 1.36m 0 1.36001m {vdd} 1.37m {vdd} 1.37001m 0
-+ 1.50m 0 1.50001m {vdd} 1.51m {vdd} 1.51001m 0)
+VTCLK TCLK 0 pulse(0 {vdd} 0.55m 2n 2n 48n 100n)
+VRSTN RSTN 0 pwl(0 0 0.56m 0 0.56001m {vdd})
+VSTART START 0 pwl(0 0 0.624m 0 0.62401m {vdd} 0.625m {vdd} 0.62501m 0
++ 0.754m 0 0.75401m {vdd} 0.755m {vdd} 0.75501m 0
++ 0.884m 0 0.88401m {vdd} 0.885m {vdd} 0.88501m 0
++ 1.014m 0 1.01401m {vdd} 1.015m {vdd} 1.01501m 0)
 VHI HI 0 {vdd}
 VLO LO 0 0
 
@@ -58,14 +67,14 @@ AOUT [c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 dpass ddone]
 
 .control
 save v(hi) v(outp) v(outn) v(osc) v(pass) v(done) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 50n 1.61m 0 100n
+tran 50n 1.125m 0 100n
 let supply = v(hi)[0]
 let half = supply / 2
 
 * NORMAL MODE
 * Whole chopping periods, after the ripple filter has settled
 let vout = v(outp) - v(outn)
-meas tran vpos avg vout from=0.6m to=1.0m
+meas tran vpos avg vout from=0.4m to=0.6m
 let out_err_pct = abs(vpos - 0.32) / 0.32 * 100
 let vout_mv = vpos * 1e3
 echo "vout_mv = $&vout_mv"
@@ -73,8 +82,8 @@ echo "out_err_pct = $&out_err_pct"
 
 * WINDOW TEST
 let word = (v(c11) * 2048 + v(c10) * 1024 + v(c9) * 512 + v(c8) * 256 + v(c7) * 128 + v(c6) * 64 + v(c5) * 32 + v(c4) * 16 + v(c3) * 8 + v(c2) * 4 + v(c1) * 2 + v(c0) * 1) / supply
-let passes = vector(4)
-let counts = vector(4)
+let passes = vector(4) * 0
+let counts = vector(4) * 0
 let n = 1
 while n <= 4
   let tdone = -1

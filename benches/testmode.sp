@@ -4,8 +4,9 @@ korbist testmode: oscillation frequency in both phases and both TG halves, from 
 
 * SUPPLY AND BRIDGE
 * No .ic. The channel powers up in normal mode with a balanced bridge, and TEST rises inside the transient.
-VSUP SUP 0 pwl(0 0 10u {vdd})
-RSUP SUP VDD 1
+* The supply drives the pins directly: with 1 Ohm in series, Newton could not settle node VDD at the
+* input-chopper edges (design notes, Benches).
+VSUP VDD 0 pwl(0 0 10u {vdd})
 VSS VSS 0 0
 VREF REF 0 {vdd}
 VEXC EXC 0 pwl(0 0 10u {vdd})
@@ -15,16 +16,20 @@ RB3 EXC INN 5k
 RB4 INN 0 5k
 
 * CONTROL PINS
-* Windows (PHASE, HALF) = (0, 0), (0, 1), (1, 0), (1, 1), each opened by a pin edge and its reset pulse.
+* Windows (PHASE, HALF) = (0, 0), (0, 1), (1, 0), (1, 1), 48 us each, each opened by a pin edge and the
+* reset pulse that the edge starts. TEST rises at 40 us, after the power-up reset.
 RCLK CLK 0 1k
-VTEST TESTS 0 pwl(0 0 100u 0 100.01u {vdd})
+VTEST TESTS 0 pwl(0 0 40u 0 40.01u {vdd})
 RTEST TESTS TEST 100
-VPHASE PHASES 0 pwl(0 0 280u 0 280.01u {vdd})
+VPHASE PHASES 0 pwl(0 0 136u 0 136.01u {vdd})
 RPHASE PHASES PHASE 100
-VHALF HALFS 0 pwl(0 0 190u 0 190.01u {vdd} 280u {vdd} 280.01u 0 370u 0 370.01u {vdd})
+VHALF HALFS 0 pwl(0 0 88u 0 88.01u {vdd} 136u {vdd} 136.01u 0 184u 0 184.01u {vdd})
 RHALF HALFS HALF 100
 
 * DEVICE AND LOADS
+* Bond pad, ESD and board load on each input pin
+CPADP INP 0 2p
+CPADN INN 0 2p
 XDUT VDD VSS INP INN OUTP OUTN CLK TEST PHASE HALF OSC korbist_top
 CLP OUTP 0 2p
 CLN OUTN 0 2p
@@ -32,30 +37,31 @@ COSC OSC 0 20f
 
 .control
 save v(ref) v(osc) v(xdut.lim) v(xdut.cp) v(xdut.cn) v(vdd)
-tran 10n 460u 0 20n
+tran 10n 232u 0 50n
 let half = v(ref)[0] / 2
 let vcp = v(xdut.cp) - v(xdut.cn)
 
 * FOUR WINDOWS
-* Each window skips 30 us after its edge for the reset pulse and the start of the oscillation, then
-* times three periods within 58 us. A window that does not oscillate reads 0.
-let f_w = vector(4)
-let lag_w = vector(4)
+* Each window skips 24 us after its edge for the reset pulse (about 20 us at tt) and the start of the
+* oscillation, then times two periods within the 24 us left, so it reads down to about 83 kHz. A window
+* that does not oscillate, or oscillates slower than that, reads 0.
+let f_w = vector(4) * 0
+let lag_w = vector(4) * 0
 let starts = vector(4)
-let starts[0] = 130u
-let starts[1] = 220u
-let starts[2] = 310u
-let starts[3] = 400u
+let starts[0] = 64u
+let starts[1] = 112u
+let starts[2] = 160u
+let starts[3] = 208u
 let k = 0
 while k < 4
   let ts = starts[k]
   let t1 = -1
-  let t4 = -1
+  let t3 = -1
   let tcp = -1
   meas tran t1 when v(osc)=half rise=1 td=$&ts
-  meas tran t4 when v(osc)=half rise=4 td=$&ts
-  if t1 > 0 & t4 > t1 & t4 < ts + 58u
-    let f_w[k] = 3 / (t4 - t1)
+  meas tran t3 when v(osc)=half rise=3 td=$&ts
+  if t1 > 0 & t3 > t1 & t3 < ts + 24u
+    let f_w[k] = 2 / (t3 - t1)
     let tl = t1
     meas tran tlim when v(xdut.lim)=half rise=1 td=$&tl
     meas tran tcp when vcp=0 cross=1 td=$&tlim

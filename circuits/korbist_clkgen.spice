@@ -14,14 +14,18 @@ XMDETE DETOK DETHI DETMID VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
-* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 5 us later.
+* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 15 us later.
+* A mode-edge pulse also empties the second ramp, so every reset in test mode lasts about 20 us: the OTA,
+* on a sixth of its tail there, needs that long to bring both virtual grounds to its own balance through
+* 17 pF per side, and a shorter reset leaves up to 6 mV stored, 0.19 V at the output (design notes).
 XMRLOI RAMPLO VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRLOC RAMPLO SUPLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum length leaks least here (halo implant)
 XCRLO RAMPLO VSS cap_cmim w=18.26u l=18.26u
 XIRLO RSTLOREQ RAMPLO VDD VSS sg13g2_inv_1
 XMRPI RAMPPOR VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCRP RAMPPOR VSS cap_cmim w=9.3u l=9.3u
+XCRP RAMPPOR VSS cap_cmim w=16.1u l=16.1u $ about 15 us
+XMRPE RAMPPOR EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
 XIRP PORREQ RAMPPOR VDD VSS sg13g2_inv_1
 
 * MODE EDGE DETECT
@@ -56,7 +60,7 @@ XMHF2 HALFFALL HALFLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * MODE EDGE RESET
 XMREI RAMPEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
-XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u
+XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u $ about 4.5 us; small, so that the edge pair empties it within its 10 to 40 ns
 XIRE EDGEREQ RAMPEDGE VDD VSS sg13g2_inv_1
 
 * RESET COMBINE

@@ -65,3 +65,11 @@ def test_figures_of_a_garbled_run_are_refused(tmp_path, monkeypatch):
     windows = faults.run(tmp_path / "two", "* deck")
     assert windows == {"f_w00_khz": pytest.approx(200e3), "f_w01_khz": None,
                        "f_w10_khz": pytest.approx(190e3), "f_w11_khz": pytest.approx(195e3)}
+
+
+def test_every_fault_of_the_subset_is_in_the_list_of_the_circuits():
+    netlist = "\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in faults.FAULTED_CELLS)
+    cells = faults.subcircuits(netlist)
+    listed = {name for cell in faults.FAULTED_CELLS for name, _, _ in faults.faults_of(cell, cells[cell])}
+    assert faults.SUBSET and set(faults.SUBSET) <= listed
+    assert len(set(faults.SUBSET)) == len(faults.SUBSET)

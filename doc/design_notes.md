@@ -58,6 +58,37 @@ rows that are still missed.
   each virtual ground, against the 0.15 pA that the pseudo-resistor carries with a 50 mV drop. Both the
   leakage bound and the noise row cannot be met with a thin-oxide input pair in this kit.
 
+## Loop bench
+
+- **Phase margin read past 180 degrees.** The planted fault that swaps the Miller capacitors onto the
+  other stage-2 gate gave a loop phase of +129 degrees at the unity-gain frequency, and the bench read
+  180 + 129 = 309 degrees as a met margin. Cause: ngspice's continuous phase grows upwards for a pole in
+  the right half plane, and the margin took it as it came. Fix: the phase at the crossing is taken into
+  (-360, 0] before 180 is added, so that case reads -51 degrees (loop bench at tt, this session), and
+  feedback that is positive at 1 Hz reads -180. The fault-free figure is unchanged at 63.7 degrees.
+
+## Benches
+
+- **Timestep too small at chopper edges.** Whole-channel runs stopped with "timestep too small" at
+  CLK edges (20, 120, 220 or 620 us, changing with every option) and the test-mode runs crawled.
+  Options did not cure it: a smooth tanh clock with no breakpoints, xtrtol 7, itl4 100, abstol 1e-10,
+  vntol 1e-4, reltol 1e-3, default chgtol, gmin 1e-10, rshunt 1e12, cshunt, newtrunc, maxord 1 and the
+  KLU solver all failed within 620 us (scratch runs of the system deck at tt, this session). Bisection
+  in scratch decks: holding the input-chopper gates still cured it, and a small deck of bias, clock
+  generator and input chopper alone failed in 9 s with "trouble with node vdd", also with the chopper
+  gates driven by ideal sources; the same deck with the 1 Ohm supply resistor removed ran 700 us
+  clean, as did the whole system deck. Cause: the series resistor makes VDD a node that Newton must
+  solve, and the bulk terminals of the large PMOS switches, all on VDD, kept it from settling at each
+  switching edge. Fix: the benches drive the VDD pins from the supply source directly. The same
+  failure then moved to the bridge node ("trouble with node bp" at 1.42 ms, channel bench at tt) and
+  to INP in test mode; a 2 pF pad and ESD load on each input pin, which the real pins have, let the
+  same run finish (scratch copy of the channel deck at tt, 2 ms).
+
+- **Window verdicts from an index vector.** A system run that stopped at 20 us still printed
+  phases_passed = 1. Cause: ngspice's `vector(4)` holds 0, 1, 2 and 3, not zeros, and the verdicts of
+  windows that never closed kept those values, so windows 3 and 4 read as passed. The test-mode bench
+  had the same start for its frequencies. Fix: every result vector starts as `vector(4) * 0`.
+
 ## Clock generator
 
 - **Reset never released.** The supply detector's node could fall only to its diode node, near
@@ -68,6 +99,17 @@ rows that are still missed.
   (w=0.15u l=60u), which gives 0.68 to 0.98 V, below the 1.08 V minimum supply.
 - **Ramp clear device leaked.** Long lv NMOS leak more than short ones at ff_hot (12.8 nA for
   0.3u/2u against a 28 nA ramp current). Fix: minimum length on the clear devices.
+- **Test-mode reset too short.** With a 4.5 us mode-edge pulse, the windows with HALF = 1 did not
+  oscillate at tt and 1.2 V (testmode bench and a scratch run with every switch gate saved, this
+  session). Cause: in test mode the OTA runs on a sixth of its tail and could not bring the virtual
+  grounds to its own balance through 17 pF per side within the pulse; the reset ended with 5.8 mV
+  between them, 0.19 V at the output, and the output settled at -38 mV, inside the limiter's
+  thresholds. The channel bench showed the same cause as a 125 mV virtual-ground common-mode error
+  after the power-up reset. First fix: the edge ramp capacitor made 4.6 times larger; then no reset
+  came at all on a HALF edge at 1.2 V, because the edge pair, open for only 10 to 40 ns, could no
+  longer empty it. Fix: the edge pulse stays short and also empties the second power-on ramp, now
+  about 15 us, so every reset lasts about 20 us. The common-mode error after power-up fell to 8 mV
+  (channel bench at tt).
 - **Convergence at reset release and at clock edges.** Whole-channel transients stopped with
   "timestep too small, trouble with node vdd" when the reset ended (29 us at tt). A charge tolerance
   of 1e-17 C (`chgtol`) cured that one; later runs still stopped at some CLK breakpoints and not at
