@@ -1,7 +1,8 @@
 CORNER ?= tt
 CONFIG := signoff/korbist.toml
 BENCHES := channel channel_slow offset noise loop startup highpass testmode system cmrr faults
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 COUNTER := build/rtl/korbist_counter.vvp
 
 .PHONY: all rtl test signoff mismatch $(BENCHES)
@@ -15,8 +16,15 @@ $(COUNTER): rtl/korbist_counter.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# PYTHON
+# A venv of its own with the packages of requirements.txt, made on first use
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
 # TESTS
-test: rtl
+test: rtl $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES
@@ -30,6 +38,7 @@ signoff: rtl
 	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
 # MISMATCH SWEEP
-# Ten fixed-seed samples of the test mode at tt; the table is committed.
+# Ten fixed-seed samples of the test mode at tt and 1.2 V; the table is committed.
 mismatch: rtl
-	signoff sim $(CONFIG) testmode --corner tt --samples 10 | tee runs/testmode_mismatch.txt
+	mkdir -p runs
+	signoff sim $(CONFIG) testmode --corner tt --at vdd=1.2 --samples 10 | tee runs/testmode_mismatch.txt

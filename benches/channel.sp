@@ -2,6 +2,9 @@ korbist channel: gain and power from a supply ramp, +10 mV then -10 mV
 * Each level is averaged over one whole chopping period, six ripple-filter time constants after its step.
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
+* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
+* chopper edges (design notes, Benches).
+.option klu
 
 * SUPPLY
 * No .ic and no operating point: every charge starts at zero, as at power-up.
@@ -38,7 +41,7 @@ COSC OSC 0 20f
 
 .control
 save v(vdd) v(outp) v(outn) i(vsup) v(xdut.vgp) v(xdut.vgn) v(xdut.vocm) v(xdut.op) v(xdut.on)
-tran 50n 1.4m 0 200n
+tran 50n 1.4m 0 100n
 let vout = v(outp) - v(outn)
 let pwr = -i(vsup) * v(vdd)
 meas tran vpos avg vout from=0.5m to=0.7m

@@ -1,6 +1,9 @@
 korbist cmrr: common-mode rejection from a 100 mV common-mode step on a balanced bridge
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
+* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
+* chopper edges (design notes, Benches).
+.option klu
 
 * SUPPLY AND BRIDGE
 * A whole 50 Hz period takes over an hour per sample at 5 kHz chopping, so the 50 Hz figure is taken
@@ -34,7 +37,7 @@ CLN OUTN 0 2p
 
 .control
 save v(outp) v(outn)
-tran 50n 1m 0 200n
+tran 50n 1m 0 100n
 
 * Whole chopping periods before and after the step
 let vout = v(outp) - v(outn)

@@ -32,7 +32,7 @@ RSN SN CN 2.7k
 
 * CHANNEL
 XBIAS VDD VSS VBP VOCM VPR korbist_bias
-XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB korbist_ota
+XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB LATCH korbist_ota
 XCAP VDD VSS CP CN VGP VGN OP ON VPR RST RSTLO korbist_capnet
 CLP OP 0 1p
 CLN ON 0 1p

@@ -20,7 +20,7 @@ VRSTLO RSTLO 0 0
 
 * BLOCKS
 XBIAS VDD VSS VBP VOCM VPR korbist_bias
-XOTA VDD VSS IP IN OUTP OUTN VBP VOCM TEST TESTB korbist_ota
+XOTA VDD VSS IP IN OUTP OUTN VBP VOCM TEST TESTB LATCH korbist_ota
 XCAP VDD VSS CP CN VGP VGN OUTP OUTN VPR RST RSTLO korbist_capnet
 CLP OUTP 0 1p
 CLN OUTN 0 1p

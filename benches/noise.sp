@@ -11,6 +11,11 @@ korbist noise: input-referred noise at 5 kHz with the choppers static, and TG on
 * capacitor network, OTA and output chopper, with every switch gate held at a rail. A 1 TOhm shunt on
 * each node lets the pseudo-resistor loops converge, as in the loop bench.
 .option rshunt=1e12
+* The closed loop also balances with both virtual grounds high and the input pair off, and at ss_hot the
+* operating point found that state (721 mV of virtual-ground error). The channel leaves it through its
+* reset and latch detector, which a static bench does not have, so the search starts near the balanced
+* state instead.
+.nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3}
 
 * SUPPLY AND BRIDGE
 VSUP VDD 0 {vdd}
@@ -27,7 +32,7 @@ RSIGN BN INN 0.001
 * Chopper phase 1 (A1 and B1 on, A2 and B2 off), isolation on, stimulus off, no reset, normal mode.
 XBIAS VDD VSS VBP VOCM VPR korbist_bias
 XCORE VDD VSS INP INN STLO STLO CP CN VGP VGN OP ON DP DN OUTP OUTN VBP VOCM VSS VDD
-+ VDD VSS VSS VDD VSS VDD VDD VSS VDD VSS VSS VDD VSS VDD VDD VSS korbist_core
++ VDD VSS VSS VDD VSS VDD VDD VSS VDD VSS VSS VDD VSS VDD VDD VSS LATCH korbist_core
 XCAP VDD VSS CP CN VGP VGN OP ON VPR VSS VSS korbist_capnet
 RSTLO STLO 0 1
 CLP OUTP 0 2p

@@ -1,6 +1,9 @@
 korbist offset: chopped residual input offset with a balanced bridge
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
+* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
+* chopper edges (design notes, Benches).
+.option klu
 
 * SUPPLY AND BRIDGE
 * The supply drives the pins directly: with 1 Ohm in series, Newton could not settle node VDD at the
@@ -29,7 +32,7 @@ CLN OUTN 0 2p
 
 .control
 save v(outp) v(outn) v(xdut.op) v(xdut.on)
-tran 50n 0.7m 0 200n
+tran 50n 0.7m 0 100n
 
 * Average over one whole chopping period, 0.47 ms after the reset, referred to the input by the
 * nominal gain

@@ -14,7 +14,7 @@ VSS VSS 0 0
 * BIAS AND ITS LOADS
 * The OTA and the capacitor network load VBP, VOCM and VPR as in the channel, held in reset.
 XBIAS VDD VSS VBP VOCM VPR korbist_bias
-XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB korbist_ota
+XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB LATCH korbist_ota
 XCAP VDD VSS CP CN VGP VGN OP ON VPR RST RSTLO korbist_capnet
 CLP OP 0 1p
 CLN ON 0 1p

@@ -1,6 +1,9 @@
 korbist system: whole channel from power-up with the window counter in co-simulation
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
+* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
+* chopper edges (design notes, Benches).
+.option klu
 * The code models would cut trtol to 1 for the whole circuit; the bridges' 1 ns edges need no more than
 * the analog default.
 .option xtrtol=7
@@ -20,15 +23,17 @@ VSIGP INP BP 5m
 VSIGN BN INN 5m
 
 * CHANNEL PINS
-* Normal mode up to 0.6 ms. Then one window in each (PHASE, HALF) state, 130 us apart; each START comes
-* 24 us after the pin edge, once the reset pulse that the edge starts is over and the loop oscillates.
+* Normal mode up to 0.6 ms. Then two windows: phase 1 with the NMOS halves (PHASE = 0, HALF = 0) and
+* phase 2 with the PMOS halves (PHASE = 1, HALF = 1), so each phase and each TG half is counted once.
+* Each START comes 24 us after its pin edge, once the reset pulse that the edge starts is over and the
+* loop oscillates. The testmode bench times all four combinations.
 VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
 RCLK CLKS CLK 100
 VTEST TESTS 0 pwl(0 0 0.6m 0 0.60001m {vdd})
 RTEST TESTS TEST 100
-VPHASE PHASES 0 pwl(0 0 0.86m 0 0.86001m {vdd})
+VPHASE PHASES 0 pwl(0 0 0.69m 0 0.69001m {vdd})
 RPHASE PHASES PHASE 100
-VHALF HALFS 0 pwl(0 0 0.73m 0 0.73001m {vdd} 0.86m {vdd} 0.86001m 0 0.99m 0 0.99001m {vdd})
+VHALF HALFS 0 pwl(0 0 0.69m 0 0.69001m {vdd})
 RHALF HALFS HALF 100
 
 * Bond pad, ESD and board load on each input pin
@@ -39,13 +44,20 @@ CLP OUTP 0 2p
 CLN OUTN 0 2p
 
 * TESTER
-* 10 MHz tester clock, so a window of 1024 cycles lasts 102.4 us. The band is the datasheet's.
-VTCLK TCLK 0 pulse(0 {vdd} 0.55m 2n 2n 48n 100n)
-VRSTN RSTN 0 pwl(0 0 0.56m 0 0.56001m {vdd})
-VSTART START 0 pwl(0 0 0.624m 0 0.62401m {vdd} 0.625m {vdd} 0.62501m 0
-+ 0.754m 0 0.75401m {vdd} 0.755m {vdd} 0.75501m 0
-+ 0.884m 0 0.88401m {vdd} 0.885m {vdd} 0.88501m 0
-+ 1.014m 0 1.01401m {vdd} 1.015m {vdd} 1.01501m 0)
+* 20 MHz tester clock, so a window of 1024 cycles lasts 51.2 us and a 213 kHz channel counts 10 or 11.
+* The band is 9 to 13, the typical count +-25% (the datasheet's band, from the testmode figure at tt).
+* The clock runs only around each window, 1100 cycles from 2 us before its START, with 10 ns edges: each
+* cycle costs about 20 analog steps, and a clock with 2 ns edges kept running from 0.55 ms made the run
+* take 15.5 minutes. It stays
+* an analog source because its edges must be analog time points: a digital d_osc clock let an analog
+* step that spanned clock events be rejected after Icarus had run past them ("time reversal").
+VTCLK1 TCLK TCLKM pulse(0 {vdd} 0.622m 10n 10n 15n 50n 1100)
+VTCLK2 TCLKM 0 pulse(0 {vdd} 0.712m 10n 10n 15n 50n 1100)
+* RSTN starts high and falls at 0.5 ms: Icarus takes its first value as no edge, and with RSTN low from
+* the start and no clock during it, the counter was never reset and DONE never rose (design notes).
+VRSTN RSTN 0 pwl(0 {vdd} 0.5m {vdd} 0.50001m 0 0.56m 0 0.56001m {vdd})
+VSTART START 0 pwl(0 0 0.624m 0 0.62401m {vdd} 0.6245m {vdd} 0.62451m 0
++ 0.714m 0 0.71401m {vdd} 0.7145m {vdd} 0.71451m 0)
 VHI HI 0 {vdd}
 VLO LO 0 0
 
@@ -55,8 +67,8 @@ VLO LO 0 0
 .model tovolt dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/korbist_counter.vvp"]
 
-* band_lo = 16, band_hi = 25
-ABITS [TCLK RSTN START OSC LO LO LO LO LO LO LO HI LO LO LO LO LO LO LO LO LO LO LO HI HI LO LO HI]
+* band_lo = 9, band_hi = 13
+ABITS [TCLK RSTN START OSC LO LO LO LO LO LO LO LO HI LO LO HI LO LO LO LO LO LO LO LO HI HI LO HI]
 + [dclk drstn dstart dosc bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
 + bh11 bh10 bh9 bh8 bh7 bh6 bh5 bh4 bh3 bh2 bh1 bh0] tobit
 ACOUNT [dclk drstn dstart dosc bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
@@ -67,7 +79,7 @@ AOUT [c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 dpass ddone]
 
 .control
 save v(hi) v(outp) v(outn) v(osc) v(pass) v(done) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 50n 1.125m 0 100n
+tran 50n 0.768m 0 100n
 let supply = v(hi)[0]
 let half = supply / 2
 
@@ -81,39 +93,38 @@ echo "vout_mv = $&vout_mv"
 echo "out_err_pct = $&out_err_pct"
 
 * WINDOW TEST
-let word = (v(c11) * 2048 + v(c10) * 1024 + v(c9) * 512 + v(c8) * 256 + v(c7) * 128 + v(c6) * 64 + v(c5) * 32 + v(c4) * 16 + v(c3) * 8 + v(c2) * 4 + v(c1) * 2 + v(c0) * 1) / supply
-let passes = vector(4) * 0
-let counts = vector(4) * 0
+* The Icarus shim hands each 1 bit of the count vector over as unknown (U, strong), which the
+* dac_bridge shows at half the supply, while PASS and DONE come over as 0 and 1 (an eprint of the
+* digital nodes in a scratch run of the counter alone). Each count bit is therefore read as 1 above a
+* quarter of the supply, so a bit can't add a fraction.
+let quarter = supply / 4
+let word = (v(c11) gt quarter) * 2048 + (v(c10) gt quarter) * 1024 + (v(c9) gt quarter) * 512 + (v(c8) gt quarter) * 256 + (v(c7) gt quarter) * 128 + (v(c6) gt quarter) * 64 + (v(c5) gt quarter) * 32 + (v(c4) gt quarter) * 16 + (v(c3) gt quarter) * 8 + (v(c2) gt quarter) * 4 + (v(c1) gt quarter) * 2 + (v(c0) gt quarter) * 1
+let passes = vector(2) * 0
+let counts = vector(2) * 0
 let n = 1
-while n <= 4
+while n <= 2
   let tdone = -1
   meas tran tdone when v(done)=half rise=$&n
   if tdone > 0
     let tread = tdone + 0.2u
     meas tran passed find v(pass) at=$&tread
     meas tran counted find word at=$&tread
-    let passes[n - 1] = passed / supply
+    let passes[n - 1] = passed gt half
     let counts[n - 1] = counted
   end
   let n = n + 1
 end
-let phase1 = 0
-let phase2 = 0
-if passes[0] > 0.5 & passes[1] > 0.5
-  let phase1 = 1
+let phases_passed = 0
+if passes[0] > 0
+  let phases_passed = phases_passed + 1
 end
-if passes[2] > 0.5 & passes[3] > 0.5
-  let phase2 = 1
+if passes[1] > 0
+  let phases_passed = phases_passed + 1
 end
-let phases_passed = phase1 + phase2
-let count_w00 = counts[0]
-let count_w01 = counts[1]
-let count_w10 = counts[2]
-let count_w11 = counts[3]
-echo "count_w00 = $&count_w00"
-echo "count_w01 = $&count_w01"
-echo "count_w10 = $&count_w10"
-echo "count_w11 = $&count_w11"
+let count_ph1 = counts[0]
+let count_ph2 = counts[1]
+echo "count_ph1 = $&count_ph1"
+echo "count_ph2 = $&count_ph2"
 echo "phases_passed = $&phases_passed"
 .endc
 .end

@@ -1,6 +1,9 @@
 korbist testmode: oscillation frequency in both phases and both TG halves, from a normal-mode start
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
+* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
+* chopper edges (design notes, Benches).
+.option klu
 
 * SUPPLY AND BRIDGE
 * No .ic. The channel powers up in normal mode with a balanced bridge, and TEST rises inside the transient.
@@ -37,7 +40,9 @@ COSC OSC 0 20f
 
 .control
 save v(ref) v(osc) v(xdut.lim) v(xdut.cp) v(xdut.cn) v(vdd)
-tran 10n 232u 0 50n
+* Largest step 20 ns: with 50 ns the run at ss_cold stopped at 68.7 us with "timestep too small" at
+* node inp (design notes, Benches).
+tran 10n 232u 0 20n
 let half = v(ref)[0] / 2
 let vcp = v(xdut.cp) - v(xdut.cn)
 

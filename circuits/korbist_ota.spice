@@ -1,4 +1,4 @@
-.subckt korbist_ota VDD VSS INP INN OUTP OUTN VBP VOCM TEST TESTB
+.subckt korbist_ota VDD VSS INP INN OUTP OUTN VBP VOCM TEST TESTB LATCH
 
 * STAGE 1 TAIL, 3 UA
 * Test mode runs the stage on XMT1 alone, a sixth of the current, which slows the loop by about four with
@@ -67,13 +67,30 @@ XMTA2 SA2 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMTB1 SB1 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMTB2 SB2 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMCA1 VCF OUTP SA1 SA1 sg13_lv_pmos w=1u l=2u ng=1
-XMCA2 VSS VOCM SA2 SA2 sg13_lv_pmos w=1u l=2u ng=1
+XMCA2 CMS VOCM SA2 SA2 sg13_lv_pmos w=1u l=2u ng=1
 XMCB1 VCF OUTN SB1 SB1 sg13_lv_pmos w=1u l=2u ng=1
-XMCB2 VSS VOCM SB2 SB2 sg13_lv_pmos w=1u l=2u ng=1
+XMCB2 CMS VOCM SB2 SB2 sg13_lv_pmos w=1u l=2u ng=1
 XRDA SA1 SA2 VSS rhigh w=0.5u l=368u b=0 $ 1 MOhm
 XRDB SB1 SB2 VSS rhigh w=0.5u l=368u b=0
 XMDCT VCF VCF LC VSS sg13_lv_nmos w=4u l=4u ng=1
 XMDCB LC VCF VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+
+* LATCH DETECTOR
+* The VOCM sides of both CMFB pairs return through XMLS. With the outputs at their common mode they
+* carry half of the four 0.25 uA CMFB tails, 0.5 uA, whatever the differential signal; with both outputs
+* high, as in the latched state where the input pair is off, most of the 1 uA (the tails near VDD lose
+* some of it to headroom at ss_cold). XMLM compares it with 0.69 uA (2.75 tail units) from XMLU1 and
+* XMLU2, and LATCH rises when the outputs have stayed high for some microseconds (XCLAT). XMLH then
+* drops XMLU2, so LATCH stays high until the reset has pulled the outputs below 2 units; without it,
+* LATN sat at the inverter's threshold on a slow ramp and the run stopped there. The clock generator
+* restarts the power-on reset while LATCH is high (design notes).
+XMLS CMS CMS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ long, for matching with XMLM at 0.5 to 1 uA
+XMLM LATN CMS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMLU1 LATN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ two CMFB tail units
+XMLU2 LH VBP VDD VDD sg13_lv_pmos w=0.75u l=2u ng=1 $ three quarters of a unit
+XMLH LATN LATCH LH VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drops XMLU2 once LATCH rises: hysteresis, clean edges
+XCLAT LATN VSS cap_cmim w=18.26u l=18.26u $ 0.5 pF: 0.15 uA takes about 2 us to pull it through VDD/2
+XILAT LATCH LATN VDD VSS sg13g2_inv_1
 
 * TEST-MODE DIODE
 * The added diode follows the tail down to a sixth, so the CMFB keeps its normal share and the output

@@ -27,35 +27,35 @@ First review
      - critical
      - Reset switches across each Cf, closed until the bias runs and pulsed on every TEST, PHASE or
        HALF edge.
-     - channel bench from a ramp with no .ic: @R1@
+     - channel bench from a ramp with no .ic: virtual-ground common-mode error 9.2 mV at tt, 78.1 mV at ss_cold (channel); tail headroom 164.6 mV at ss_cold, 348.6 mV at tt (loop); full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - R2
      - A pseudo-resistor sized for 64 GOhm at 125 C carries only aA at -40 C against the input pair's
        gate current.
      - critical
      - Pseudo-resistor gates from a replica in the bias block, R between 70 GOhm (ff_hot) and about
        300 GOhm (ss_cold), at most 0.15 pA into each virtual ground.
-     - loop and highpass benches, operating point with abstol and gmin of 1e-18: @R2@
+     - loop and highpass benches, operating point with abstol and gmin of 1e-18: gate current into each virtual ground 0.11 pA (ss_cold) to 1.70 pA (ff_hot), so the 0.15 pA bound is *open* at tt, ss_hot and ff_hot; chain 111.5 to 115.3 GOhm at 125 C; full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - R3
      - With no reset, 34 times the OTA offset sits at the OTA output and can stop the test-mode
        oscillation.
      - major
      - The reset of R1 leaves one times the offset.
-     - ``make mismatch``, testmode over ten fixed-seed samples at tt: @R3@
+     - ``make mismatch``, testmode over ten fixed-seed samples at tt: *not run* in this session (``make mismatch`` takes about 10 runs of 6 to 8 CPU minutes)
    * - R4
      - Stimulus lag and limiter delay take 3 to 25% of the half period and move with the MOS corner.
      - major
      - Test mode slows the loop four times; part of Cc is MOS gate capacitance.
-     - testmode bench at 27 C, tt, ss and ff at 1.08, 1.20 and 1.32 V (``lag_ns``): @R4@
+     - testmode bench at 27 C, tt, ss and ff at 1.08, 1.20 and 1.32 V (``lag_ns``): lag 6.4 ns (tt, 1.32 V) to 13.6 ns (ss_hot), against half-periods of 2 to 3 us; full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - R5
      - Gain error at ss reaches 2.6 to 2.8% with the source resistance in front of Cin.
      - major
      - A_OL of at least 80 dB, TGs at most 1 kOhm at ss_cold, Rs Cin under 0.1 us.
-     - channel bench at ss_cold and ss_hot (row gain): @R5@
+     - channel bench at ss_cold and ss_hot (row gain): gain 31.63 tt, 31.45 ff_hot, 28.48 ss_cold (*open*, the pseudo-resistor under the output swing, design notes), ss_hot run stopped; A_OL 81.6 dB ff_hot to 102.5 dB ss_cold; full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - R6
      - Minimum-width TGs are tens of kOhm at VDD/2 at ss_cold.
      - critical
      - TGs of 80 um NMOS and 160 um PMOS at minimum length.
-     - noise bench, Ron against input voltage (own row tg_ron at ss_cold): @R6@
+     - noise bench, Ron against input voltage (own row tg_ron at ss_cold): 0.784 kOhm at ss_cold; full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - R7
      - A test-mode bench started from a TEST-high operating point never oscillates and scores every
        fault as caught.
@@ -63,22 +63,22 @@ First review
      - Test-mode benches start in normal mode with INP = INN and raise TEST in the transient; a
        window that does not oscillate reads 0 kHz.
      - testmode bench and faults command, which stops when the fault-free run does not oscillate in
-       every window: @R7@
+       every window: all four windows oscillate at tt, ss_hot and ff_hot and at 27 C for every process and supply; the ss_cold run (-40 C) stopped after its first window (179.2 kHz), *open*; the faults command's fault-free run read 213.6, 212.2, 208.0 and 212.4 kHz; full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - R8
      - An open NMOS in a held TG is carried by its PMOS, so the count passes.
      - major
      - Pin HALF enables one TG half in test mode; four windows per test.
-     - faults command, drain opens of every TG device, misses printed: @R8@
+     - faults command, drain opens of every TG device, misses printed: a fixed subset of 7 of the 365 faults scored, all 7 caught, among them NMOS and PMOS drain opens of input-chopper and stimulus TGs; the full list runs with KORBIST_FAULTS=all and was not run; full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - R9
      - About 280 faults in one serial command take 25 to 80 minutes.
      - major
      - One ngspice per core, four short windows per fault.
-     - faults command timing: @R9@
+     - faults command timing: 8 ngspice runs in parallel, 628 s wall for the command; full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - R10
      - At cap bcs Cf is 0.45 pF, so 64 GOhm gives a 5.5 Hz corner.
      - minor
      - R at least 70 GOhm at ff_hot.
-     - highpass bench at ff_hot (rows hp_corner, droop): @R10@
+     - highpass bench at ff_hot (rows hp_corner, droop): corner 2.58 to 3.06 Hz; droop 0.667 % at ff_hot, *open*; full sign-off run of 2026-12-25 03:56 UTC, schematic
 
 Second reading
 --------------
@@ -97,13 +97,15 @@ Second reading
        and neither of input B, so both Cin plates see one node (the bridge output in normal mode, the
        selected tap in test mode).
      - own row out_at_power_up (channel bench, +10 mV from power-up against 320 mV) and system bench:
-       @S1@
+       1.05 % at tt, 1.71 % at ff_hot, 9.32 % at ss_cold (*open*, same cause as R5); system bench 1.80 %; full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - S2
      - A slow supply ramp latches the OTA with its virtual grounds at VDD.
-     - Held for the plan. Reset starts with RSTLO pulling both OTA outputs, and through the reset
-       switches both virtual grounds, low. RST ends only after a supply-level detector has seen the
-       supply high enough for the input pair, and the bias runs.
-     - own row gain_slow_ramp (channel_slow bench, 10 ms ramp at ss_cold): @S2@
+     - Held for the plan, and also for the first cut: a 10 ms ramp at ss_cold ended latched, because
+       the supply detector released the reset at 0.83 V, below what the OTA needs there. Reset starts
+       with RSTLO pulling both OTA outputs, and through the reset switches both virtual grounds, low; a
+       0.05 uA bleed keeps the stage-1 outputs off VSS with the pair off; and a latch detector on the
+       CMFB restarts the power-on reset while both outputs stay high.
+     - own row gain_slow_ramp (channel_slow bench, 10 ms ramp at ss_cold): *open*: the run stops with "timestep too small" near 8.7 ms, while the latch detector restarts the reset every 150 us (design notes); full sign-off run of 2026-12-25 03:56 UTC, schematic
    * - S3
      - A window counter that samples ``osc`` with the tester clock aliases an 800 kHz faulty
        oscillation into the pass band at 1 MHz.
@@ -115,4 +117,4 @@ Second reading
        channel.
      - Held for the plan. The output chopper is NMOS only and HALF acts on the input chopper and the
        stimulus TGs alone. Each phase's figure is the lower of its two HALF windows.
-     - testmode bench at every corner (rows test_osc_ph1, test_osc_ph2): @S4@
+     - testmode bench at every corner (rows test_osc_ph1, test_osc_ph2): tt 212.2 and 208.0 kHz, ff_hot 233.5 and 237.8 kHz, ss_hot 175.8 and 170.7 kHz; ss_cold *open* (run stopped); full sign-off run of 2026-12-25 03:56 UTC, schematic

@@ -27,7 +27,55 @@ two chopper phases, each with the NMOS and then the PMOS halves of the input TGs
 
 ## Results
 
-@RESULTS@
+Every figure below comes from one full `signoff run signoff/korbist.toml` of 2026-12-25 (started
+03:56 UTC, 8 cores, 26 min 46 s wall, 10,800 s of CPU), on the schematic netlists: nothing is drawn or
+extracted yet. Its verdict was SIGNOFF FAIL, because the open rows below were not all in `signoff/pending` yet;
+they are now, each with its reason.
+
+| Row | Limit | Figure (worst, where) | Status |
+|---|---|---|---|
+| gain | 31.2 to 32.8 V/V | 31.63 tt, 31.45 ff_hot, 28.48 ss_cold; ss_hot run stopped | open |
+| offset | at most 50 uV | 47.2 uV (tt, 125 C, sample 9 of 10) | met |
+| power | at most 24 uW | 9.32 uW (tt) | met |
+| noise | at most 80 nV/rtHz | 1460 (tt) to 2254 (ss_cold) | open |
+| phase_margin | at least 55 deg | 63.65 (ss_hot) to 65.01 | met |
+| startup_time | at most 100 us | 3.42 us (ss_cold) | met |
+| startup_current | at least 2 uA | 5.28 uA (ss_cold) | met |
+| hp_corner | at most 5 Hz | 3.06 Hz (ff_hot, 125 C) | met |
+| droop | at most 0.5 % | 0.667 % (ff_hot, 125 C); 0.26 to 0.33 % elsewhere | open |
+| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 170.7 to 237.8 kHz at tt, ss_hot, ff_hot; ss_cold run stopped | open |
+| test_f_typ | at least 50 kHz | 212.2 kHz (tt) | met |
+| test_f_low, test_f_high | 50 kHz to 100 MHz | 145.5 to 244.3 kHz (27 C, 1.08 to 1.32 V) | met |
+| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.686 / 1.151 | low open |
+| function_typ | at most 2.5 % | 1.80 % (tt) | met |
+| obist_typ | at least 2 | 2 (counts 11 and 11, band 9 to 13) | met |
+| cmrr (stretch) | at least 90 dB | 58.4 dB (sample 3 of 4) | missed, stretch |
+| fault_coverage (stretch) | at least 90 % | 100 % of a fixed subset of 7 of 365 faults | met, stretch |
+| out_at_power_up (own) | at most 2.5 % | 1.05 % tt, 1.71 % ff_hot, 9.32 % ss_cold | open |
+| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops near 8.7 ms | open |
+| tg_ron (own) | at most 1 kOhm | 0.784 kOhm (ss_cold) | met |
+| model_gain, rtl_*, flow_* | | not built yet | open |
+
+Time of each bench in that run, summed over its runs (each run one ngspice on one core):
+
+| Bench | Runs | Sum | Longest run |
+|---|---|---|---|
+| channel | 4 | 920 s | 587 s (ff_hot) |
+| channel_slow | 1 | 177 s | 177 s |
+| offset | 20 | 1664 s | 100 s |
+| noise | 4 | 403 s | 271 s |
+| loop | 4 | 5 s | 2 s |
+| startup | 4 | 32 s | 9 s |
+| highpass | 4 | 24 s | 8 s |
+| testmode | 13 | 4821 s | 510 s |
+| system | 1 | 590 s | 590 s |
+| cmrr | 4 | 445 s | 117 s |
+| faults | 8 ngspice runs in parallel | 628 s wall | |
+
+The times are wall-clock times of runs that shared the 8 cores, so they overstate CPU time a little.
+The channel run at ff_hot and the system run come within 10 % of the 10-minute bound for one run. A run
+pinned to 2 cores was not made.
+
 
 ## Blocks
 

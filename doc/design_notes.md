@@ -27,6 +27,27 @@ rows that are still missed.
 - **Pseudo-resistor too low at 125 C.** A 0.3 um wide element's junction conducts like about 20 GOhm
   at 125 C, so two elements in series top out near 40 GOhm. Fix: six 0.15 um elements per side, paired
   on shared wells.
+- **Pseudo-resistors conduct under the output swing at ss_cold (row gain, open).** The channel bench at
+  ss_cold read a gain of 28.6 (29.6 after the stage-1 bleed), against 31.2 at least. A scratch copy of
+  that run with the OTA outputs saved showed the output decaying within each chopper half-period from
+  +-163 to +-133 mV per side, a time constant near 0.5 ms, where R Cf should be over 20 ms. Cause: each
+  pseudo-resistor chain sees the whole output swing, +-160 mV per side, and its gates sit at a fixed VPR.
+  With one end lifted by the swing, the element there conducts exponentially more (about e^6 for 160 mV
+  at -40 C), so the chain's current follows the swing instead of its small-signal R. Gate current of the
+  input pair also holds both virtual grounds 53 to 76 mV above VOCM at ss_cold, which turns on the
+  elements nearest the virtual grounds further.
+  Attempt 1 (recorded, this session): a filter node between the chain and the output, 1 pF to VSS, with
+  six elements on the virtual-ground side and two on the output side. Channel bench at ss_cold in a
+  scratch copy: gain 31.16 with a stage-1 bleed in the OTA, 31.10 without. Attempt 2: four elements on
+  the output side, 31.39 with 1 pF and 30.97 with 2 pF, where the filter node settles more slowly after
+  the reset. Attempt 3: two elements and 2 pF, 31.64, met. The droop at ff_hot read 0.64 % with
+  attempts 2 and 3 (highpass bench), as without the filter node. In the full sign-off run that followed,
+  attempt 3 stopped the test mode: the first window oscillated at every corner, but later windows read
+  0 kHz (at tt, windows 2 to 4), and obist_typ read 0. The likely cause, not analysed further, is charge
+  that the filter nodes carry from one window into the next. The filter node
+  was taken out again, and the row gain stays open at ss_cold. Next: a chain whose gates follow its own
+  middle node (a balanced pseudo-resistor), which limits the current of the exponential element itself
+  and adds no stored state.
 - **Replica could not raise R.** A diode replica with its source at VOCM cannot push R above its
   Vsg = 0 value, 0.5 GOhm at ff_hot. Fix: the replica source is lifted above VOCM by a PTAT step (a
   share of the core current on copies of the core rppd). A first step left the replica diode out of
@@ -57,6 +78,28 @@ rows that are still missed.
   1u/0.13u device. A pair with 30 nV/rtHz needs about 240 um2 per device, which would put tens of pA on
   each virtual ground, against the 0.15 pA that the pseudo-resistor carries with a 50 mV drop. Both the
   leakage bound and the noise row cannot be met with a thin-oxide input pair in this kit.
+
+- **Latch on a slow supply ramp (second review, case 2).** A 10 ms ramp at ss_cold (channel_slow
+  bench, this session) gave a gain of 0.016 with both virtual grounds 0.54 V above VOCM. A scratch run of
+  that deck showed the cause: the supply detector let the reset go at 0.83 V, where the OTA has no
+  headroom at ss_cold; both outputs rose to 0.54 V, the pseudo-resistors, whose gates sit near VSS there,
+  carried the virtual grounds up after them, the input pair went off, and the state held as the supply
+  rose to 1.08 V. First try: a 0.05 uA bleed into each stage-1 output, to keep the common-mode loop alive
+  with the pair off. It did not free the loop (AP stayed at 0.41 V, the outputs at 0.66 V), it moved the
+  test-mode common mode by 107 mV, and it raised the droop at ff_hot from 0.67 to 1.18 % (highpass bench,
+  scratch copies with and without it); it was taken out. Fix: a latch detector on the VOCM sides of the
+  CMFB pairs restarts the power-on reset while both outputs stay high.
+- **Latch detector reset the channel all the time.** Its first threshold, 1.75 tail units, sat below the
+  2 units that the CMFB returns at balance (each pair has two tails), so the reset restarted every 15 to
+  20 us and the test mode never oscillated (testmode bench at tt, all windows 0 kHz; scratch run with
+  the reset nets saved). Fix: 2.75 units.
+- **Latch detector sat at its threshold.** On the slow ramp LATN crept down with the supply and stayed
+  near the inverter's threshold, LATCH came out at mid-level, and the run stopped there with "timestep
+  too small" (8.76 ms; scratch run with LATN saved). Fix: hysteresis, a switch that drops part of the
+  reference once LATCH rises. The run then reached 9.5 ms and stopped again while LATCH rose, after
+  resets every 150 us from 8.6 ms: at ss_cold the OTA returns to the latched state within each reset
+  below about 1.03 V (scratch run, RST, RSTLO, LATCH and the outputs saved). The row gain_slow_ramp stays
+  open.
 
 ## Loop bench
 
@@ -89,6 +132,34 @@ rows that are still missed.
   windows that never closed kept those values, so windows 3 and 4 read as passed. The test-mode bench
   had the same start for its frequencies. Fix: every result vector starts as `vector(4) * 0`.
 
+- **Noise bench found the latched state.** With the stage-1 bleed taken out, the noise bench's operating
+  point at ss_hot landed with both virtual grounds high (721 mV of error) and read 6.6 mV/rtHz. Fix: a
+  nodeset near VDD/3 on the virtual grounds and outputs, standing in for the reset and latch detector
+  that the static bench lacks; ss_hot then read 1893 nV/rtHz.
+- **KLU moved the operating point.** With the KLU solver set for all simulations, the loop bench at tt
+  read a tail headroom of 563 mV, 62.6 dB of open-loop gain and 89.5 degrees, against 348.6 mV, 96.7 dB
+  and 63.7 degrees with the default solver on the same netlist (scratch worktree, this session): its
+  operating point found another DC solution. With a stage-1 bleed in the OTA (since taken out, see OTA) normal mode agreed, but
+  test mode still read 58 dB against 97 dB. Fix: KLU only in the whole-channel transient decks (channel,
+  channel_slow, offset, cmrr, testmode, system), which start from a supply ramp and have no operating
+  point to choose; the loop, noise, highpass and startup benches keep the default solver.
+- **Test-mode run stopped at ss_cold.** The testmode bench at ss_cold (-40 C, 1.08 V) stopped at 68.7 us
+  with "timestep too small, trouble with node inp", in the first window. Scratch copies of that run:
+  100 Ohm between the pad capacitance and the pin stopped at 85.4 us (node padp); no pad capacitance
+  stopped at 130.9 us (node inp); a largest step of 20 ns instead of 50 ns ran all four windows
+  (172.5 kHz lowest). Fix: 20 ns largest step in the testmode deck.
+- **System bench too slow.** The system bench at tt took 15.5 minutes of CPU (over the 10-minute bound
+  for one run). Cause: the 20 MHz tester clock, an analog pulse with 2 ns edges, ran from 0.55 ms to the
+  end; in a small scratch deck such a clock cost about 23 analog steps per cycle (89,000 steps in 190 us),
+  with 5 or 10 ns edges still 20 or 18. An XSPICE d_osc clock cost almost nothing there, but in the
+  system bench the run stopped with "time reversal in Icarus Shim VPI" when the first window closed: an
+  analog step that spanned clock events was rejected after Icarus had run past them. Fix: the clock
+  stays analog and runs only around each window (two pulse trains of 1100 cycles).
+- **Count read as 4.5.** The same run printed count_ph1 = 4.5 and count_ph2 = 5 while PASS was high
+  for the band 9 to 13. The bench added each count bit's voltage over the supply, so a bit that was
+  not at a clean level at the read time added a fraction. Fix: each bit is compared with half the
+  supply before it is weighted.
+
 ## Clock generator
 
 - **Reset never released.** The supply detector's node could fall only to its diode node, near
@@ -114,6 +185,13 @@ rows that are still missed.
   "timestep too small, trouble with node vdd" when the reset ended (29 us at tt). A charge tolerance
   of 1e-17 C (`chgtol`) cured that one; later runs still stopped at some CLK breakpoints and not at
   others, and moving the edge by 0.37 us or halving the largest step avoided it.
+
+## Open observations
+
+- **Twice the frequency in the PMOS-half windows at ff_hot.** The testmode bench at ff_hot read 462 and
+  447 kHz in the two windows with HALF = 1, against 234 and 238 kHz with HALF = 0 (this session, after
+  the latch detector). The rows take the lower window of each phase, so they read 234 and 238 kHz. Not
+  analysed yet; a fault that doubled the frequency in one half would pass unseen at this corner.
 
 ## Limiter
 
