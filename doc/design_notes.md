@@ -155,10 +155,25 @@ rows that are still missed.
   system bench the run stopped with "time reversal in Icarus Shim VPI" when the first window closed: an
   analog step that spanned clock events was rejected after Icarus had run past them. Fix: the clock
   stays analog and runs only around each window (two pulse trains of 1100 cycles).
-- **Count read as 4.5.** The same run printed count_ph1 = 4.5 and count_ph2 = 5 while PASS was high
-  for the band 9 to 13. The bench added each count bit's voltage over the supply, so a bit that was
-  not at a clean level at the read time added a fraction. Fix: each bit is compared with half the
-  supply before it is weighted.
+- **Count read as 4.5.** A system run printed count_ph1 = 4.5 and count_ph2 = 5 with PASS high for the
+  band 9 to 13. The bench added each bit's voltage over the supply; see the next two notes for what the
+  bits carried and how they are read now.
+
+- **Counter never reset in co-simulation.** With the tester clock gated on only around the windows, DONE
+  never rose. A scratch deck of the counter alone in d_cosim showed the cause: RSTN was low from the
+  start, Icarus took that first value as no edge, and without clock edges during reset the asynchronous
+  reset never acted; a clock running from before RSTN rose had hidden it. Fix: RSTN starts high and falls
+  at 0.5 ms. The same deck read 11 and 11 counts for a 212.8 kHz pulse source with PASS high in both
+  windows.
+- **Count bits read at half the supply.** In that deck the count bits that should be 1 came over from
+  Icarus as U (an eprint of the digital nodes), which the dac_bridge shows at half the supply, while PASS
+  and DONE came over as 1. The bench reads each count bit against a quarter of the supply. Not explained
+  yet; the RTL's own tests in Icarus read the count directly and see 0 and 1.
+- **Channel runs stopped at reset release.** With the latch detector in, the channel bench at tt stopped
+  at 37 us ("timestep too small, trouble with node bp") with a 200 ns largest step and ran through with
+  100 ns (channel bench at tt, this session). Fix: 100 ns in the channel, offset and cmrr decks. The
+  same failure still stops some runs at other corners (channel at ss_hot at 34.8 us, testmode at ss_cold
+  at 113.5 us, channel_slow near 8.7 ms; sign-off run of 2026-12-25); those rows are open.
 
 ## Clock generator
 
