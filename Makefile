@@ -41,4 +41,5 @@ signoff: rtl
 # Ten fixed-seed samples of the test mode at tt and 1.2 V; the table is committed.
 mismatch: rtl
 	mkdir -p runs
-	signoff sim $(CONFIG) testmode --corner tt --at vdd=1.2 --samples 10 | tee runs/testmode_mismatch.txt
+	echo "# Written by make mismatch (signoff sim, testmode bench, tt, 1.2 V, 10 fixed-seed samples)." > runs/testmode_mismatch.txt
+	signoff sim $(CONFIG) testmode --corner tt --at vdd=1.2 --samples 10 | tee -a runs/testmode_mismatch.txt

@@ -208,6 +208,12 @@ rows that are still missed.
   the latch detector). The rows take the lower window of each phase, so they read 234 and 238 kHz. Not
   analysed yet; a fault that doubled the frequency in one half would pass unseen at this corner.
 
+- **Mismatch against the count band.** Over ten fixed-seed mismatch samples at tt and 1.2 V (make
+  mismatch, 2026-12-25) every window oscillated, from 170.8 to 226.6 kHz. The lowest would count 8 or 9
+  in a 1024-cycle window at 20 MHz, against the band 9 to 13 that the system bench uses; at that clock a
+  count is only 11 edges, so the band's integer edges sit inside +-25 %. The datasheet's band and clock
+  are not set yet.
+
 ## Limiter
 
 - **Limiter delay.** With 1 uA tails and 1 um loads the limiter took 44 to 46 ns at tt, over 2% of
