@@ -75,7 +75,11 @@ Time of each bench in that run, summed over its runs (each run one ngspice on on
 The times are wall-clock times of runs that shared the 8 cores, so they overstate CPU time a little.
 The channel run at ff_hot and the system run come within 10 % of the 10-minute bound for one run. `.ci/run` on a clean
 clone of commit e6617b6 with an empty HOME, on 8 cores, ended SIGNOFF OPEN with the same figures:
-25 min 52 s wall for the whole of CI, 10,259 s of CPU, 1535 s for `make signoff`. A run pinned to 2
+25 min 52 s wall for the whole of CI, 10,259 s of CPU, 1535 s for `make signoff`. A second `.ci/run` on a
+clean clone of commit 527179b, which changed documents and the mismatch target only, ended SIGNOFF OPEN
+in 29 min 23 s wall (11,286 s of CPU, 1746 s for `make signoff`); its faults command ran 12 to 14
+minutes, the fault-free reference run and then the seven faults. CI is therefore just inside its
+30-minute bound on 8 cores. A run pinned to 2
 cores was not made; from that CPU time it would take about 90 minutes.
 
 
