@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 COUNTER := build/rtl/korbist_counter.vvp
 
-.PHONY: all rtl test signoff mismatch $(BENCHES)
+.PHONY: all rtl venv test signoff mismatch $(BENCHES)
 
 all: rtl test
 
@@ -17,14 +17,19 @@ $(COUNTER): rtl/korbist_counter.sv
 	iverilog -g2012 -o $@ $<
 
 # PYTHON
-# A venv of its own with the packages of requirements.txt, made on first use
-$(VENV)/bin/python: requirements.txt
+# A venv of its own with the packages of requirements.txt, made on first use. The stamp file stands for
+# the installed packages: the venv's python is a symlink, and touching it would touch the interpreter.
+VENV_STAMP := $(VENV)/installed.stamp
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
 	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
 	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	touch $@
 
 # TESTS
-test: rtl $(PYTHON)
+test: rtl $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES

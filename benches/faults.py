@@ -22,11 +22,12 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # SUBSET
 # The full list has 365 faults; one test-mode run takes 5 to 8 minutes of CPU, so the list would take
-# some 30 to 50 hours. The CI run scores this fixed subset, chosen by name and not at random, one run per core
-# in a single round after the fault-free reference run: drain opens of the NMOS and the PMOS half of two input TG classes (chopper phase 1
-# and stimulus high), and in the OTA an input-device open, a shorted Miller capacitor and the test-mode
-# slowdown stuck off. The other TG classes (isolation, stimulus low, chopper phase 2), the output
-# switches and every other fault are not run in CI; KORBIST_FAULTS=all runs the whole list.
+# some 30 to 50 hours. The CI run scores this fixed subset, chosen by name and not at random, one run
+# per core in a single round after the fault-free reference run: drain opens of the NMOS and the PMOS
+# half of two input TG classes (chopper phase 1 and stimulus high), and in the OTA an input-device
+# open, a shorted Miller capacitor and the test-mode slowdown stuck off. The other TG classes
+# (isolation, stimulus low, chopper phase 2), the output switches and every other fault are not run in
+# CI; KORBIST_FAULTS=all runs the whole list.
 SUBSET = (
     "korbist_chopper_in/XMA1N:open_d", "korbist_chopper_in/XMA1P:open_d",
     "korbist_chopper_in/XMSHAN:open_d", "korbist_chopper_in/XMSHAP:open_d",

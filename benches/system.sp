@@ -48,9 +48,9 @@ CLN OUTN 0 2p
 * The band is 9 to 13, the typical count +-25% (the datasheet's band, from the testmode figure at tt).
 * The clock runs only around each window, 1100 cycles from 2 us before its START, with 10 ns edges: each
 * cycle costs about 20 analog steps, and a clock with 2 ns edges kept running from 0.55 ms made the run
-* take 15.5 minutes. It stays
-* an analog source because its edges must be analog time points: a digital d_osc clock let an analog
-* step that spanned clock events be rejected after Icarus had run past them ("time reversal").
+* take 15.5 minutes. It stays an analog source because its edges must be analog time points: a digital
+* d_osc clock let an analog step that spanned clock events be rejected after Icarus had run past them
+* ("time reversal").
 VTCLK1 TCLK TCLKM pulse(0 {vdd} 0.622m 10n 10n 15n 50n 1100)
 VTCLK2 TCLKM 0 pulse(0 {vdd} 0.712m 10n 10n 15n 50n 1100)
 * RSTN starts high and falls at 0.5 ms: Icarus takes its first value as no edge, and with RSTN low from
@@ -114,13 +114,7 @@ while n <= 2
   end
   let n = n + 1
 end
-let phases_passed = 0
-if passes[0] > 0
-  let phases_passed = phases_passed + 1
-end
-if passes[1] > 0
-  let phases_passed = phases_passed + 1
-end
+let phases_passed = passes[0] + passes[1]
 let count_ph1 = counts[0]
 let count_ph2 = counts[1]
 echo "count_ph1 = $&count_ph1"
