@@ -23,7 +23,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # SUBSET
 # The full list has 365 faults; one test-mode run takes 5 to 8 minutes of CPU, so the list would take
 # some 30 to 50 hours. The CI run scores this fixed subset, chosen by name and not at random, one run
-# per core in a single round after the fault-free reference run: drain opens of the NMOS and the PMOS
+# per core, in one round with the fault-free reference run on 8 cores: drain opens of the NMOS and the PMOS
 # half of two input TG classes (chopper phase 1 and stimulus high), and in the OTA an input-device
 # open, a shorted Miller capacitor and the test-mode slowdown stuck off. The other TG classes
 # (isolation, stimulus low, chopper phase 2), the output switches and every other fault are not run in
@@ -136,15 +136,6 @@ def main():
     bench = (ROOT / "benches" / "testmode.sp").read_text()
     blocks = subcircuits(netlist)
 
-    reference = run(work / "reference", deck(header, netlist, bench, []))
-    if reference is None:
-        sys.exit("the fault-free run failed or printed no window figures")
-    frequencies = [value for value in reference.values() if value is not None]
-    if len(frequencies) != len(WINDOWS):
-        sys.exit(f"the fault-free channel does not oscillate in every window: {reference}")
-    nominal = min(frequencies)
-    low, high = BAND[0] * nominal, BAND[1] * nominal
-
     jobs = []
     for cell in FAULTED_CELLS:
         if cell not in blocks:
@@ -164,25 +155,40 @@ def main():
         jobs = [job for job in jobs if job[0] in SUBSET]
         print(f"scoring the fixed subset of {len(jobs)} faults; the full list has {len(listed)}")
 
-    def score(job):
+    def simulate(job):
         name, faulted = job
-        folder = work / "faults" / re.sub(r"[^\w]+", "_", name)
+        folder = work / ("reference" if name is None else "faults/" + re.sub(r"[^\w]+", "_", name))
         return name, run(folder, deck(header, faulted, bench, []))
 
+    # REFERENCE AND FAULTS
+    # The fault-free run shares the first round with the faults, and nothing is scored until it has
+    # oscillated in every window. One ngspice per core that this process may use, so that a run pinned
+    # to fewer cores (taskset) does not crowd them.
+    cores = len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        finished = list(pool.map(simulate, [(None, netlist)] + jobs))
+    reference = finished[0][1]
+    if reference is None:
+        sys.exit("the fault-free run failed or printed no window figures")
+    frequencies = [value for value in reference.values() if value is not None]
+    if len(frequencies) != len(WINDOWS):
+        sys.exit(f"the fault-free channel does not oscillate in every window: {reference}")
+    nominal = min(frequencies)
+    low, high = BAND[0] * nominal, BAND[1] * nominal
+
     results, unrun = {}, []
-    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
-        for name, windows in pool.map(score, jobs):
-            if windows is None:
-                unrun.append(name)
-                results[name] = False
-                print(f"fault {name}: simulation failed, counted as missed")
-                continue
-            try:
-                results[name] = detected(reference, windows, low, high)
-            except MeasurementError as error:
-                sys.exit(f"fault {name} could not be scored: {error}")
-            shown = " ".join(f"{windows[w] / 1e3:.1f}" if windows[w] else "none" for w in WINDOWS)
-            print(f"fault {name}: {'caught' if results[name] else 'MISSED'} ({shown} kHz)")
+    for name, windows in finished[1:]:
+        if windows is None:
+            unrun.append(name)
+            results[name] = False
+            print(f"fault {name}: simulation failed, counted as missed")
+            continue
+        try:
+            results[name] = detected(reference, windows, low, high)
+        except MeasurementError as error:
+            sys.exit(f"fault {name} could not be scored: {error}")
+        shown = " ".join(f"{windows[w] / 1e3:.1f}" if windows[w] else "none" for w in WINDOWS)
+        print(f"fault {name}: {'caught' if results[name] else 'MISSED'} ({shown} kHz)")
 
     missed = sorted(name for name, caught in results.items() if not caught)
     print(f"reference windows: {' '.join(f'{reference[w] / 1e3:.1f}' for w in WINDOWS)} kHz,"
