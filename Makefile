@@ -38,9 +38,18 @@ $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # SIGN-OFF
+# Every configuration in signoff/, one after the other; the locked limits files are only included.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl
-	signoff run $(CONFIG) | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+	mkdir -p build
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config | tee build/signoff-$$name.log; \
+	    tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	exit $$status
 
 # MISMATCH SWEEP
 # Ten fixed-seed samples of the test mode at tt and 1.2 V; the table is committed.
