@@ -73,7 +73,7 @@ First review
      - About 280 faults in one serial command take 25 to 80 minutes.
      - major
      - One ngspice per core, four short windows per fault.
-     - faults command timing: 8 ngspice runs in parallel, 628 s wall for the command; full sign-off run of 2026-12-25 03:56 UTC, schematic
+     - faults command timing: 8 ngspice runs in parallel, 628 s wall for the command; full sign-off run of 2026-12-25 03:56 UTC, schematic. On 2 cores (``.ci/run`` on a clean clone of commit 707d0ee pinned by taskset, 2026-12-25 08:21 UTC), with the reference run in the first round: about 18 minutes for the command and 1 h 18 min 35 s for the whole of CI, against 120 minutes
    * - R10
      - At cap bcs Cf is 0.45 pF, so 64 GOhm gives a 5.5 Hz corner.
      - minor

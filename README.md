@@ -78,9 +78,14 @@ clone of commit e6617b6 with an empty HOME, on 8 cores, ended SIGNOFF OPEN with 
 25 min 52 s wall for the whole of CI, 10,259 s of CPU, 1535 s for `make signoff`. A second `.ci/run` on a
 clean clone of commit 527179b, which changed documents and the mismatch target only, ended SIGNOFF OPEN
 in 29 min 23 s wall (11,286 s of CPU, 1746 s for `make signoff`); its faults command ran 12 to 14
-minutes, the fault-free reference run and then the seven faults. CI is therefore just inside its
-30-minute bound on 8 cores. A run pinned to 2
-cores was not made; from that CPU time it would take about 90 minutes.
+minutes, the fault-free reference run and then the seven faults. CI is therefore just inside the
+30 minutes it aims at on 8 cores. Since then the faults command runs its fault-free reference in the
+first round beside the faults, one ngspice per core of its affinity. `.ci/run` on a clean clone of
+commit 707d0ee with an empty HOME, pinned to 2 cores by `taskset -c 0,1` (started 2026-12-25 08:21
+UTC), ended SIGNOFF OPEN with the same figures in 1 h 18 min 35 s wall, against the 120 minutes
+allowed on a 2-core machine: 9,384 s of CPU, 4,703 s for `make signoff`. Its faults command ran about
+18 minutes, with two ngspice runs at a time and the channel_slow run sharing the cores for the first
+8 minutes.
 
 
 ## Blocks
@@ -126,7 +131,7 @@ make test                     # pytest: measurement code and the window counter 
 ```
 
 `make BENCH CORNER=NAME` runs any bench of `signoff/korbist.toml` at one corner, `make signoff` runs
-the whole sign-off, and `make mismatch` runs the test mode over ten fixed-seed mismatch samples at
-typical and writes `runs/testmode_mismatch.txt`. CI runs `.ci/run`, which installs the Python
+`signoff run` on every configuration in `signoff/` (each log in `build/signoff-NAME.log`), and
+`make mismatch` runs the test mode over ten fixed-seed mismatch samples at typical and writes `runs/testmode_mismatch.txt`. CI runs `.ci/run`, which installs the Python
 packages of `requirements.txt` into a venv, runs `make test` and then `make signoff`, and fails
 unless the verdict is PASS or OPEN.
