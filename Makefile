@@ -43,6 +43,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl
 	mkdir -p build
+	[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/" >&2; exit 1; }
 	status=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
