@@ -1,11 +1,11 @@
 CORNER ?= tt
 CONFIG := signoff/korbist.toml
-BENCHES := channel channel_slow offset noise loop startup highpass testmode system cmrr faults
+BENCHES := channel channel_slow offset noise tg loop startup highpass testmode system cmrr faults
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 COUNTER := build/rtl/korbist_counter.vvp
 
-.PHONY: all rtl venv test signoff mismatch $(BENCHES)
+.PHONY: all rtl venv test signoff mismatch noise_sweep $(BENCHES)
 
 all: rtl test
 
@@ -58,3 +58,9 @@ mismatch: rtl
 	mkdir -p runs
 	echo "# Written by make mismatch (signoff sim, testmode bench, tt, 1.2 V, 10 fixed-seed samples)." > runs/testmode_mismatch.txt
 	signoff sim $(CONFIG) testmode --corner tt --at vdd=1.2 --samples 10 | tee -a runs/testmode_mismatch.txt
+
+# NOISE SWEEP
+# Input-pair gate area against noise at ss_cold, tt and ff_hot; writes runs/noise_sweep.txt and
+# doc/noise_area.png.
+noise_sweep: $(VENV_STAMP)
+	$(PYTHON) benches/noise_sweep.py

@@ -4,78 +4,71 @@ korbist highpass: pseudo-resistor corner and droop of the chopped signal, closed
 .include ../circuits/korbist_capnet.spice
 .param vdd=1.2
 
-* Leakage into the virtual grounds is far below the default abstol and gmin.
-.option abstol=1e-18 gmin=1e-18
-
-* SUPPLY
+* SUPPLY AND CONTROL
+* No reset, normal mode, chopper and sinks static, loads in their first arrangement
 VSUP VDD 0 {vdd}
 VSS VSS 0 0
-
-* RESET SEQUENCE
-* The closed loop also balances with every node at VDD and the input pair off, and the operating point
-* finds that state at some corners. The bench therefore starts from the reset, as the channel does:
-* outputs pulled low, then the virtual grounds tied to the outputs until 25 us.
-VRSTLO RSTLOS 0 pwl(0 {vdd} 5u {vdd} 5.1u 0)
-VRST RSTS 0 pwl(0 {vdd} 25u {vdd} 25.1u 0)
-RRSTLO RSTLOS RSTLO 1k
-RRST RSTS RST 1k
-RTEST TEST 0 1k
-RTESTB TESTB VDD 1k
+VRSTLO RSTLO 0 0
+VRST RST 0 0
+VTEST TEST 0 0
+VTESTB TESTB 0 {vdd}
+VQA QA 0 {vdd}
+VQB QB 0 0
+VLSA LSA 0 {vdd}
+VLSB LSB 0 0
 
 * INPUT
-* Full-scale 10 mV differential step at 40 us for 120 us, behind the bridge and TG resistance of each side
+* Full-scale 10 mV differential step at 40 us for 120 us, behind the bridge and TG resistance of each
+* side; the AC sweep drives the same sources.
 VCM CM 0 {vdd/2}
-VINP SP CM pulse(0 5m 40u 100n 100n 120u 1)
-VINN SN CM pulse(0 -5m 40u 100n 100n 120u 1)
+VINP SP CM pulse(0 5m 40u 100n 100n 120u 1) ac 0.5
+VINN SN CM pulse(0 -5m 40u 100n 100n 120u 1) ac -0.5
 RSP SP CP 2.7k
 RSN SN CN 2.7k
 
 * CHANNEL
 XBIAS VDD VSS VBP VOCM VPR korbist_bias
-XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB LATCH korbist_ota
-XCAP VDD VSS CP CN VGP VGN OP ON VPR RST RSTLO korbist_capnet
+XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB LATCH LSA LSB korbist_ota
+XCAP VDD VSS CP CN VGP VGN OP ON VPR VBP RST RSTLO QA QB korbist_capnet
 CLP OP 0 1p
 CLN ON 0 1p
 
-* PSEUDO-RESISTOR PROBE
-* A copy of one six-element chain on the same VPR, both ends at VOCM, where the reset leaves the
-* virtual grounds. It carries no DC current and is driven only in the AC sweep.
-VPAC VOCM PA dc 0 ac 1
-XPR1 PA VPR QA QA sg13_lv_pmos w=0.15u l=5u ng=1
-XPR2 QB VPR QA QA sg13_lv_pmos w=0.15u l=5u ng=1
-XPR3 QB VPR QM QM sg13_lv_pmos w=0.15u l=5u ng=1
-XPR4 QC VPR QM QM sg13_lv_pmos w=0.15u l=5u ng=1
-XPR5 QC VPR QD QD sg13_lv_pmos w=0.15u l=5u ng=1
-XPR6 VOCM VPR QD QD sg13_lv_pmos w=0.15u l=5u ng=1
-
-* FEEDBACK CAPACITOR PROBE
-* One Cf unit, read at the same corner
-VCFAC CFA 0 dc 0 ac 1
-XCFPROBE CFA 0 cap_cmim w=18.26u l=18.26u
+* OPERATING POINT
+* The state that a reset leaves, as in the noise bench. At 0.01 Hz each inductor is 6e13 Ohm, above
+* the pseudo-resistors by some 500 times. In the transient each one only keeps its operating-point
+* current, the gate current that the sinks do not take yet, which is common mode.
+LRP VGP ON 1e15
+LRN VGN OP 1e15
+* 10 TOhm from every node regularises the floating wells of the pseudo-resistor chains, where Newton
+* failed at ss_cold without it; 40 fA per node is far below any current that the bench reads.
+.option rshunt=1e13
+.nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
+.nodeset v(xota.tail)={vdd/3+0.3} v(xota.dp)={vdd/3+0.15} v(xota.dn)={vdd/3+0.15}
+.nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(xbias.fold)=0.3 v(vpr)={vdd/3-0.25}
+.nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
 
 .control
-save v(op) v(on) v(vgp) v(vgn) v(vocm) v(vpr) i(vpac) i(vcfac)
+save v(op) v(on) v(vgp) v(vgn) v(vocm)
+
+op
+let vg_cm_mv = (v(vgp) + v(vgn)) / 2 * 1e3
+let out_cm_mv = (v(op) + v(on)) / 2 * 1e3
+echo "vg_cm_mv = $&vg_cm_mv"
+echo "out_cm_mv = $&out_cm_mv"
 
 * HIGH-PASS CORNER
-* The closed-loop operating point can land in the all-high state, so the corner is taken from the
-* chain's resistance and Cf, as a first-order pole with at least 80 dB of loop gain.
-ac lin 1 1 1
-let rps = 1 / abs(i(vpac))
-let cf = abs(i(vcfac)) / (2 * pi)
-let rps_gohm = rps / 1e9
-let cf_pf = cf * 1e12
-let f_hp_hz = 1 / (2 * pi * rps * cf)
-echo "rps_gohm = $&rps_gohm"
-echo "cf_pf = $&cf_pf"
-echo "f_hp_hz = $&f_hp_hz"
+* The closed loop's response to the input difference, against its value at 1 kHz
+ac dec 20 0.01 1k
+let hmag = abs(v(op) - v(on))
+let hmid = hmag[length(hmag) - 1]
+let hrel = hmag / hmid
+meas ac f_hp_hz when hrel=0.7071 rise=1
+let gain_ac = hmid
+echo "gain_ac = $&gain_ac"
 
 * STEP RESPONSE
-* The transient runs with ordinary tolerances, because it needs none of the leakage resolution.
-option abstol=1e-15 gmin=1e-15
 tran 20n 170u 0 100n
 let vout = v(op) - v(on)
-let vgcm = (v(vgp) + v(vgn)) / 2 - v(vocm)
-meas tran vg_cm_err avg vgcm from=35u to=39u
 
 * Droop of the full-scale step
 meas tran vl_base avg vout from=30u to=39u
@@ -84,9 +77,7 @@ meas tran vl_end find vout at=145u
 let droop_pct = (vl_start - vl_end) / (vl_start - vl_base) * 100
 let gain_step = (vl_start - vl_base) / 10m
 
-let vg_cm_err_mv = vg_cm_err * 1e3
 echo "droop_pct = $&droop_pct"
 echo "gain_step = $&gain_step"
-echo "vg_cm_err_mv = $&vg_cm_err_mv"
 .endc
 .end

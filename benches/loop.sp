@@ -4,11 +4,8 @@ korbist loop: differential loop gain of the OTA in its capacitor network, normal
 .include ../circuits/korbist_capnet.spice
 .param vdd=1.2
 
-* The floating wells in the capnet stop every Newton search of the operating point. A 1 TOhm shunt on
-* each node lets it converge and changes the loop gain by nothing visible above 1 Hz.
-.option rshunt=1e12
-
 * SUPPLY AND CONTROL
+* Chopper and sinks static, loads in their first arrangement, no reset
 VSUP VDD 0 {vdd}
 VSS VSS 0 0
 VCP CP 0 {vdd/2}
@@ -17,58 +14,67 @@ VTEST TEST 0 0
 VTESTB TESTB 0 {vdd}
 VRST RST 0 0
 VRSTLO RSTLO 0 0
+VQA QA 0 {vdd}
+VQB QB 0 0
+VLSA LSA 0 {vdd}
+VLSB LSB 0 0
 
 * BLOCKS
 XBIAS VDD VSS VBP VOCM VPR korbist_bias
-XOTA VDD VSS IP IN OUTP OUTN VBP VOCM TEST TESTB LATCH korbist_ota
-XCAP VDD VSS CP CN VGP VGN OUTP OUTN VPR RST RSTLO korbist_capnet
+XOTA VDD VSS VGP VGN OAP OAN VBP VOCM TEST TESTB LATCH LSA LSB korbist_ota
+XCAP VDD VSS CP CN VGP VGN OUTP OUTN VPR VBP RST RSTLO QA QB korbist_capnet
 CLP OUTP 0 1p
 CLN OUTN 0 1p
 
 * LOOP BREAK
-* The loop is broken at the OTA inputs, whose few fF beside Cin are left off the virtual grounds. The
-* inductors carry the DC point and the capacitors inject the AC signal. At DC the inputs take the output
-* difference around VOCM, where the reset leaves the virtual grounds, so the search has no state with the
-* pair cut off to fall into.
-BFP FP 0 v = v(vocm) + (v(outn) - v(outp)) / 2
-BFN FN 0 v = v(vocm) + (v(outp) - v(outn)) / 2
-LFP FP UP 1e15
-LFN FN UN 1e15
-RFP UP IP 1m
-RFN UN IN 1m
-CBP IP INJP 1
-CBN IN INJN 1
-VINJP INJP 0 dc 0 ac 0.5
-VINJN INJN 0 dc 0 ac -0.5
+* Series sources at the OTA outputs inject the signal, so the virtual grounds keep the input pair's
+* whole gate capacitance. The OTA's output impedance is well below its load's near crossover.
+VBRP OUTP OAP dc 0 ac 0.5
+VBRN OUTN OAN dc 0 ac -0.5
+
+* OPERATING POINT
+* The reset's state: LRP and LRN join each virtual ground to its output at DC only, because Newton
+* does not converge through the pseudo-resistor chains (noise bench). The nodesets start Newton there.
+LRP VGP OUTN 1e12
+LRN VGN OUTP 1e12
+* 1 TOhm from every node regularises the floating wells of the pseudo-resistor chains, where Newton
+* failed at ss_cold without it (10 TOhm was not always enough); 0.4 pA per node is below 1 % of the
+* gate current that the virtual grounds pass.
+.option rshunt=1e12
+.nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(outp)={vdd/3} v(outn)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
+.nodeset v(xota.tail)={vdd/3+0.3} v(xota.dp)={vdd/3+0.15} v(xota.dn)={vdd/3+0.15}
+.nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(xbias.fold)=0.3 v(vpr)={vdd/3-0.25}
+.nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
 
 .control
 set num_threads=1
 save all
 
 * OPERATING POINT
-* The gate current is that of one input device, which its virtual ground must pass to the pseudo-resistors.
 op
 let vsup = v(vdd)
 set supply = $&vsup
 let vtail_mv = (v(vdd) - v(xota.tail)) * 1e3
 let vout_cm_err_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
-let gate_leak_pa = abs(@n.xota.xmip.nsg13_lv_pmos[ige]) * 1e12
+let vg_cm_mv = (v(vgp) + v(vgn)) / 2 * 1e3
+let out_cm_mv = (v(outp) + v(outn)) / 2 * 1e3
+echo "vg_cm_mv = $&vg_cm_mv"
+echo "out_cm_mv = $&out_cm_mv"
 echo "vtail_mv = $&vtail_mv"
 echo "vout_cm_err_mv = $&vout_cm_err_mv"
-echo "gate_leak_pa = $&gate_leak_pa"
 
 * NORMAL MODE
 ac dec 20 1 1e9
-let lg = -(v(vgp) - v(vgn)) / (v(ip) - v(in))
+let lg = -(v(oap) - v(oan)) / (v(outp) - v(outn))
 let lg_db = db(lg)
 let lg_ph = 180 / pi * cph(lg)
-let aol = (v(outp) - v(outn)) / (v(ip) - v(in))
+let aol = (v(oap) - v(oan)) / (v(vgp) - v(vgn))
 let aol_db = db(aol[0])
 meas ac ugf_hz when lg_db=0 fall=1
 meas ac ph_ugf find lg_ph at=ugf_hz
 * The phase is taken into (-360, 0], so that a lead from a pole in the right half plane reads as a
 * negative margin and not as more than 180 degrees. At 1 Hz it leads by some 30 degrees, from the
-* high-pass corner of the pseudo-resistors.
+* high-pass corner of the pseudo-resistors and the DC inductors.
 let ph_rel = ph_ugf
 while ph_rel > 0
   let ph_rel = ph_rel - 360
@@ -93,10 +99,10 @@ op
 let vout_cm_test_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
 echo "vout_cm_test_mv = $&vout_cm_test_mv"
 ac dec 20 1 1e9
-let aolt = (v(outp) - v(outn)) / (v(ip) - v(in))
+let aolt = (v(oap) - v(oan)) / (v(vgp) - v(vgn))
 let aol_test_db = db(aolt[0])
 echo "aol_test_db = $&aol_test_db"
-let lgt = -(v(vgp) - v(vgn)) / (v(ip) - v(in))
+let lgt = -(v(oap) - v(oan)) / (v(outp) - v(outn))
 let lgt_db = db(lgt)
 let lgt_ph = 180 / pi * cph(lgt)
 meas ac ugf_test_hz when lgt_db=0 fall=1

@@ -1,4 +1,4 @@
-korbist noise: input-referred noise at 5 kHz with the choppers static, and TG on-resistance
+korbist noise: input-referred noise at 5 kHz with the choppers static
 .include ../circuits/korbist_bias.spice
 .include ../circuits/korbist_chopper_in.spice
 .include ../circuits/korbist_capnet.spice
@@ -6,16 +6,14 @@ korbist noise: input-referred noise at 5 kHz with the choppers static, and TG on
 .include ../circuits/korbist_chopper_out.spice
 .include ../circuits/korbist_core.spice
 .param vdd=1.2
-* The whole channel's operating point did not converge (clock generator ramps, limiter ladder and the
-* pseudo-resistor loops together), so this bench takes the signal path alone: bias, input chopper,
-* capacitor network, OTA and output chopper, with every switch gate held at a rail. A 1 TOhm shunt on
-* each node lets the pseudo-resistor loops converge, as in the loop bench.
-.option rshunt=1e12
-* The closed loop also balances with both virtual grounds high and the input pair off, and at ss_hot the
-* operating point found that state (721 mV of virtual-ground error). The channel leaves it through its
-* reset and latch detector, which a static bench does not have, so the search starts near the balanced
-* state instead.
-.nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3}
+* The whole channel's operating point does not converge with its clock generator and limiter, so this
+* bench takes the signal path alone: bias, input chopper, capacitor network, OTA and output chopper, with
+* every switch gate held at a rail (chopper phase 1, sinks and loads in their first arrangement).
+* The operating point is the state that a reset leaves. LRP and LRN join each virtual ground to its
+* output at DC, as the reset switches do, and at 5 kHz each is 3e16 Ohm, far above the
+* pseudo-resistors. Without them Newton did not converge through the pseudo-resistor chains at any
+* corner, and ngspice's transient fallback left the virtual grounds 90 mV high with the sinks at 50
+* times the gate current (design notes, Benches). The nodesets start Newton near that state.
 
 * SUPPLY AND BRIDGE
 VSUP VDD 0 {vdd}
@@ -32,51 +30,46 @@ RSIGN BN INN 0.001
 * Chopper phase 1 (A1 and B1 on, A2 and B2 off), isolation on, stimulus off, no reset, normal mode.
 XBIAS VDD VSS VBP VOCM VPR korbist_bias
 XCORE VDD VSS INP INN STLO STLO CP CN VGP VGN OP ON DP DN OUTP OUTN VBP VOCM VSS VDD
-+ VDD VSS VSS VDD VSS VDD VDD VSS VDD VSS VSS VDD VSS VDD VDD VSS LATCH korbist_core
-XCAP VDD VSS CP CN VGP VGN OP ON VPR VSS VSS korbist_capnet
++ VDD VSS VSS VDD VSS VDD VDD VSS VDD VSS VSS VDD VSS VDD VDD VSS LATCH VDD VSS korbist_core
+XCAP VDD VSS CP CN VGP VGN OP ON VPR VBP VSS VSS VDD VSS korbist_capnet
 RSTLO STLO 0 1
+LRP VGP ON 1e12
+LRN VGN OP 1e12
+* 1 TOhm from every node regularises the floating wells of the pseudo-resistor chains, where Newton
+* failed at ss_cold without it (10 TOhm was not always enough); 0.4 pA per node is below 1 % of the
+* gate current that the virtual grounds pass.
+.option rshunt=1e12
+.nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
+.nodeset v(xcore.xota.tail)={vdd/3+0.3} v(xcore.xota.dp)={vdd/3+0.15} v(xcore.xota.dn)={vdd/3+0.15}
+.nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(xbias.fold)=0.3 v(vpr)={vdd/3-0.25}
+.nodeset v(xcore.xota.ap)=0.37 v(xcore.xota.an)=0.37 v(xcore.xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
+.nodeset v(cp)={vdd/2} v(cn)={vdd/2} v(bp)={vdd/2} v(bn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+.nodeset v(xcore.xchin.ina)={vdd/2} v(xcore.xchin.inb)={vdd/2} v(dp)={vdd/3} v(dn)={vdd/3} v(outp)={vdd/3} v(outn)={vdd/3}
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 
-* TG ON-RESISTANCE
-* One input chopper with static gates. Path A runs through the isolation TG and A1, both with both
-* halves on. Path B runs through the isolation TG and B1 with its PMOS half alone, as in test mode.
-* Each path carries 1 uA from a source at VIN.
-XTG VDD VSS TGA TGB STHI STLO TA TB VDD VSS VSS VDD VSS VDD VDD VSS VSS VSS VSS VDD VSS VDD
-+ korbist_chopper_in
-VIN VINS 0 {vdd/2}
-VSTHI STHI 0 {vdd/2}
-VSTLO STLO 0 {vdd/2}
-VTGA VINS TGA 0
-VTGB VINS TGB 0
-ITA TA 0 1u
-ITB TB 0 1u
-
 .control
 save all
+
+* OPERATING POINT
+* The inductors carry what the sinks do not take yet: the gate current, less the sinks' current at
+* zero error of their loop.
 op
-let vg_cm_err_mv = ((v(vgp) + v(vgn)) / 2 - v(vocm)) * 1e3
-echo "vg_cm_err_mv = $&vg_cm_err_mv"
+let vg_cm_mv = (v(vgp) + v(vgn)) / 2 * 1e3
+let out_cm_mv = (v(op) + v(on)) / 2 * 1e3
+let vocm_mv = v(vocm) * 1e3
+let reset_cm_pa = (i(lrp) + i(lrn)) / 2 * 1e12
+echo "vg_cm_mv = $&vg_cm_mv"
+echo "out_cm_mv = $&out_cm_mv"
+echo "vocm_mv = $&vocm_mv"
+echo "reset_cm_pa = $&reset_cm_pa"
 
 * NOISE
 * One frequency point at 5 kHz: ngspice's meas does not read noise plots.
 noise v(outp, outn) vsig lin 1 5k 5k
-setplot noise1
 let vn_nv = inoise_spectrum * 1e9
 echo "vn_nv = $&vn_nv"
 setplot const
 
-* RON AGAINST INPUT VOLTAGE
-* Sweep the source node of each path. Ron is the drop over the carried 1 uA.
-dc vin 0.2 1.0 0.01
-let ron_both = (v(vins) - v(ta)) / 1u
-let ron_single = (v(vins) - v(tb)) / 1u
-let half = v(vdd)[0] / 2
-meas dc ronmid find ron_both when v(vins)=half
-meas dc ronsingle find ron_single when v(vins)=half
-let tg_ron_kohm = ronmid / 2e3
-let tg_ron_pmos_kohm = (ronsingle - ronmid / 2) / 1e3
-echo "tg_ron_kohm = $&tg_ron_kohm"
-echo "tg_ron_pmos_kohm = $&tg_ron_pmos_kohm"
 .endc
 .end

@@ -14,8 +14,8 @@ VSS VSS 0 0
 * BIAS AND ITS LOADS
 * The OTA and the capacitor network load VBP, VOCM and VPR as in the channel, held in reset.
 XBIAS VDD VSS VBP VOCM VPR korbist_bias
-XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB LATCH korbist_ota
-XCAP VDD VSS CP CN VGP VGN OP ON VPR RST RSTLO korbist_capnet
+XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB LATCH LSA LSB korbist_ota
+XCAP VDD VSS CP CN VGP VGN OP ON VPR VBP RST RSTLO QA QB korbist_capnet
 CLP OP 0 1p
 CLN ON 0 1p
 
@@ -28,6 +28,10 @@ RRST RST VDD 1k
 RRSTLO RSTLO 0 1k
 RTEST TEST 0 1k
 RTESTB TESTB VDD 1k
+RLSA LSA VDD 1k
+RLSB LSB 0 1k
+RQA QA VDD 1k
+RQB QB 0 1k
 
 * MIRROR PROBE
 * Stands for the limiter and clock generator taps and reads the unit current.

@@ -1,78 +1,33 @@
-.subckt korbist_capnet VDD VSS CP CN VGP VGN OUTP OUTN VPR RST RSTLO
+.subckt korbist_capnet VDD VSS CP CN VGP VGN OUTP OUTN VPR VBP RST RSTLO QA QB
 * Top plates (PLUS) sit on the virtual grounds, so each bottom plate and its substrate load hangs on a
 * driven node (CP, CN or an OTA output).
 
-* INPUT CAPACITOR P, 32 UNITS
-XCINP1 VGP CP cap_cmim w=18.26u l=18.26u $ 0.5 pF unit
-XCINP2 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP3 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP4 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP5 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP6 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP7 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP8 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP9 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP10 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP11 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP12 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP13 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP14 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP15 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP16 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP17 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP18 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP19 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP20 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP21 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP22 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP23 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP24 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP25 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP26 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP27 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP28 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP29 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP30 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP31 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP32 VGP CP cap_cmim w=18.26u l=18.26u
-
-* INPUT CAPACITOR N, 32 UNITS
-XCINN1 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN2 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN3 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN4 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN5 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN6 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN7 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN8 VGN CN cap_cmim w=18.26u l=18.26u
+* INPUT CAPACITORS, 65 UNITS PER SIDE
+* 65 against 2 units centres the gain on the settling loss, which is near 1.5 % at typical
+XCINP1 VGP CP korbist_cu8
+XCINP2 VGP CP korbist_cu8
+XCINP3 VGP CP korbist_cu8
+XCINP4 VGP CP korbist_cu8
+XCINP5 VGP CP korbist_cu8
+XCINP6 VGP CP korbist_cu8
+XCINP7 VGP CP korbist_cu8
+XCINP8 VGP CP korbist_cu8
+XCINP9 VGP CP cap_cmim w=18.26u l=18.26u $ 0.5 pF unit
+XCINN1 VGN CN korbist_cu8
+XCINN2 VGN CN korbist_cu8
+XCINN3 VGN CN korbist_cu8
+XCINN4 VGN CN korbist_cu8
+XCINN5 VGN CN korbist_cu8
+XCINN6 VGN CN korbist_cu8
+XCINN7 VGN CN korbist_cu8
+XCINN8 VGN CN korbist_cu8
 XCINN9 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN10 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN11 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN12 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN13 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN14 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN15 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN16 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN17 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN18 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN19 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN20 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN21 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN22 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN23 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN24 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN25 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN26 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN27 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN28 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN29 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN30 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN31 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN32 VGN CN cap_cmim w=18.26u l=18.26u
 
-* FEEDBACK CAPACITORS
-XCFP VGP OUTN cap_cmim w=18.26u l=18.26u $ same unit as Cin, gain 32 by ratio
-XCFN VGN OUTP cap_cmim w=18.26u l=18.26u
+* FEEDBACK CAPACITORS, 2 UNITS PER SIDE
+XCFP1 VGP OUTN cap_cmim w=18.26u l=18.26u
+XCFP2 VGP OUTN cap_cmim w=18.26u l=18.26u
+XCFN1 VGN OUTP cap_cmim w=18.26u l=18.26u
+XCFN2 VGN OUTP cap_cmim w=18.26u l=18.26u
 
 * PSEUDO-RESISTORS
 * Six minimum-width elements per side. At 125 C each P+ junction conducts like about 45 GOhm at zero
@@ -101,6 +56,37 @@ XMRSTN VGN RST OUTP VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMLOP OUTP RSTLO VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ overrides the 1 uA stage-2 load
 XMLON OUTN RSTLO VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
+* GATE-CURRENT SINKS
+* The input pair sources 30 to 200 pA into each virtual ground. Two equal sinks take it out, and
+* trade sides on every QA/QB edge (chopper edges, or OSC edges in test mode), so that their mismatch
+* becomes a square wave at the OTA output with no DC. The switches are minimum size: their charge goes
+* straight onto the virtual grounds.
+* The sinks are thick-oxide devices, because a thin-oxide NMOS of any size leaks nA at zero gate bias at
+* ff and 125 C, more than the gate current it has to match.
+XMSK1 K1 VSK VSS VSS sg13_hv_nmos w=1u l=10u ng=1 $ 4 pA at zero bias at ff_hot, 0.1 nA near 0.53 V at ss_cold
+XMSK2 K2 VSK VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMQ1P K1 QA VGP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQ2N K2 QA VGN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQ1N K1 QB VGN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQ2P K2 QB VGP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* SINK CM LOOP
+* Holds the virtual grounds' common mode at the OTA outputs' common mode, so that the pseudo-resistors
+* carry no common-mode current. The outputs are averaged by resistors, because a weak-inversion pair on
+* the two outputs would follow the lower one under the chopped swing. The difference current of the pair
+* feeds the diode XMSKD that the sinks mirror, so the loop crosses over near gm/Cin whatever the gate
+* current.
+XROA OUTP OCM VSS rhigh w=0.5u l=7350u b=0 $ 20 MOhm, a tenth of the ripple filter's load
+XROB OUTN OCM VSS rhigh w=0.5u l=7350u b=0
+XMGT GT VBP VDD VDD sg13_lv_pmos w=0.5u l=32u ng=1 $ about 8 nA
+XMGA1 GA VGP GT GT sg13_lv_pmos w=0.5u l=0.5u ng=1 $ small, its own gate current is CM
+XMGA2 GA VGN GT GT sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMGB1 VSK OCM GT GT sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMGB2 VSK OCM GT GT sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMGD GA GA VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XMGM VSK GA VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XMSKD VSK VSK VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+
 * WIRE LOADS
 XCPCP CP VSS cparasitic c=100f
 XCPCN CN VSS cparasitic c=100f
@@ -108,4 +94,18 @@ XCPVGP VGP VSS cparasitic c=100f
 XCPVGN VGN VSS cparasitic c=100f
 XCPOUTP OUTP VSS cparasitic c=50f
 XCPOUTN OUTN VSS cparasitic c=50f
+XCPVSK VSK VSS cparasitic c=20f
+XCPOCM OCM VSS cparasitic c=50f
 .ends korbist_capnet
+
+.subckt korbist_cu8 PLUS MINUS
+* eight 0.5 pF units of the input capacitor array
+XC1 PLUS MINUS cap_cmim w=18.26u l=18.26u
+XC2 PLUS MINUS cap_cmim w=18.26u l=18.26u
+XC3 PLUS MINUS cap_cmim w=18.26u l=18.26u
+XC4 PLUS MINUS cap_cmim w=18.26u l=18.26u
+XC5 PLUS MINUS cap_cmim w=18.26u l=18.26u
+XC6 PLUS MINUS cap_cmim w=18.26u l=18.26u
+XC7 PLUS MINUS cap_cmim w=18.26u l=18.26u
+XC8 PLUS MINUS cap_cmim w=18.26u l=18.26u
+.ends korbist_cu8

@@ -1,5 +1,5 @@
 .subckt korbist_clkgen VDD VSS CLK TEST PHASE HALF LIM VBP TESTB P1 P2 A1N A1P B1N B1P A2N A2P B2N B2P ISON ISOP
-+ SHN SHP SLN SLP RST RSTLO LATCH
++ SHN SHP SLN SLP RST RSTLO LATCH LSA LSB QA QB
 
 * SUPPLY LEVEL DETECTOR
 * The stack pulls DETHI down once VDD exceeds two NMOS gate drops at about 20 nA. Both NMOS sit near their
@@ -14,7 +14,9 @@ XMDETE DETOK DETHI DETMID VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
-* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 15 us later.
+* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 38 us later.
+* Stage 2 charges both virtual grounds (some 40 pF each) through the reset switches from zero at 25 mV/us,
+* so a shorter RST left their common mode 120 mV low, and only the gate current could raise it later.
 * A mode-edge pulse also empties the second ramp, so every reset in test mode lasts about 20 us: the OTA,
 * on a sixth of its tail there, needs that long to bring both virtual grounds to its own balance through
 * 17 pF per side, and a shorter reset leaves up to 6 mV stored, 0.19 V at the output (design notes).
@@ -25,7 +27,7 @@ XIRLO RSTLOREQ RAMPLO VDD VSS sg13g2_inv_1
 XMRLL RAMPLO LATCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRLOC; the OTA's latch detector restarts the reset
 XMRPI RAMPPOR VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCRP RAMPPOR VSS cap_cmim w=16.1u l=16.1u $ about 15 us
+XCRP RAMPPOR VSS cap_cmim w=25.5u l=25.5u $ about 38 us
 XMRPE RAMPPOR EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
 XIRP PORREQ RAMPPOR VDD VSS sg13g2_inv_1
 
@@ -159,6 +161,29 @@ XDSLN SLN SLNB VDD VSS sg13g2_inv_8
 XDSLP SLP SLPI VDD VSS sg13g2_buf_16
 XDISN ISON ISOON VDD VSS sg13g2_buf_8
 XDISP ISOP ISOON VDD VSS sg13g2_inv_8
+* SINK SWAP
+* The capacitor network's gate-current sinks trade sides on every chopper edge, and on every OSC edge in
+* test mode, where the chopper holds. Break before make, so the virtual grounds never touch.
+XQSRC SQ SOURCE LIM TEST VDD VSS sg13g2_mux2_1
+XQINV SQB SQ VDD VSS sg13g2_inv_1
+XQA QA SQB QBD VDD VSS sg13g2_nor2_1
+XQB QB SQ QAD VDD VSS sg13g2_nor2_1
+XQAD1 QAD1 QA VDD VSS sg13g2_buf_1
+XQAD QAD QAD1 VDD VSS sg13g2_buf_1
+XQBD1 QBD1 QB VDD VSS sg13g2_buf_1
+XQBD QBD QBD1 VDD VSS sg13g2_buf_1
+
+* LOAD SWAP
+* CLK divided by two swaps the OTA's stage-1 loads every second chopping period. Reset while TEST is
+* high, so the loads hold on LSA there.
+XLDIV LDQ LDQB CLK LDQB TESTB VDD VSS sg13g2_dfrbp_1
+XLA LSA LDQ LSBD VDD VSS sg13g2_nor2_1
+XLB LSB LDQB LSAD VDD VSS sg13g2_nor2_1
+XLAD1 LSAD1 LSA VDD VSS sg13g2_buf_1
+XLAD LSAD LSAD1 VDD VSS sg13g2_buf_1
+XLBD1 LSBD1 LSB VDD VSS sg13g2_buf_1
+XLBD LSBD LSBD1 VDD VSS sg13g2_buf_1
+
 * WIRE LOADS
 XCPA1N A1N VSS cparasitic c=30f
 XCPA1P A1P VSS cparasitic c=30f
@@ -178,4 +203,8 @@ XCPP1 P1 VSS cparasitic c=20f
 XCPP2 P2 VSS cparasitic c=20f
 XCPRST RST VSS cparasitic c=20f
 XCPRLO RSTLO VSS cparasitic c=20f
+XCPQA QA VSS cparasitic c=20f
+XCPQB QB VSS cparasitic c=20f
+XCPLSA LSA VSS cparasitic c=20f
+XCPLSB LSB VSS cparasitic c=20f
 .ends korbist_clkgen

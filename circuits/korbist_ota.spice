@@ -1,4 +1,4 @@
-.subckt korbist_ota VDD VSS INP INN OUTP OUTN VBP VOCM TEST TESTB LATCH
+.subckt korbist_ota VDD VSS INP INN OUTP OUTN VBP VOCM TEST TESTB LATCH LSA LSB
 
 * STAGE 1 TAIL, 3 UA
 * Test mode runs the stage on XMT1 alone, a sixth of the current, which slows the loop by about four with
@@ -13,16 +13,17 @@ XMT6 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
 XMTS TSW TEST VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * INPUT PAIR
-* Gate tunnelling flows from these gates into the virtual grounds, where only the pseudo-resistors can
-* carry it (0.4 pA at tt, 1.7 pA at ff_hot). The area is held near the minimum at the cost of 1/f noise.
-XMIP DP INP TAIL TAIL sg13_lv_pmos w=1u l=0.13u ng=1
-XMIN DN INN TAIL TAIL sg13_lv_pmos w=1u l=0.13u ng=1
+* 1600 um2 per device for the noise row. Wide and short, so the pair sits deep in weak inversion at the
+* lowest Vsg its current allows: the gate current into each virtual ground then stays at 30 to 200 pA at
+* every corner, and the capacitor network's sinks take it out.
+XMIP DP INP TAIL TAIL sg13_lv_pmos w=200u l=8u ng=20
+XMIN DN INN TAIL TAIL sg13_lv_pmos w=200u l=8u ng=20
 
 * CASCODES
 * Gates at VDD/6 leave the pair about VDD/6 and give the rest above AP to the cascode. With the gates on
 * VSS the cascodes sat near triode and stage 1 lost 10 dB when hot.
-XMKP AP VKC DP DP sg13_lv_pmos w=4u l=1u ng=1
-XMKN AN VKC DN DN sg13_lv_pmos w=4u l=1u ng=1
+XMKP AP VKC DP DP sg13_lv_pmos w=16u l=0.5u ng=1 $ wide, so the pair keeps 4 VT across it when hot
+XMKN AN VKC DN DN sg13_lv_pmos w=16u l=0.5u ng=1
 XRK1 VDD K1 VSS rhigh w=0.5u l=122u b=2 $ 1 MOhm units, 0.2 uA
 XRK2 K1 K2 VSS rhigh w=0.5u l=122u b=2
 XRK3 K2 K3 VSS rhigh w=0.5u l=122u b=2
@@ -33,10 +34,18 @@ XRK6 VKC VSS VSS rhigh w=0.5u l=122u b=2
 * STAGE 1 LOADS
 * Self-cascoded: the narrow lower device runs near triode under a wide upper one, which raises the output
 * resistance within the low drain voltage that AP leaves. The CMFB diode is built the same way.
-XMLPT AP VCF LP VSS sg13_lv_nmos w=10.8u l=4u ng=1
-XMLPB LP VCF VSS VSS sg13_lv_nmos w=1.35u l=4u ng=1 $ 1.5 uA against 0.54 uA in the diode
-XMLNT AN VCF LN VSS sg13_lv_nmos w=10.8u l=4u ng=1
-XMLNB LN VCF VSS VSS sg13_lv_nmos w=1.35u l=4u ng=1
+XMLAT LDA VCF LA VSS sg13_lv_nmos w=10.8u l=4u ng=1
+XMLAB LA VCF VSS VSS sg13_lv_nmos w=2.7u l=8u ng=1 $ 1.5 uA against 0.54 uA in the diode; 22 um2 for 1/f noise
+XMLBT LDB VCF LB VSS sg13_lv_nmos w=10.8u l=4u ng=1
+XMLBB LB VCF VSS VSS sg13_lv_nmos w=2.7u l=8u ng=1
+
+* LOAD SWAP
+* The loads trade sides every second chopping period (LSA, LSB), because their mismatch sets how the
+* tail splits and the pair's gate current follows that split. Held on LSA in test mode.
+XMSAP LDA LSA AP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSAN LDB LSA AN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSBP LDB LSB AP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSBN LDA LSB AN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * STAGE 2, 1 UA PER SIDE
 XMOPT OUTP AP SP VSS sg13_lv_nmos w=12u l=1u ng=1 $ self-cascode, as the loads
@@ -60,8 +69,9 @@ XMCP ZP AP ZP ZP sg13_lv_pmos w=5u l=5u ng=1
 XMCN ZN AN ZN ZN sg13_lv_pmos w=5u l=5u ng=1
 
 * CMFB
-* The pairs are degenerated to cut their gm by about four. The common-mode loop has no 1/34 feedback
-* factor, so an undegenerated CMFB would cross over above the second pole.
+* The pairs are degenerated to cut their gm by about eight. The common-mode loop has no 1/38 feedback
+* factor, so an undegenerated CMFB would cross over above the second pole, and the large stage-1
+* loads slow the pole at VCF (2 MOhm; with 1 MOhm the output common mode rang at 60 kHz after a step).
 XMTA1 SA1 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ 0.25 uA
 XMTA2 SA2 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMTB1 SB1 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
@@ -70,10 +80,10 @@ XMCA1 VCF OUTP SA1 SA1 sg13_lv_pmos w=1u l=2u ng=1
 XMCA2 CMS VOCM SA2 SA2 sg13_lv_pmos w=1u l=2u ng=1
 XMCB1 VCF OUTN SB1 SB1 sg13_lv_pmos w=1u l=2u ng=1
 XMCB2 CMS VOCM SB2 SB2 sg13_lv_pmos w=1u l=2u ng=1
-XRDA SA1 SA2 VSS rhigh w=0.5u l=368u b=0 $ 1 MOhm
-XRDB SB1 SB2 VSS rhigh w=0.5u l=368u b=0
-XMDCT VCF VCF LC VSS sg13_lv_nmos w=4u l=4u ng=1
-XMDCB LC VCF VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XRDA SA1 SA2 VSS rhigh w=0.5u l=736u b=0 $ 2 MOhm
+XRDB SB1 SB2 VSS rhigh w=0.5u l=736u b=0
+XMDCT VCF VCF LC VSS sg13_lv_nmos w=4.67u l=4u ng=1
+XMDCB LC VCF VSS VSS sg13_lv_nmos w=1.1u l=8u ng=1 $ the loads' length; set for the output common mode at tt
 
 * LATCH DETECTOR
 * The VOCM sides of both CMFB pairs return through XMLS. With the outputs at their common mode they
@@ -96,8 +106,8 @@ XILAT LATCH LATN VDD VSS sg13g2_inv_1
 * The added diode follows the tail down to a sixth, so the CMFB keeps its normal share and the output
 * common mode stays within 30 mV of its normal-mode level. It is 4.5 units, not 5, because the loads run
 * at a lower current density there. The CMFB gain is low, so each unit moves the common mode by 0.1 V.
-XMDTT VCF VCF LT VSS sg13_lv_nmos w=18u l=4u ng=1
-XMDTB LT VCF ST VSS sg13_lv_nmos w=2.25u l=4u ng=1
+XMDTT VCF VCF LT VSS sg13_lv_nmos w=21u l=4u ng=1
+XMDTB LT VCF ST VSS sg13_lv_nmos w=4.15u l=8u ng=1
 XMDTS ST TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * WIRE LOADS

@@ -22,6 +22,56 @@ rows that are still missed.
   of 1024 tester cycles closed about 5% early in a first co-simulation of the counter alone. Fix: both
   thresholds at VDD/2 in the system bench.
 
+## Input stage
+
+The input stage was rebuilt for the noise row. The pair is 200u/8u per device (1600 um2), Cin is 65
+units and Cf 2 units per side, the gate current leaves each virtual ground through a thick-oxide sink
+that a common-mode loop sets, the sinks trade sides on every QA/QB edge, and the stage-1 loads trade
+sides every second chopping period. Noise bench, schematic, this session: 58.5 nV/rtHz at tt, 54.3 at
+ss_cold, 67.4 at ff_hot and 70.1 at ss_hot, against 1460 to 2254 in the first cut.
+
+- **Gate current against pair shape.** A single-device sweep (1.5 uA, gate at VDD/3, scratch decks on
+  the kit's corner files) gave 17 to 33 nV/rtHz at 5 kHz for 1200 to 1600 um2 whatever the shape, but
+  a gate current from -1.35 nA to +200 pA: wide short devices (600u/2.5u) sit at Vsg = 0.1 V at ff_hot
+  and their drain overlap then draws current out of the gate. 200u/8u keeps the current flowing into
+  the virtual ground at every corner (30 to 550 pA) as long as the drain sits 0.1 to 0.2 V above the
+  gate, which the cascodes hold.
+- **Thin-oxide sinks leak at ff_hot.** A 1u/4u lv NMOS sink carried 16 nA at zero gate bias at ff and
+  125 C, and a 0.15u/20u stack still 2 nA, above the gate current it must match; the common-mode loop
+  then held the virtual grounds 60 mV below the outputs. Fix: sg13_hv_nmos sinks and diode, 4 pA at zero
+  bias at ff_hot and 0.1 nA near 0.53 V at ss_cold.
+- **Common-mode sense on the outputs.** A weak-inversion pair with its gates on the two outputs follows
+  the lower one under the chopped +-160 mV swing (the sum of two exponentials), so the loop would have
+  held the virtual grounds up to 130 mV low. Fix: two 20 MOhm rhigh resistors average the outputs.
+- **Cascode noise with the pair in triode.** With the pair at low Vsg its drain sat 88 mV below its
+  source at ss_hot (4 VT is 137 mV there), and the cascodes' noise reached the output: 133 nV/rtHz at
+  ss_hot. Fix: 16u/0.5u cascodes, which lower the drains by some 90 mV, and stage-1 loads of 22 um2
+  (2.7u/8u) for their 1/f noise: 70 nV/rtHz at ss_hot.
+- **Common-mode ringing after a step.** Loads of 49 um2 (4.05u/12u) doubled the gate capacitance on
+  VCF, and the output common mode rang at 40 to 60 kHz, growing, after the 10 mV step of the highpass
+  bench (tt, 125 C). Fix: loads of 22 um2 and the CMFB degeneration raised from 1 to 2 MOhm. The CMFB
+  gain is now low, so the diode's width sets the output common mode at 650 mV per um (loop bench, tt):
+  1.1u gives -1 mV at tt, +58 mV at ss_cold and -51 mV at ff_hot, and the test-mode diode of 4.15u gives
+  0, -44 and +42 mV.
+- **Reset too short for Cin = 32 pF.** Stage 2 charges both virtual grounds through the reset switches
+  from zero at about 25 mV/us, and the 15 us RST ended with their common mode 120 mV low (channel bench
+  at tt, this session); after the reset only the gate current can raise it, at a few mV per ms, and the
+  channel at ss_hot read a gain of 26.7. Fix: RST lasts about 38 us after RSTLO, and the common mode
+  then sits 3 mV below the outputs' (scratch run of the channel deck at tt).
+- **Static benches without an operating point.** The noise bench's operating point came only from
+  ngspice's transient fallback, and with the new stage that left the virtual grounds 90 mV high and the
+  sinks at 10 nA, 50 times the gate current, so the sinks' noise read 64 nV/rtHz each. Newton did not
+  converge through the pseudo-resistor chains with any of itl1, gminsteps, srcsteps, gmin or nodesets.
+  A bisection on a common-mode offset between the virtual grounds and the outputs, to find where the
+  sink loop balances, failed near the balance, because it runs the sink loop's amplifier open loop.
+  Fix: in the noise, loop and highpass benches two inductors (1e12 or 1e15 H) join each virtual ground
+  to its output at DC, as the reset switches do, which is the state that a reset leaves; nodesets start
+  Newton there, and rshunt (1e12 in noise and loop, 1e13 in highpass) regularises the floating wells of
+  the chains. The TG on-resistance sweep moved to a bench of its own (tg), because its op failed the
+  noise bench's at ss_cold. In that state the sinks carry only what their loop gives at zero error, so
+  the noise figure leaves out their own shot noise at the gate current; runs/noise_sweep.txt prints the
+  term (at most about 14 nV/rtHz at ff_hot, 1.5 nV/rtHz in quadrature on the total).
+
 ## Bias
 
 - **Pseudo-resistor too low at 125 C.** A 0.3 um wide element's junction conducts like about 20 GOhm
