@@ -25,9 +25,4 @@ XMOPP FP ISOP OUTP VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMONN FN ISON OUTN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMONP FN ISOP OUTN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
-* WIRE LOADS
-XCPDP DP VSS cparasitic c=30f
-XCPDN DN VSS cparasitic c=30f
-XCPFP FP VSS cparasitic c=150f
-XCPFN FN VSS cparasitic c=150f
 .ends korbist_chopper_out
