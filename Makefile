@@ -21,7 +21,7 @@ $(COUNTER): rtl/korbist_counter.sv
 KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
-DRAWN := korbist_chopper_out
+DRAWN := korbist_chopper_in korbist_chopper_out
 
 # Magic loads a stale .mag of the same name in place of a new cell, so the folder starts empty, and it
 # exits 0 after a Tcl error, so its log is read.

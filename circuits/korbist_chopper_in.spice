@@ -33,7 +33,4 @@ XMA2P INA A2P CN VDD sg13_lv_pmos w=160u l=0.13u ng=32
 XMB2N INB B2N CP VSS sg13_lv_nmos w=80u l=0.13u ng=16
 XMB2P INB B2P CP VDD sg13_lv_pmos w=160u l=0.13u ng=32
 
-* WIRE LOADS
-XCPA INA VSS cparasitic c=60f
-XCPB INB VSS cparasitic c=60f
 .ends korbist_chopper_in

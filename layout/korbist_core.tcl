@@ -82,8 +82,10 @@ proc drop {inst side dy} {
 proc gate {inst y} {
     global dev
     dict with dev($inst) {
-        vwire metal2 $cx [expr {$cy + $w / 2.0 + 0.2}] $y
-        via via2 $cx $y
+        # on a finger's gate stub, not between two of them
+        set x [expr {$cx + ($nf % 2 ? 0.0 : 0.255)}]
+        vwire metal2 $x [expr {$cy + $w / 2.0 + 0.2}] $y
+        via via2 $x $y
     }
 }
 
@@ -154,6 +156,125 @@ proc centroid_pair {prefix kind cx cy w nf pitch {units 2}} {
 proc interdigitated_pair {prefix kind cx cy w nf pitch {units 2}} {
     return [unit_row $prefix $kind [concat D [lrepeat $units A B] D] $cx $cy $w $nf $pitch]
 }
+
+# KORBIST_CHOPPER_IN
+# Five TG rows, side A (INA) left of x = 0 and side B its mirror image, NMOS next to the axis. Each
+# row's INA or INB strips lie on a bar 1 um above its centre and the other terminal 1 um below.
+load korbist_chopper_in -quiet
+
+proc tg_row {prefix y mirror} {
+    set nx [expr {-8.1 * $mirror}]
+    set px [expr {-23.5 * $mirror}]
+    mos ${prefix}N nmos $nx $y 5 16
+    mos ${prefix}P pmos $px $y 5 32
+    foreach inst [list ${prefix}N ${prefix}P] {
+        drop $inst 0 1.0
+        drop $inst 1 -1.0
+    }
+    gate ${prefix}N [expr {$y + 3.89}]
+    gate ${prefix}P [expr {$y + 4.69}]
+}
+
+# Crossover between an upper and a lower row: X joins upper left to lower right on Metal4, Y joins
+# lower left to upper right on Metal5, with equal lengths.
+proc crossover {upper lower} {
+    set middle [expr {($upper + $lower) / 2.0 - 1.0}]
+    set upper [expr {$upper - 1.0}]
+    set lower [expr {$lower - 1.0}]
+    via via3 -1.0 $upper
+    vwire metal4 -1.0 $upper $middle 0.3
+    hwire metal4 $middle -1.0 1.0 0.3
+    vwire metal4 1.0 $middle $lower 0.3
+    via via3 1.0 $lower
+    foreach {x y} [list -2.0 $lower 2.0 $upper] {
+        via via3 $x $y
+        via via4 $x $y
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    vwire metal5 -2.0 $lower $middle 0.3
+    hwire metal5 $middle -2.0 2.0 0.3
+    vwire metal5 2.0 $middle $upper 0.3
+}
+
+set rows {ISO 0 SH -11 SL -22 CH1 -33 CH2 -44}
+foreach {row y} $rows {
+    tg_row XM${row}A $y 1
+    tg_row XM${row}B $y -1
+    # INA and INB bars to their spines
+    hwire metal3 [expr {$y + 1.0}] -33.5 -3.87 0.2
+    hwire metal3 [expr {$y + 1.0}] 3.87 33.5 0.2
+    via via3 -33.5 [expr {$y + 1.0}]
+    via via3 33.5 [expr {$y + 1.0}]
+}
+vwire metal4 -33.5 -43.0 1.0 0.6
+vwire metal4 33.5 -43.0 1.0 0.6
+
+# Outer terminals; the input pins end at the outer edge, the crossed nets run into the axis channel
+foreach {row y inner} {ISO 0 -31.0 SH -11 -1.0 SL -22 -2.0 CH1 -33 -1.0 CH2 -44 -2.0} {
+    set y [expr {$y - 1.0}]
+    if {$row eq "ISO"} {
+        hwire metal3 $y -35.0 -3.87 0.2
+        hwire metal3 $y 3.87 35.0 0.2
+    } else {
+        hwire metal3 $y -32.33 [expr {$inner + 0.15}] 0.2
+        hwire metal3 $y [expr {3.0 + $inner - 0.15}] 32.33 0.2
+    }
+}
+crossover -11 -22
+crossover -33 -44
+
+# Gate buses; the isolation and stimulus gates are shared by both sides
+foreach {row y} {ISO 0 SH -11 SL -22} {
+    hwire metal3 [expr {$y + 3.89}] -8.25 8.25
+    hwire metal3 [expr {$y + 4.69}] -23.65 23.65
+}
+foreach {row y} {CH1 -33 CH2 -44} {
+    foreach mirror {1 -1} {
+        hwire metal3 [expr {$y + 3.89}] [expr {-8.25 * $mirror}] [expr {-4.0 * $mirror}]
+        hwire metal3 [expr {$y + 4.69}] [expr {-23.65 * $mirror}] [expr {-19.0 * $mirror}]
+    }
+}
+
+# VSS spines on the NMOS rings, VDD spines on the PMOS rings, joined below the last row
+set bottom -49.0
+rect metal1 -3.59 $bottom -3.0 3.2
+rect metal1 3.0 $bottom 3.59 3.2
+rect metal1 -3.59 [expr {$bottom - 0.6}] 3.59 $bottom
+rect metal1 -32.6 [expr {$bottom - 1.0}] -32.09 3.2
+rect metal1 32.09 [expr {$bottom - 1.0}] 32.6 3.2
+foreach x {-32.35 32.35} {via via1 $x [expr {$bottom - 1.6}] 0.3}
+rect metal1 -32.6 [expr {$bottom - 1.85}] -32.09 [expr {$bottom - 1.0}]
+rect metal1 32.09 [expr {$bottom - 1.85}] 32.6 [expr {$bottom - 1.0}]
+hwire metal2 [expr {$bottom - 1.6}] -32.55 32.55 0.5
+
+# Ports
+pin INP metal3 -34.5 -1.0
+pin INN metal3 34.5 -1.0
+pin STHI metal3 -10.0 -12.0
+pin STLO metal3 -10.0 -23.0
+pin CP metal3 -10.0 -34.0
+pin CN metal3 -10.0 -45.0
+pin ISON metal3 0 3.89
+pin ISOP metal3 0 4.69
+pin SHN metal3 0 -7.11
+pin SHP metal3 0 -6.31
+pin SLN metal3 0 -18.11
+pin SLP metal3 0 -17.31
+pin A1N metal3 -6.0 -29.11
+pin A1P metal3 -21.0 -28.31
+pin B1N metal3 6.0 -29.11
+pin B1P metal3 21.0 -28.31
+pin A2N metal3 -6.0 -40.11
+pin A2P metal3 -21.0 -39.31
+pin B2N metal3 6.0 -40.11
+pin B2P metal3 21.0 -39.31
+pin VSS metal1 0 [expr {$bottom - 0.3}]
+pin VDD metal2 0 [expr {$bottom - 1.6}]
+
+select top cell
+expand
+save korbist_chopper_in
+gds write korbist_chopper_in.gds
 
 # KORBIST_CHOPPER_OUT
 # The P half is drawn left of x = 0 and the N half is its mirror image. Rows from the bottom: the
