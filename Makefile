@@ -32,6 +32,10 @@ layout:
 	! grep -B2 '^Error' $(LAYOUT_DIR)/magic.log
 	$(PYTHON_KLAYOUT) layout/finish.py $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
 
+# LU.b and the wide-metal spacing, which the kit's deck leaves out of its run here
+rules: layout
+	$(PYTHON_KLAYOUT) layout/rules.py $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+
 # PYTHON
 # A venv of its own with the packages of requirements.txt, made on first use. The stamp file stands for
 # the installed packages: the venv's python is a symlink, and touching it would touch the interpreter.
