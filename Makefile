@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 COUNTER := build/rtl/korbist_counter.vvp
 
-.PHONY: all rtl venv test signoff mismatch layout rules $(BENCHES)
+.PHONY: all rtl venv test signoff mismatch layout rules picture $(BENCHES)
 
 all: rtl test
 
@@ -31,6 +31,10 @@ layout:
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(KIT_MAGICRC) layout/korbist_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1
 	! grep -B2 '^Error' $(LAYOUT_DIR)/magic.log
 	$(PYTHON_KLAYOUT) layout/finish.py $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+
+# The committed picture of the drawn cells
+picture: layout
+	$(PYTHON_KLAYOUT) layout/picture.py doc/korbist_core_layout.png $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
 
 # LU.b and the wide-metal spacing, which the kit's deck leaves out of its run here
 rules: layout

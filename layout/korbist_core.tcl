@@ -1,4 +1,3 @@
-# Run by make layout from the project's root: magic -dnull -noconsole -rcfile <kit magicrc> layout/korbist_core.tcl
 cd $::env(LAYOUT_DIR)
 drc off
 locking disable
@@ -149,9 +148,8 @@ proc unit_row {prefix kind pattern cx cy w nf pitch} {
     return $placed
 }
 proc centroid_pair {prefix kind cx cy w nf pitch {units 2}} {
-    set half [lrepeat $units A B]
-    set pattern [concat D [lrange [concat $half] 0 end] [lreverse [lrange [concat $half] 0 end]] D]
-    return [unit_row $prefix $kind $pattern $cx $cy $w $nf $pitch]
+    set half [lrepeat [expr {$units / 2}] A B]
+    return [unit_row $prefix $kind [concat D $half [lreverse $half] D] $cx $cy $w $nf $pitch]
 }
 proc interdigitated_pair {prefix kind cx cy w nf pitch {units 2}} {
     return [unit_row $prefix $kind [concat D [lrepeat $units A B] D] $cx $cy $w $nf $pitch]
