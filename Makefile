@@ -65,7 +65,7 @@ $(BENCHES): rtl
 # Every configuration in signoff/, one after the other; the locked limits files are only included.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl
+signoff: rtl layout
 	mkdir -p build
 	[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/" >&2; exit 1; }
 	status=0; \
