@@ -100,7 +100,6 @@ proc tie {inst y} {
 
 # rhigh segments in series, joined on Metal2 at alternate ends; the chain starts and ends at the bottom
 proc resistor_chain {prefix xs cy w l} {
-    global dev
     set k 0
     foreach x $xs {
         box 0 0 0 0
@@ -332,7 +331,7 @@ foreach inst {XMOPP XMONP} {tie $inst -6.7}
 
 # Rf, 2 MOhm per side as six rhigh segments of 122.5 um; DP enters at the outer segment, FP leaves the inner one
 set xs {-10 -12.5 -15 -17.5 -20 -22.5}
-lassign [resistor_chain XRFP [lreverse $xs] 74.24 0.5 122.5] rend rbot rtop
+lassign [resistor_chain XRFP [lreverse $xs] 74.24 0.5 122.5] rend rbot
 resistor_chain XRFN [lreverse [mirrored $xs]] 74.24 0.5 122.5
 foreach side {-1 1} {
     set outer [expr {22.5 * $side}]
@@ -354,7 +353,6 @@ capacitor XCRF1 -93 $ycap $side
 capacitor XCRF2 -31 $ycap $side
 capacitor XCRF3 31 $ycap $side
 capacitor XCRF4 93 $ycap $side
-set half [expr {$side / 2.0 + 0.6}]
 # FP: TopMetal1 bus above the array
 hwire metal6 215 -95 95 4
 foreach x {-93 93} {vwire metal6 $x [expr {$ycap + 20}] 215 4}
