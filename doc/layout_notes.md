@@ -75,3 +75,12 @@ case for either rule, so `layout/rules.py` measures both on the flat GDS:
 
 It exits 1 on a violation and 2 on a missing or unreadable file. `tests/test_rules.py` draws small
 cases at test time (`tests/cases/make_cases.py`) that break each rule, and one that passes.
+
+## Extracted channel
+
+`signoff sim signoff/korbist_core.toml core_gain --corner tt` gave 31.634 V/V with korbist_chopper_out
+extracted and the other two cells as schematics. With both choppers extracted the transient stopped
+at 620 us, a chopper edge, with "timestep too small" at the bridge node bp. The cause is not analysed
+yet. The extracted input chopper adds about 0.35 pF to INA and INB and many small coupling
+capacitors to the clock lines, and the first suspect is the step that these put on the bridge node at
+each edge.
