@@ -1,6 +1,6 @@
 CORNER ?= tt
 CONFIG := signoff/korbist.toml
-BENCHES := channel channel_slow offset noise tg loop startup highpass testmode system cmrr faults
+BENCHES := channel channel_slow offset noise tg dmdrop loop startup highpass testmode system cmrr faults
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 COUNTER := build/rtl/korbist_counter.vvp
@@ -86,5 +86,5 @@ mismatch: rtl
 # NOISE SWEEP
 # Input-pair gate area against noise at ss_cold, tt and ff_hot; writes runs/noise_sweep.txt and
 # doc/noise_area.png.
-noise_sweep: $(VENV_STAMP)
+noise_sweep: $(VENV_STAMP) layout
 	$(PYTHON) benches/noise_sweep.py

@@ -49,13 +49,17 @@ meas tran vneg avg vout from=1.2m to=1.4m
 meas tran pavg avg pwr from=0.5m to=0.7m
 let vgcm = (v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vocm)
 meas tran vgerr avg vgcm from=0.5m to=0.7m
+let vgout = (v(xdut.vgp) + v(xdut.vgn) - v(xdut.op) - v(xdut.on)) / 2
+meas tran vgouterr avg vgout from=0.5m to=0.7m
 let gain = (vpos - vneg) / 20m
 let out_pos_err_pct = abs(vpos - 0.32) / 0.32 * 100
 let power_uw = pavg * 1e6
 let vg_cm_err_mv = vgerr * 1e3
+let vg_out_cm_mv = vgouterr * 1e3
 echo "gain = $&gain"
 echo "out_pos_err_pct = $&out_pos_err_pct"
 echo "power_uw = $&power_uw"
 echo "vg_cm_err_mv = $&vg_cm_err_mv"
+echo "vg_out_cm_mv = $&vg_out_cm_mv"
 .endc
 .end

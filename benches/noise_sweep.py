@@ -1,7 +1,8 @@
 """Input-pair gate area against noise at 5 kHz, from the noise bench at three corners.
 
-Each area runs in a copy of the project under build/noise_sweep/, whose OTA has the pair resized (fixed
-length, fingers of 10 um), through `signoff sim`. Writes runs/noise_sweep.txt and doc/noise_area.png.
+Each area runs in a copy of the project under build/noise_sweep/ (circuits, benches, configuration and
+the drawn choppers), whose OTA has the pair resized (fixed length, fingers of 10 um), through
+`signoff sim`. Writes runs/noise_sweep.txt and doc/noise_area.png.
 """
 import math
 import re
@@ -27,7 +28,7 @@ def resized_copy(width_um):
     target = WORK / f"w{width_um}"
     if target.exists():
         shutil.rmtree(target)
-    for folder in ("circuits", "benches", "signoff"):
+    for folder in ("circuits", "benches", "signoff", "build/layout"):
         shutil.copytree(ROOT / folder, target / folder)
     ota = target / "circuits" / "korbist_ota.spice"
     text, count = PAIR.subn(

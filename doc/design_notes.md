@@ -30,6 +30,10 @@ that a common-mode loop sets, the sinks trade sides on every QA/QB edge, and the
 sides every second chopping period. Noise bench, schematic, this session: 58.5 nV/rtHz at tt, 54.3 at
 ss_cold, 67.4 at ff_hot and 70.1 at ss_hot, against 1460 to 2254 in the first cut.
 
+- **Pair area.** make noise_sweep (runs/noise_sweep.txt, doc/noise_area.png) gives 54 to 67 nV/rtHz
+  from 1200 to 2400 um2 per device over ss_cold, tt and ff_hot, with the minimum near 1600 um2: beyond
+  it the gate current's shot noise and the gate capacitance in the noise gain outweigh the pair's 1/f
+  noise at ff_hot (74.6 nV/rtHz at 3200 um2). The pair stays at 1600 um2.
 - **Gate current against pair shape.** A single-device sweep (1.5 uA, gate at VDD/3, scratch decks on
   the kit's corner files) gave 17 to 33 nV/rtHz at 5 kHz for 1200 to 1600 um2 whatever the shape, but
   a gate current from -1.35 nA to +200 pA: wide short devices (600u/2.5u) sit at Vsg = 0.1 V at ff_hot
@@ -69,8 +73,9 @@ ss_cold, 67.4 at ff_hot and 70.1 at ss_hot, against 1460 to 2254 in the first cu
   Newton there, and rshunt (1e12 in noise and loop, 1e13 in highpass) regularises the floating wells of
   the chains. The TG on-resistance sweep moved to a bench of its own (tg), because its op failed the
   noise bench's at ss_cold. In that state the sinks carry only what their loop gives at zero error, so
-  the noise figure leaves out their own shot noise at the gate current; runs/noise_sweep.txt prints the
-  term (at most about 14 nV/rtHz at ff_hot, 1.5 nV/rtHz in quadrature on the total).
+  the noise figure leaves out their own shot noise at the gate current. runs/noise_sweep.txt prints the
+  term as an upper bound (Cin + Cf only): 17.2 nV/rtHz at ff_hot for the 1600 um2 pair, which raises
+  67.4 to 69.6 nV/rtHz in quadrature.
 
 ## Bias
 
