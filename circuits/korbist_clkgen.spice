@@ -133,13 +133,17 @@ XDB2P B2P B2PI VDD VSS sg13g2_inv_8
 XDTB TESTB TEST VDD VSS sg13g2_inv_4
 
 * ISOLATION AND STIMULUS SELECT
-* Each of the three switch groups closes only after the other two have been open for a few ns, set by
-* the weak pull-up of the delay nodes. A group that opens blocks the others at once.
+* The isolation group closes only after both stimulus groups have been open for a few ns, and either
+* stimulus group only after the isolation group has, set by the weak pull-up of the delay nodes. The two
+* stimulus groups switch together, so that at every tap and chopper input one TG turns on while another
+* turns off and their channel charges cancel. With a gap between them each LIM edge kicked the ladder
+* taps by up to 140 mV and the virtual grounds by 70 mV in common mode (PMOS half, ff_hot), and the
+* limiter fired twice.
 XQSH SHREQB LIM TEST VDD VSS sg13g2_nand2b_1
 XQSL SLREQB TEST LIM VDD VSS sg13g2_nand2_1
 XSISO ISOON TEST SHOND SLOND VDD VSS sg13g2_nor3_1
-XSSH SHON SHREQB ISOOND SLOND VDD VSS sg13g2_nor3_1
-XSSL SLON SLREQB ISOOND SHOND VDD VSS sg13g2_nor3_1
+XSSH SHON SHREQB ISOOND VDD VSS sg13g2_nor2_1
+XSSL SLON SLREQB ISOOND VDD VSS sg13g2_nor2_1
 XMIDS ISOR ISOON VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ weak pull-up, a few ns of delay
 XMIDN ISOR ISOON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIID ISOOND ISOR VDD VSS sg13g2_inv_1
