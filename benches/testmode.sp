@@ -85,7 +85,8 @@ echo "f_w10_khz = $&f_w10_khz"
 echo "f_w11_khz = $&f_w11_khz"
 
 * PHASE FIGURES
-* Each phase reads the lower of its two TG halves.
+* Each phase reads the lower of its two TG halves, for the oscillation rows. The spread rows take every
+* window, so that a half that runs at twice the frequency of the others shows as a high figure.
 let f_ph1_khz = f_w00_khz
 if f_w01_khz < f_ph1_khz
   let f_ph1_khz = f_w01_khz
@@ -96,8 +97,10 @@ if f_w11_khz < f_ph2_khz
 end
 echo "f_ph1_khz = $&f_ph1_khz"
 echo "f_ph2_khz = $&f_ph2_khz"
-echo "f_khz = $&f_ph1_khz"
-echo "f_khz = $&f_ph2_khz"
+echo "f_khz = $&f_w00_khz"
+echo "f_khz = $&f_w01_khz"
+echo "f_khz = $&f_w10_khz"
+echo "f_khz = $&f_w11_khz"
 
 * STIMULUS LAG
 * From the limiter edge to the sign change of the chopped stimulus at the Cin plates, worst window
