@@ -15,6 +15,10 @@ XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
 * Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 15 us later.
+* Each ramp inverter lifts its own ramp to VDD through a weak PMOS once it has switched. Without this
+* snap the 16 nA ramps crossed the inverter thresholds at about 50 mV/us, the reset logic and every
+* chopper gate sat in their linear region at the release, and the channel run at ss_hot stopped there
+* with "timestep too small". The clear devices overpower the snap by far.
 * A mode-edge pulse also empties the second ramp, so every reset in test mode lasts about 20 us: the OTA,
 * on a sixth of its tail there, needs that long to bring both virtual grounds to its own balance through
 * 17 pF per side, and a shorter reset leaves up to 6 mV stored, 0.19 V at the output (design notes).
@@ -22,12 +26,14 @@ XMRLOI RAMPLO VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRLOC RAMPLO SUPLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum length leaks least here (halo implant)
 XCRLO RAMPLO VSS cap_cmim w=18.26u l=18.26u
 XIRLO RSTLOREQ RAMPLO VDD VSS sg13g2_inv_1
+XMRLS RAMPLO RSTLOREQ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ snap, a few uA
 XMRLL RAMPLO LATCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRLOC; the OTA's latch detector restarts the reset
 XMRPI RAMPPOR VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCRP RAMPPOR VSS cap_cmim w=16.1u l=16.1u $ about 15 us
 XMRPE RAMPPOR EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
 XIRP PORREQ RAMPPOR VDD VSS sg13g2_inv_1
+XMRPS RAMPPOR PORREQ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ snap
 
 * MODE EDGE DETECT
 * Each input and its complement pass through slow inverters, and a series NMOS pair per edge direction
@@ -63,6 +69,7 @@ XMHF2 HALFFALL HALFLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMREI RAMPEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u $ about 4.5 us; small, so that the edge pair empties it within its 10 to 40 ns
 XIRE EDGEREQ RAMPEDGE VDD VSS sg13g2_inv_1
+XMRES RAMPEDGE EDGEREQ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ snap; the edge pairs still empty the ramp within their 10 ns
 
 * RESET COMBINE
 XRN RUN PORREQ EDGEREQ VDD VSS sg13g2_nor2_1
