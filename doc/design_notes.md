@@ -172,8 +172,28 @@ rows that are still missed.
 - **Channel runs stopped at reset release.** With the latch detector in, the channel bench at tt stopped
   at 37 us ("timestep too small, trouble with node bp") with a 200 ns largest step and ran through with
   100 ns (channel bench at tt, this session). Fix: 100 ns in the channel, offset and cmrr decks. The
-  same failure still stops some runs at other corners (channel at ss_hot at 34.8 us, testmode at ss_cold
-  at 113.5 us, channel_slow near 8.7 ms; sign-off run of 2026-12-25); those rows are open.
+  same failure still stopped some runs at other corners (channel at ss_hot at 34.8 us, testmode at ss_cold
+  at 113.5 us, channel_slow near 8.7 ms; sign-off run of 2026-12-25). The first two were circuit causes,
+  mended in the clock generator and the limiter (see there); channel_slow is still open (next note).
+- **Options tried on the channel run at ss_hot.** Before the cause was found, scratch copies of the
+  channel deck at ss_hot showed how the options move the stop: KLU with a 1e-17 C charge tolerance
+  stopped at 34.8 us, the default solver with 1e-17 C at 34.8 us, KLU with 1e-14 C at 620 us (a CLK
+  edge), and the default solver with 1e-14 C ran through (gain 31.33). The same change made the testmode
+  run at ss_cold stop earlier, at 63.8 us instead of 113.5 us, so the options were left as they are and
+  the circuit was mended instead.
+- **Slow-ramp run at ss_cold still stops (row gain_slow_ramp, open).** With the ramp snap in, the
+  channel_slow bench at ss_cold stopped at 9.006 ms instead of 8.6 ms (scratch copy with the reset and
+  latch-detector nodes saved, `--corner ss_cold`). From 8.7 ms on, at 0.94 to 0.97 V, the channel cycles
+  every 40 us: RSTLO pulls both outputs to VSS, and once it lets go they rise to 0.43 to 0.67 V while the
+  virtual grounds stay near 0.45 V, LATCH rises and RSTLO starts again. RST stays high all the while, yet
+  the reset switches (NMOS 0.15u/0.5u, gate at VDD, source near 0.45 V) have about 0.5 V of gate drive,
+  below their threshold at ss and -40 C, so they no longer tie the virtual grounds to the outputs. The
+  run stops during one of the LATCH edges, where LATN (0.5 pF, about 0.2 uA) crosses its inverter's
+  threshold slowly, the same pattern as the power-on ramps. Not mended here, because both the reset
+  switches and the latch detector belong to the OTA and capacitor network that are being redesigned.
+- **Spread rows blind to one TG half.** The testmode bench gave the spread rows the lower window of each
+  phase, so a half that oscillated at twice the frequency (as the PMOS half did at ff_hot, see Clock
+  generator) passed. Fix: `f_khz` carries all four windows.
 
 ## Clock generator
 
@@ -201,12 +221,57 @@ rows that are still missed.
   of 1e-17 C (`chgtol`) cured that one; later runs still stopped at some CLK breakpoints and not at
   others, and moving the edge by 0.37 us or halving the largest step avoided it.
 
+- **Common-mode kick of the stimulus TGs (goal test_spread_low, and the ff_hot doubling).** At ff_hot
+  the windows with HALF = 1 read 462 and 447 kHz against 234 and 238 kHz, and at ff, 27 C and 1.08 V
+  the window PHASE 0, HALF 1 read 145.5 kHz against 187 to 229 kHz (testmode bench, scratch copy with
+  the switch gates, taps and virtual grounds saved, `--corner ff_hot` with and without
+  `--at temp=27 --at vdd=1.08`). The waveforms showed the cause. The SH and SL groups were
+  break-before-make, so each LIM edge first turned one group off and, some nanoseconds later, the other
+  on. The turn-off dumped the channel and overlap charge of the 160 um PMOS onto STHI, STLO, INA and INB
+  with no turn-on to absorb it. The ladder taps rose by 140 mV and, through Cin and Cf, the virtual
+  grounds and the OTA outputs by 70 and 50 mV in common mode. The limiter's references sit on the same
+  ladder, and the kick pulled GAIN back across the inverter threshold within a nanosecond, so LIM gave
+  two edges per period. The NMOS half kicks half as hard (80 um) and did not double at these corners.
+  Fix: the SH and SL groups switch together and keep their break-before-make only against the isolation
+  group. Each tap and chopper input then sees one TG turn on as another turns off. The common-mode swing
+  of the virtual grounds in the window PHASE 0, HALF 1 fell from 108 mV to 2 mV at ff_hot, and the
+  windows read 227, 205, 280 and 213 kHz (scratch run with the default solver and a minimum-length reset
+  switch, see Open observations; the third window still fired twice now and then, see Limiter).
+- **Reset release in the linear region (row gain, ss_hot run).** The channel bench at ss_hot stopped at
+  34.8 us with "timestep too small, trouble with node bp", while the reset was still on and nothing else
+  moved (scratch copy with the clock generator nodes saved). RAMPPOR was crossing the threshold of its
+  inverter at 48 mV/us, so PORREQ, RUN, RST, RSTLATE and the chopper gates all passed slowly through
+  their linear region together, at 100 ns steps. Fix: each of the three slow ramps (RAMPLO, RAMPPOR,
+  RAMPEDGE) is lifted to VDD by a weak PMOS once its inverter has switched, which makes one fast edge.
+  The clear devices and the edge pairs overpower it by far. The channel bench at ss_hot then ran
+  through: gain 31.33 V/V, output at power-up 1.93 %, 9.90 uW (`signoff sim signoff/korbist.toml
+  channel --corner ss_hot`).
+- **Offset stored at the end of a mode-edge reset (goal test_spread_low).** After the stimulus fix the
+  windows at ff, 27 C and 1.08 V still read 224, 180, 197 and 209 kHz, and every window after a PHASE or
+  HALF edge had unequal halves (3.84 and 1.70 us in the window PHASE 0, HALF 1), while the window after
+  the TEST edge did not (2.26 and 2.19 us). Each such window started with 30 to 50 mV of offset at the
+  output. Cause: RSTLATE followed RUN through an NMOS that switches near 0.35 V, and RST through an
+  inverter that switches near VDD/2. On the slow RUN edge RSTLATE fell 3.7 ns before RST, so A2 opened
+  while the Cf reset still held the virtual grounds, and its charge was kept on Cf. The virtual grounds
+  read 33 to 65 mV apart when RST crossed VDD/2. With the ramp snap above, RSTLATE fell 0.4 ns after RST,
+  the virtual grounds read under 0.1 mV apart there, and all four windows read 222.9 to 223.0 kHz with
+  equal halves (testmode bench and a scratch copy with the gates saved, `--corner ff_hot --at temp=27
+  --at vdd=1.08`). Fix, so that the order no longer rests on one edge rate: RSTLATE is taken from RST
+  through an inverter, not from RUN.
+
 ## Open observations
 
-- **Twice the frequency in the PMOS-half windows at ff_hot.** The testmode bench at ff_hot read 462 and
-  447 kHz in the two windows with HALF = 1, against 234 and 238 kHz with HALF = 0 (this session, after
-  the latch detector). The rows take the lower window of each phase, so they read 234 and 238 kHz. Not
-  analysed yet; a fault that doubled the frequency in one half would pass unseen at this corner.
+- **Reset loop rings after a mode edge.** During a test-mode reset the OTA works in unity feedback
+  through the reset switches onto Cin. After a PHASE or HALF edge, which starts the reset with the
+  oscillation running, the virtual grounds ring at about 590 kHz (period 1.69 us) and decay with a time
+  constant of 3.5 to 4.4 us, from 7 to 12 mV to about 1.5 mV peak at the end of the 20 us reset
+  (testmode bench at ff_hot and at ff, 27 C, 1.08 V, scratch copies with the virtual grounds saved).
+  What is stored depends on the phase of the ring when RST falls, up to about 50 mV at the output. At
+  ff, 27 C, 1.08 V the release falls near a zero crossing; at ff_hot the four windows read 231.8, 217.1,
+  217.6 and 204.9 kHz. A reset switch of minimum length (0.15u/0.13u instead of 0.15u/0.5u) only moved
+  the time constant from 4.4 to 3.5 us, so the switch resistance against Cin is not the main cause; the
+  OTA's margin at unity feedback in test mode is the likely one. This belongs to the redesigned OTA and
+  capacitor network.
 
 - **Mismatch against the count band.** Over ten fixed-seed mismatch samples at tt and 1.2 V (make
   mismatch, 2026-12-25) every window oscillated, from 170.8 to 226.6 kHz. The lowest would count 8 or 9
@@ -220,3 +285,15 @@ rows that are still missed.
   the half period. Fix: 2 uA tails and 0.5 um mirror and gain devices, 17 to 30 ns over the corners.
 - **Ladder switch leakage.** An 80u/0.13u switch leaked 1.2 uA at ff_hot in normal mode. Fix:
   120u/0.3u, 0.42 uA at the same on-resistance.
+- **Double edges after a stimulus kick.** GAIN, the limiter's last analog node, crosses its inverter's
+  threshold at the rate that the 2 uA stage allows, and with the stimulus groups switching together a
+  residual kick still pulled it back now and then: at ff_hot the window PHASE 1, HALF 0 read 280 kHz
+  against 227 kHz, with pulses under 10 ns on LIM (the same scratch run). The testmode run at ss_cold
+  also stopped
+  at 113.5 us on the first limiter edge of the window PHASE 0, HALF 1, where GAIN was crossing the
+  threshold under that kick (scratch run with the limiter nodes saved). Fix: a weak keeper around the
+  output inverter, 0.5 uA from VBP to hold GAIN high and a 0.15u/40u NMOS to hold it low, both well below
+  the 2 uA stage current. No window of the scratch run at ff, 27 C and 1.08 V showed a double edge
+  since (223.8, 180.5, 196.5 and 209.0 kHz), and the testmode bench at ss_cold ran
+  all four windows (174.9, 168.4, 174.8 and 168.3 kHz, `signoff sim signoff/korbist.toml testmode
+  --corner ss_cold`).
