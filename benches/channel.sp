@@ -2,9 +2,9 @@ korbist channel: gain and power from a supply ramp, +10 mV then -10 mV
 * Each level is averaged over one whole chopping period, six ripple-filter time constants after its step.
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
-* Default solver and a 1e-14 C charge tolerance for this deck. With the configuration's 1e-17 C the run
-* at ss_hot stopped at the power-on release, and with KLU at a CLK edge (design notes, Benches).
-.option chgtol=1e-14
+* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
+* chopper edges (design notes, Benches).
+.option klu
 
 * SUPPLY
 * No .ic and no operating point: every charge starts at zero, as at power-up.
