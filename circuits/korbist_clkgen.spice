@@ -78,13 +78,11 @@ XBRLO RSTLO RSTLOREQ VDD VSS sg13g2_buf_2
 
 * RESET ORDERING
 * RSTLATE rises late and falls at once, RUNLATE likewise, so the B switches open before the A switches
-* close on entry and the A switches open before the B switches close on exit. Both ramps follow RST
-* itself, so the A switches also open only after the Cf reset has. When RSTLATE followed RUN, a slow RUN
-* edge let A2 open 3.7 ns before RST fell, and its charge was stored on Cf (design notes).
-XIRUN RUNB RST VDD VSS sg13g2_inv_1
+* close on entry and the A switches open before the B switches close on exit. The A switches must also
+* open after the Cf reset, which holds only while RUN has a fast edge (power-on ramps, snap).
 XMRAI RSTLATES VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ unit current, about 30 ns per ramp
-XMRAS RSTLATER RUNB RSTLATES VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMRAN RSTLATER RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRAS RSTLATER RUN RSTLATES VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMRAN RSTLATER RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCRA RSTLATER VSS cap_cmim w=3.6u l=3.6u
 XBRA RSTLATE RSTLATER VDD VSS sg13g2_buf_1
 XMRBI RUNLATES VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
