@@ -4,13 +4,17 @@
 * SUPPLY LEVEL DETECTOR
 * The stack pulls DETHI down once VDD exceeds two NMOS gate drops at about 20 nA. Both NMOS sit near their
 * zero-temperature-coefficient current density, so the trip stays between about 0.68 and 0.98 V over the
-* corners. DETHI can only fall to DETMID, so the pull-down of the next stage takes DETMID as its source
-* to stay off. DETOK rests near DETMID while the supply is low, which costs current only during power-up.
+* corners. DETHI can only fall to DETMID, so the pull-down of the next stage takes a copy of DETMID
+* (DETREF) as its source to stay off. It must not take DETMID itself: at ff_hot its current then lifted
+* DETMID to 0.83 V, which weakened the stack and raised DETHI further, and the pair oscillated near 2 MHz
+* with DETOK between 0.83 and 1.26 V for the whole run. DETOK rests near DETREF while the supply is low.
 XMDETP DETHI VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ about 20 nA, the idle current of the block
 XMDETA DETHI VDD DETMID VSS sg13_lv_nmos w=0.15u l=60u ng=1
 XMDETB DETMID DETMID VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1
+XMDETR DETREF VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ copy of XMDETP, another 20 nA
+XMDETD DETREF DETREF VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1 $ copy of XMDETB
 XMDETK DETOK DETHI VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMDETE DETOK DETHI DETMID VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMDETE DETOK DETHI DETREF VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
