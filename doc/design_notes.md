@@ -173,14 +173,20 @@ rows that are still missed.
   at 37 us ("timestep too small, trouble with node bp") with a 200 ns largest step and ran through with
   100 ns (channel bench at tt, this session). Fix: 100 ns in the channel, offset and cmrr decks. The
   same failure still stopped some runs at other corners (channel at ss_hot at 34.8 us, testmode at ss_cold
-  at 113.5 us, channel_slow near 8.7 ms; sign-off run of 2026-12-25). The first two were circuit causes,
-  mended in the clock generator and the limiter (see there); channel_slow is still open (next note).
-- **Options tried on the channel run at ss_hot.** Before the cause was found, scratch copies of the
-  channel deck at ss_hot showed how the options move the stop: KLU with a 1e-17 C charge tolerance
-  stopped at 34.8 us, the default solver with 1e-17 C at 34.8 us, KLU with 1e-14 C at 620 us (a CLK
-  edge), and the default solver with 1e-14 C ran through (gain 31.33). The same change made the testmode
-  run at ss_cold stop earlier, at 63.8 us instead of 113.5 us, so the options were left as they are and
-  the circuit was mended instead.
+  at 113.5 us, channel_slow near 8.7 ms; sign-off run of 2026-12-25). The testmode stop had a circuit
+  cause (Limiter), the channel stop was mended in its deck (next note), and channel_slow is still open.
+- **Channel run at ss_hot stopped at the power-on release (rows gain and out_at_power_up).** The
+  channel bench at ss_hot stopped at 34.8 us with "timestep too small, trouble with node bp", while the
+  reset was still on and RAMPPOR was crossing its inverter's threshold (scratch copy with the clock
+  generator nodes saved). Scratch copies of the deck showed that the options move the stop: KLU with the
+  1e-17 C charge tolerance of the configuration stopped at 34.8 us, the default solver with 1e-17 C at
+  34.8 us, KLU with 1e-14 C at a CLK edge (620 us), and the default solver with 1e-14 C ran through.
+  With the ramp snap (Clock generator) the run went through with the configuration's options: gain
+  31.33 V/V, output at power-up 1.93 %, 9.90 uW (`signoff sim signoff/korbist.toml channel --corner
+  ss_hot`). Two later changes showed how narrow that is. Taking RSTLATE from RST stopped it again at
+  34.1 us, so that change was taken out. The default solver with 1e-14 C in the channel deck let ss_hot
+  through but stopped ff_hot at 16.2 us and ss_cold at 52.8 us, so the deck keeps its options. The stop
+  at ff_hot came from the supply detector (Clock generator), which oscillated there.
 - **Slow-ramp run at ss_cold still stops (row gain_slow_ramp, open).** With the ramp snap in, the
   channel_slow bench at ss_cold stopped at 9.006 ms instead of 8.6 ms (scratch copy with the reset and
   latch-detector nodes saved, `--corner ss_cold`). From 8.7 ms on, at 0.94 to 0.97 V, the channel cycles
@@ -237,27 +243,34 @@ rows that are still missed.
   of the virtual grounds in the window PHASE 0, HALF 1 fell from 108 mV to 2 mV at ff_hot, and the
   windows read 227, 205, 280 and 213 kHz (scratch run with the default solver and a minimum-length reset
   switch, see Open observations; the third window still fired twice now and then, see Limiter).
-- **Reset release in the linear region (row gain, ss_hot run).** The channel bench at ss_hot stopped at
-  34.8 us with "timestep too small, trouble with node bp", while the reset was still on and nothing else
-  moved (scratch copy with the clock generator nodes saved). RAMPPOR was crossing the threshold of its
-  inverter at 48 mV/us, so PORREQ, RUN, RST, RSTLATE and the chopper gates all passed slowly through
-  their linear region together, at 100 ns steps. Fix: each of the three slow ramps (RAMPLO, RAMPPOR,
-  RAMPEDGE) is lifted to VDD by a weak PMOS once its inverter has switched, which makes one fast edge.
-  The clear devices and the edge pairs overpower it by far. The channel bench at ss_hot then ran
-  through: gain 31.33 V/V, output at power-up 1.93 %, 9.90 uW (`signoff sim signoff/korbist.toml
-  channel --corner ss_hot`).
+- **Reset release in the linear region.** RAMPPOR and RAMPLO charge at 16 nA and cross their
+  inverters' thresholds at about 50 mV/us, so PORREQ, RUN, RST, RSTLATE and the chopper gates all passed
+  slowly through their linear region together, and the reset switches and the chopper switched in an
+  order set by where each gate happens to switch (next note). Fix: each of the three slow ramps (RAMPLO,
+  RAMPPOR, RAMPEDGE) is lifted to VDD by a weak PMOS once its inverter has switched, which makes one fast
+  edge. The clear devices and the edge pairs overpower it by far. The channel run at ss_hot, which
+  stopped on this edge, is covered under Benches.
 - **Offset stored at the end of a mode-edge reset (goal test_spread_low).** After the stimulus fix the
   windows at ff, 27 C and 1.08 V still read 224, 180, 197 and 209 kHz, and every window after a PHASE or
   HALF edge had unequal halves (3.84 and 1.70 us in the window PHASE 0, HALF 1), while the window after
   the TEST edge did not (2.26 and 2.19 us). Each such window started with 30 to 50 mV of offset at the
-  output. Cause: RSTLATE followed RUN through an NMOS that switches near 0.35 V, and RST through an
+  output. Cause: RSTLATE follows RUN through an NMOS that switches near 0.35 V, and RST through an
   inverter that switches near VDD/2. On the slow RUN edge RSTLATE fell 3.7 ns before RST, so A2 opened
   while the Cf reset still held the virtual grounds, and its charge was kept on Cf. The virtual grounds
-  read 33 to 65 mV apart when RST crossed VDD/2. With the ramp snap above, RSTLATE fell 0.4 ns after RST,
-  the virtual grounds read under 0.1 mV apart there, and all four windows read 222.9 to 223.0 kHz with
-  equal halves (testmode bench and a scratch copy with the gates saved, `--corner ff_hot --at temp=27
-  --at vdd=1.08`). Fix, so that the order no longer rests on one edge rate: RSTLATE is taken from RST
-  through an inverter, not from RUN.
+  read 33 to 65 mV apart when RST crossed VDD/2. With the ramp snap, RSTLATE falls 0.4 ns after RST, the
+  virtual grounds read under 0.1 mV apart there, and all four windows read 222.9 to 223.0 kHz with equal
+  halves (testmode bench and a scratch copy with the gates saved, `--corner ff_hot --at temp=27 --at
+  vdd=1.08`). Taking RSTLATE from RST through an inverter gave the same windows but stopped the channel
+  run at ss_hot (Benches), so the order rests on the fast RUN edge.
+- **Supply detector oscillated at ff_hot.** The pull-down of the detector's second stage took DETMID,
+  the diode node of the threshold stack, as its source. At ff_hot its current lifted DETMID to 0.83 V,
+  which weakened the stack, raised DETHI and turned the pull-down on further, and DETHI and DETOK
+  oscillated near 2 MHz (DETOK between 0.83 and 1.26 V) for the whole run. SUPLOW stayed low, so it went
+  unnoticed, but the channel run at ff_hot with the default solver stopped on it at 16.2 us (scratch
+  copy with the detector nodes saved). The other corners were quiet. Fix: the second stage takes a copy
+  of DETMID (DETREF, its own 20 nA and diode), so its current no longer acts on the stack. DETOK then
+  sits at VDD once the supply is up, and at ff_hot the detector lets go at about 0.68 V (scratch run,
+  60 us).
 
 ## Open observations
 
@@ -267,8 +280,8 @@ rows that are still missed.
   constant of 3.5 to 4.4 us, from 7 to 12 mV to about 1.5 mV peak at the end of the 20 us reset
   (testmode bench at ff_hot and at ff, 27 C, 1.08 V, scratch copies with the virtual grounds saved).
   What is stored depends on the phase of the ring when RST falls, up to about 50 mV at the output. At
-  ff, 27 C, 1.08 V the release falls near a zero crossing; at ff_hot the four windows read 231.8, 217.1,
-  217.6 and 204.9 kHz. A reset switch of minimum length (0.15u/0.13u instead of 0.15u/0.5u) only moved
+  ff, 27 C, 1.08 V the release falls near a zero crossing; at ff_hot the four windows read 231.8, 217.2,
+  217.4 and 206.2 kHz. A reset switch of minimum length (0.15u/0.13u instead of 0.15u/0.5u) only moved
   the time constant from 4.4 to 3.5 us, so the switch resistance against Cin is not the main cause; the
   OTA's margin at unity feedback in test mode is the likely one. This belongs to the redesigned OTA and
   capacitor network.
