@@ -280,8 +280,9 @@ rows that are still missed.
   constant of 3.5 to 4.4 us, from 7 to 12 mV to about 1.5 mV peak at the end of the 20 us reset
   (testmode bench at ff_hot and at ff, 27 C, 1.08 V, scratch copies with the virtual grounds saved).
   What is stored depends on the phase of the ring when RST falls, up to about 50 mV at the output. At
-  ff, 27 C, 1.08 V the release falls near a zero crossing; at ff_hot the four windows read 231.8, 217.2,
-  217.4 and 206.2 kHz. A reset switch of minimum length (0.15u/0.13u instead of 0.15u/0.5u) only moved
+  ff, 27 C, 1.08 V the release falls near a zero crossing and the four windows agree within 0.1 kHz; at
+  ff, 27 C, 1.2 V they read 231.5, 188.9, 198.0 and 203.2 kHz, and at ff_hot 231.8, 217.1, 217.7 and
+  204.7 kHz (testmode bench, `--corner ff_hot`). A reset switch of minimum length (0.15u/0.13u instead of 0.15u/0.5u) only moved
   the time constant from 4.4 to 3.5 us, so the switch resistance against Cin is not the main cause; the
   OTA's margin at unity feedback in test mode is the likely one. This belongs to the redesigned OTA and
   capacitor network.
