@@ -21,8 +21,8 @@ XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 * Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 15 us later.
 * Each ramp inverter lifts its own ramp to VDD through a weak PMOS once it has switched. Without this
 * snap the 16 nA ramps crossed the inverter thresholds at about 50 mV/us, the reset logic and every
-* chopper gate sat in their linear region at the release, and the channel run at ss_hot stopped there
-* with "timestep too small". The clear devices overpower the snap by far.
+* chopper gate sat in their linear region at the release, and A2 opened before the Cf reset did (design
+* notes). The clear devices overpower the snap by far.
 * A mode-edge pulse also empties the second ramp, so every reset in test mode lasts about 20 us: the OTA,
 * on a sixth of its tail there, needs that long to bring both virtual grounds to its own balance through
 * 17 pF per side, and a shorter reset leaves up to 6 mV stored, 0.19 V at the output (design notes).

@@ -119,7 +119,7 @@ XINV LIMRAW GAIN VDD VSS sg13g2_inv_1
 * common-mode kick of the stimulus TGs pulled GAIN back across within a nanosecond, and the windows with
 * HALF = 1 counted two edges per period at ff_hot.
 XMKPS KP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ 0.5 uA, a quarter of XMLS
-XMKPW GAIN LIMRAW KP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMKPW GAIN LIMRAW KP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch only, XMKPS sets the current
 XMKN GAIN LIMRAW VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 $ long, to stay well under the 2 uA of XMLS at every corner
 XAND LIM LIMRAW TEST VDD VSS sg13g2_and2_1
 XINB LIMB LIM VDD VSS sg13g2_inv_1
