@@ -62,14 +62,14 @@ schematic netlists. The rows that they touch now read as follows; the other rows
 
 | Row | Limit | Figure (worst, where) | Status |
 |---|---|---|---|
-| gain | 31.2 to 32.8 V/V | 31.64 tt, 31.45 ff_hot, 31.33 ss_hot; ss_cold not rerun (28.48 above) | open |
-| out_at_power_up (own) | at most 2.5 % | 1.05 % tt, 1.72 % ff_hot, 1.93 % ss_hot | open at ss_cold |
+| gain | 31.2 to 32.8 V/V | 31.64 tt, 31.45 ff_hot, 31.33 ss_hot, 28.48 ss_cold | open |
+| out_at_power_up (own) | at most 2.5 % | 1.05 % tt, 1.72 % ff_hot, 1.93 % ss_hot, 9.32 % ss_cold | open |
 | power | at most 24 uW | 9.35 uW (tt), 20 nA more for the supply detector's reference copy | met |
-| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 168.3 kHz (ss_cold) to 231.8 kHz (ff_hot), every window oscillates | met |
+| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 168.3 kHz (ss_cold), 174.4 (ss_hot), 207.6 (tt), 204.7 (ff_hot); every window oscillates | met |
 | test_f_typ | at least 50 kHz | 207.9 kHz (tt) | met |
 | test_f_low, test_f_high | 50 kHz to 100 MHz | 178.3 to 237.8 kHz over all four windows (27 C, 1.08 to 1.32 V) | met |
 | goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.858 / 1.144 | met |
-| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 9.006 ms (ss_cold) | open |
+| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 8.56 ms (ss_cold) | open |
 
 Time of each bench in that run, summed over its runs (each run one ngspice on one core):
 

@@ -195,8 +195,10 @@ rows that are still missed.
   the reset switches (NMOS 0.15u/0.5u, gate at VDD, source near 0.45 V) have about 0.5 V of gate drive,
   below their threshold at ss and -40 C, so they no longer tie the virtual grounds to the outputs. The
   run stops during one of the LATCH edges, where LATN (0.5 pF, about 0.2 uA) crosses its inverter's
-  threshold slowly, the same pattern as the power-on ramps. Not mended here, because both the reset
-  switches and the latch detector belong to the OTA and capacitor network that are being redesigned.
+  threshold slowly, the same pattern as the power-on ramps. With the supply detector fix as well, the
+  bench stops at 8.56 ms (`signoff sim signoff/korbist.toml channel_slow --corner ss_cold`). Not mended
+  here, because both the reset switches and the latch detector belong to the OTA and capacitor network
+  that are being redesigned.
 - **Spread rows blind to one TG half.** The testmode bench gave the spread rows the lower window of each
   phase, so a half that oscillated at twice the frequency (as the PMOS half did at ff_hot, see Clock
   generator) passed. Fix: `f_khz` carries all four windows.
