@@ -284,10 +284,10 @@ rows that are still missed.
   What is stored depends on the phase of the ring when RST falls, up to about 50 mV at the output. At
   ff, 27 C, 1.08 V the release falls near a zero crossing and the four windows agree within 0.1 kHz; at
   ff, 27 C, 1.2 V they read 231.5, 188.9, 198.0 and 203.2 kHz, and at ff_hot 231.8, 217.1, 217.7 and
-  204.7 kHz (testmode bench, `--corner ff_hot`). A reset switch of minimum length (0.15u/0.13u instead of 0.15u/0.5u) only moved
-  the time constant from 4.4 to 3.5 us, so the switch resistance against Cin is not the main cause; the
-  OTA's margin at unity feedback in test mode is the likely one. This belongs to the redesigned OTA and
-  capacitor network.
+  204.7 kHz (testmode bench, `--corner ff_hot`). A reset switch of minimum length (0.15u/0.13u instead
+  of 0.15u/0.5u) only moved the time constant from 4.4 to 3.5 us, so the switch resistance against Cin
+  is not the main cause; the OTA's margin at unity feedback in test mode is the likely one. This belongs
+  to the redesigned OTA and capacitor network.
 
 - **Mismatch against the count band.** Over ten fixed-seed mismatch samples at tt and 1.2 V (make
   mismatch, 2026-12-25) every window oscillated, from 170.8 to 226.6 kHz. The lowest would count 8 or 9
@@ -305,11 +305,10 @@ rows that are still missed.
   threshold at the rate that the 2 uA stage allows, and with the stimulus groups switching together a
   residual kick still pulled it back now and then: at ff_hot the window PHASE 1, HALF 0 read 280 kHz
   against 227 kHz, with pulses under 10 ns on LIM (the same scratch run). The testmode run at ss_cold
-  also stopped
-  at 113.5 us on the first limiter edge of the window PHASE 0, HALF 1, where GAIN was crossing the
-  threshold under that kick (scratch run with the limiter nodes saved). Fix: a weak keeper around the
-  output inverter, 0.5 uA from VBP to hold GAIN high and a 0.15u/40u NMOS to hold it low, both well below
-  the 2 uA stage current. No window of the scratch run at ff, 27 C and 1.08 V showed a double edge
-  since (223.8, 180.5, 196.5 and 209.0 kHz), and the testmode bench at ss_cold ran
-  all four windows (174.9, 168.4, 174.8 and 168.3 kHz, `signoff sim signoff/korbist.toml testmode
-  --corner ss_cold`).
+  also stopped at 113.5 us on the first limiter edge of the window PHASE 0, HALF 1, where GAIN was
+  crossing the threshold under that kick (scratch run with the limiter nodes saved). Fix: a weak keeper
+  around the output inverter, 0.5 uA from VBP to hold GAIN high and a 0.15u/40u NMOS to hold it low,
+  both well below the 2 uA stage current. No window of the scratch run at ff, 27 C and 1.08 V showed a
+  double edge since (223.8, 180.5, 196.5 and 209.0 kHz), and the testmode bench at ss_cold ran all four
+  windows (174.9, 168.4, 174.8 and 168.3 kHz, `signoff sim signoff/korbist.toml testmode --corner
+  ss_cold`).
