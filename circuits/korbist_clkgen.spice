@@ -4,19 +4,27 @@
 * SUPPLY LEVEL DETECTOR
 * The stack pulls DETHI down once VDD exceeds two NMOS gate drops at about 20 nA. Both NMOS sit near their
 * zero-temperature-coefficient current density, so the trip stays between about 0.68 and 0.98 V over the
-* corners. DETHI can only fall to DETMID, so the pull-down of the next stage takes DETMID as its source
-* to stay off. DETOK rests near DETMID while the supply is low, which costs current only during power-up.
+* corners. DETHI can only fall to DETMID, so the pull-down of the next stage takes a copy of DETMID
+* (DETREF) as its source to stay off. It must not take DETMID itself: at ff_hot its current then lifted
+* DETMID to 0.83 V, which weakened the stack and raised DETHI further, and the pair oscillated near 2 MHz
+* with DETOK between 0.83 and 1.26 V for the whole run. DETOK rests near DETREF while the supply is low.
 XMDETP DETHI VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ about 20 nA, the idle current of the block
 XMDETA DETHI VDD DETMID VSS sg13_lv_nmos w=0.15u l=60u ng=1
 XMDETB DETMID DETMID VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1
+XMDETR DETREF VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ copy of XMDETP, another 20 nA
+XMDETD DETREF DETREF VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1 $ copy of XMDETB
 XMDETK DETOK DETHI VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMDETE DETOK DETHI DETMID VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMDETE DETOK DETHI DETREF VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
 * Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 38 us later.
 * Stage 2 charges both virtual grounds (some 40 pF each) through the reset switches from zero at 25 mV/us,
 * so a shorter RST left their common mode 120 mV low, and only the gate current could raise it later.
+* Each ramp inverter lifts its own ramp to VDD through a weak PMOS once it has switched. Without this
+* snap the 16 nA ramps crossed the inverter thresholds at about 50 mV/us, the reset logic and every
+* chopper gate sat in their linear region at the release, and A2 opened before the Cf reset did (design
+* notes). The clear devices overpower the snap by far.
 * A mode-edge pulse also empties the second ramp, so every reset in test mode lasts about 20 us: the OTA,
 * on a sixth of its tail there, needs that long to bring both virtual grounds to its own balance through
 * 17 pF per side, and a shorter reset leaves up to 6 mV stored, 0.19 V at the output (design notes).
@@ -24,12 +32,14 @@ XMRLOI RAMPLO VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRLOC RAMPLO SUPLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum length leaks least here (halo implant)
 XCRLO RAMPLO VSS cap_cmim w=18.26u l=18.26u
 XIRLO RSTLOREQ RAMPLO VDD VSS sg13g2_inv_1
+XMRLS RAMPLO RSTLOREQ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ snap, a few uA
 XMRLL RAMPLO LATCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRLOC; the OTA's latch detector restarts the reset
 XMRPI RAMPPOR VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCRP RAMPPOR VSS cap_cmim w=25.5u l=25.5u $ about 38 us
 XMRPE RAMPPOR EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
 XIRP PORREQ RAMPPOR VDD VSS sg13g2_inv_1
+XMRPS RAMPPOR PORREQ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ snap
 
 * MODE EDGE DETECT
 * Each input and its complement pass through slow inverters, and a series NMOS pair per edge direction
@@ -65,6 +75,7 @@ XMHF2 HALFFALL HALFLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMREI RAMPEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u $ about 4.5 us; small, so that the edge pair empties it within its 10 to 40 ns
 XIRE EDGEREQ RAMPEDGE VDD VSS sg13g2_inv_1
+XMRES RAMPEDGE EDGEREQ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ snap; the edge pairs still empty the ramp within their 10 ns
 
 * RESET COMBINE
 XRN RUN PORREQ EDGEREQ VDD VSS sg13g2_nor2_1
@@ -73,7 +84,8 @@ XBRLO RSTLO RSTLOREQ VDD VSS sg13g2_buf_2
 
 * RESET ORDERING
 * RSTLATE rises late and falls at once, RUNLATE likewise, so the B switches open before the A switches
-* close on entry and the A switches open before the B switches close on exit.
+* close on entry and the A switches open before the B switches close on exit. The A switches must also
+* open after the Cf reset, which holds only while RUN has a fast edge (power-on ramps, snap).
 XMRAI RSTLATES VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ unit current, about 30 ns per ramp
 XMRAS RSTLATER RUN RSTLATES VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMRAN RSTLATER RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -135,13 +147,17 @@ XDB2P B2P B2PI VDD VSS sg13g2_inv_8
 XDTB TESTB TEST VDD VSS sg13g2_inv_4
 
 * ISOLATION AND STIMULUS SELECT
-* Each of the three switch groups closes only after the other two have been open for a few ns, set by
-* the weak pull-up of the delay nodes. A group that opens blocks the others at once.
+* The isolation group closes only after both stimulus groups have been open for a few ns, and either
+* stimulus group only after the isolation group has, set by the weak pull-up of the delay nodes. The two
+* stimulus groups switch together, so that at every tap and chopper input one TG turns on while another
+* turns off and their channel charges cancel. With a gap between them each LIM edge kicked the ladder
+* taps by up to 140 mV and the virtual grounds by 70 mV in common mode (PMOS half, ff_hot), and the
+* limiter fired twice.
 XQSH SHREQB LIM TEST VDD VSS sg13g2_nand2b_1
 XQSL SLREQB TEST LIM VDD VSS sg13g2_nand2_1
 XSISO ISOON TEST SHOND SLOND VDD VSS sg13g2_nor3_1
-XSSH SHON SHREQB ISOOND SLOND VDD VSS sg13g2_nor3_1
-XSSL SLON SLREQB ISOOND SHOND VDD VSS sg13g2_nor3_1
+XSSH SHON SHREQB ISOOND VDD VSS sg13g2_nor2_1
+XSSL SLON SLREQB ISOOND VDD VSS sg13g2_nor2_1
 XMIDS ISOR ISOON VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ weak pull-up, a few ns of delay
 XMIDN ISOR ISOON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIID ISOOND ISOR VDD VSS sg13g2_inv_1
