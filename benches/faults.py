@@ -136,6 +136,20 @@ def main():
     bench = (ROOT / "benches" / "testmode.sp").read_text()
     blocks = subcircuits(netlist)
 
+    # Faults go into the schematics of the faulted cells, also where the other benches simulate a
+    # cell's layout: extraction renames the devices and splits them into fingers.
+    for cell in FAULTED_CELLS:
+        if cell not in blocks:
+            sys.exit(f"cell {cell} is not in the netlist")
+        schematic = subcircuits((ROOT / "circuits" / f"{cell}.spice").read_text())
+        if cell not in schematic:
+            sys.exit(f"cell {cell} has no schematic")
+        placed = netlist.replace("\n".join(blocks[cell]), "\n".join(schematic[cell]))
+        if placed == netlist and blocks[cell] != schematic[cell]:
+            sys.exit(f"could not put the schematic of {cell} into the netlist")
+        netlist = placed
+    blocks = subcircuits(netlist)
+
     jobs = []
     for cell in FAULTED_CELLS:
         if cell not in blocks:

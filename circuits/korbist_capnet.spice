@@ -2,8 +2,8 @@
 * Top plates (PLUS) sit on the virtual grounds, so each bottom plate and its substrate load hangs on a
 * driven node (CP, CN or an OTA output).
 
-* INPUT CAPACITORS, 65 UNITS PER SIDE
-* 65 against 2 units centres the gain on the settling loss, which is near 1.5 % at typical
+* INPUT CAPACITORS, 66 UNITS PER SIDE
+* 66 against 2 units centres the gain on the loss at tt, ff_hot and ss_hot, 1.3 to 4.4 %
 XCINP1 VGP CP korbist_cu8
 XCINP2 VGP CP korbist_cu8
 XCINP3 VGP CP korbist_cu8
@@ -13,6 +13,7 @@ XCINP6 VGP CP korbist_cu8
 XCINP7 VGP CP korbist_cu8
 XCINP8 VGP CP korbist_cu8
 XCINP9 VGP CP cap_cmim w=18.26u l=18.26u $ 0.5 pF unit
+XCINP10 VGP CP cap_cmim w=18.26u l=18.26u
 XCINN1 VGN CN korbist_cu8
 XCINN2 VGN CN korbist_cu8
 XCINN3 VGN CN korbist_cu8
@@ -22,6 +23,7 @@ XCINN6 VGN CN korbist_cu8
 XCINN7 VGN CN korbist_cu8
 XCINN8 VGN CN korbist_cu8
 XCINN9 VGN CN cap_cmim w=18.26u l=18.26u
+XCINN10 VGN CN cap_cmim w=18.26u l=18.26u
 
 * FEEDBACK CAPACITORS, 2 UNITS PER SIDE
 XCFP1 VGP OUTN cap_cmim w=18.26u l=18.26u
@@ -51,6 +53,11 @@ XMPSN6 OUTP VPR NXD NXD sg13_lv_pmos w=0.15u l=5u ng=1
 * and the drain overlap adds gate tunnelling when RST is low.
 XMRSTP VGP RST OUTN VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMRSTN VGN RST OUTP VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+* In reset the OTA would follow its own outputs onto some 40 pF per side, and it oscillated there at
+* 400 kHz, growing, in test mode. XMRSTD shorts the two virtual grounds so that the reset holds no
+* differential loop; the OTA's offset then reaches its output 34 times after the reset, some 8 mV
+* (one sigma) with this pair. Both ends sit at the same voltage, so it leaks nothing when off.
+XMRSTD VGP RST VGN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * OUTPUT PULL-DOWN
 XMLOP OUTP RSTLO VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ overrides the 1 uA stage-2 load
