@@ -58,7 +58,7 @@ test: rtl $(VENV_STAMP)
 
 # BENCHES
 # One bench at one corner, for example make testmode CORNER=ss_cold
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # SIGN-OFF
@@ -78,7 +78,7 @@ signoff: rtl layout
 
 # MISMATCH SWEEP
 # Ten fixed-seed samples of the test mode at tt and 1.2 V; the table is committed.
-mismatch: rtl
+mismatch: rtl layout
 	mkdir -p runs
 	echo "# Written by make mismatch (signoff sim, testmode bench, tt, 1.2 V, 10 fixed-seed samples)." > runs/testmode_mismatch.txt
 	signoff sim $(CONFIG) testmode --corner tt --at vdd=1.2 --samples 10 | tee -a runs/testmode_mismatch.txt

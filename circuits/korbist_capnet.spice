@@ -55,7 +55,7 @@ XMRSTP VGP RST OUTN VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMRSTN VGN RST OUTP VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 * In reset the OTA would follow its own outputs onto some 40 pF per side, and it oscillated there at
 * 400 kHz, growing, in test mode. XMRSTD shorts the two virtual grounds so that the reset holds no
-* differential loop; the OTA's offset then reaches its output 34 times after the reset, some 8 mV
+* differential loop; the OTA's offset then reaches its output 34 times after the reset, an estimated 8 mV
 * (one sigma) with this pair. Both ends sit at the same voltage, so it leaks nothing when off.
 XMRSTD VGP RST VGN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 

@@ -108,15 +108,16 @@ allowed on a 2-core machine: 9,384 s of CPU, 4,703 s for `make signoff`. Its fau
 | Block | File |
 |---|---|
 | input chopper, isolation and stimulus TGs | circuits/korbist_chopper_in.spice |
-| Cin and Cf array, pseudo-resistors, reset switches | circuits/korbist_capnet.spice |
-| two-stage Miller OTA with CMFB and test-mode compensation | circuits/korbist_ota.spice |
+| Cin and Cf array, pseudo-resistors, reset switches, gate-current sinks and their CM loop | circuits/korbist_capnet.spice |
+| two-stage Miller OTA with CMFB, stage-1 load swap and test-mode slowdown | circuits/korbist_ota.spice |
 | output chopper, ripple filter, output isolation | circuits/korbist_chopper_out.spice |
 | Schmitt limiter, stimulus and threshold ladder | circuits/korbist_limiter.spice |
 | beta-multiplier bias, start-up, VOCM, replica | circuits/korbist_bias.spice |
-| clock phases, test-mode holds, reset pulses | circuits/korbist_clkgen.spice |
-| OTA and both choppers (the core to be drawn) | circuits/korbist_core.spice |
+| clock phases, test-mode holds, reset pulses, sink and load swap phases | circuits/korbist_clkgen.spice |
+| OTA and both choppers (the drawn core; the choppers are drawn, the OTA not yet) | circuits/korbist_core.spice |
 | whole channel | circuits/korbist_top.spice |
 | window counter | rtl/korbist_counter.sv |
+| drawn choppers (Magic script) and own checks of LU.b and wide-metal spacing | layout/ |
 
 ## Ports
 
@@ -134,7 +135,8 @@ allowed on a 2-core machine: 9,384 s of CPU, 4,703 s for `make signoff`. Its fau
 ## Running it
 
 Sign-off needs the `signoff` command, which is installed on the machine image with ngspice 45,
-Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of
+Icarus Verilog 13, Magic, KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only SIGNOFF PASS, the last line of
 `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
 items in `signoff/pending`, which CI prints.
 
@@ -147,6 +149,10 @@ make test                     # pytest: measurement code and the window counter 
 
 `make BENCH CORNER=NAME` runs any bench of `signoff/korbist.toml` at one corner, `make signoff` runs
 `signoff run` on every configuration in `signoff/` (each log in `build/signoff-NAME.log`), and
-`make mismatch` runs the test mode over ten fixed-seed mismatch samples at typical and writes `runs/testmode_mismatch.txt`. CI runs `.ci/run`, which installs the Python
-packages of `requirements.txt` into a venv, runs `make test` and then `make signoff`, and fails
-unless the verdict is PASS or OPEN.
+`make mismatch` runs the test mode over ten fixed-seed mismatch samples at typical and writes
+`runs/testmode_mismatch.txt`. `make layout` draws the choppers into `build/layout/` with Magic,
+`make rules` measures LU.b and the wide-metal spacing on them, `make picture` redraws
+`doc/korbist_core_layout.png`, and `make noise_sweep` writes `runs/noise_sweep.txt` and
+`doc/noise_area.png` (input-pair area against noise at ss_cold, tt and ff_hot). CI runs `.ci/run`,
+which installs the Python packages of `requirements.txt` into a venv, runs `make test` and then
+`make signoff` (which draws the layout first), and fails unless the verdict is PASS or OPEN.

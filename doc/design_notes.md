@@ -62,6 +62,16 @@ ss_cold, 67.4 at ff_hot and 70.1 at ss_hot, against 1460 to 2254 in the first cu
   at tt, this session); after the reset only the gate current can raise it, at a few mV per ms, and the
   channel at ss_hot read a gain of 26.7. Fix: RST lasts about 38 us after RSTLO, and the common mode
   then sits 3 mV below the outputs' (scratch run of the channel deck at tt).
+- **Reset loop oscillating in test mode.** With Cin doubled, every window after the first read 0 kHz
+  (testmode bench at tt): during each mode-edge reset the OTA, in unity feedback through the reset
+  switches onto some 40 pF per side, oscillated near 400 kHz with a growing amplitude (+-50 mV at the
+  virtual grounds), and at the release that difference, times 34, latched the channel (scratch run
+  with the limiter input and the virtual grounds saved). A reset switch of 0.6u/0.13u in place of
+  0.15u/0.5u and twice the stage-2 current did not stop it. Fix: XMRSTD shorts the two virtual grounds
+  during every reset, so the reset holds no differential loop; all four windows then read 257 to
+  258 kHz at tt (scratch copy of the testmode bench). The OTA's offset now reaches its output 34 times
+  after a reset: about 8 mV for one sigma, estimated from the pair's and the loads' areas and not
+  simulated over mismatch yet, against (r - 1) VH = 53 mV.
 - **Static benches without an operating point.** The noise bench's operating point came only from
   ngspice's transient fallback, and with the new stage that left the virtual grounds 90 mV high and the
   sinks at 10 nA, 50 times the gate current, so the sinks' noise read 64 nV/rtHz each. Newton did not
@@ -76,6 +86,33 @@ ss_cold, 67.4 at ff_hot and 70.1 at ss_hot, against 1460 to 2254 in the first cu
   the noise figure leaves out their own shot noise at the gate current. runs/noise_sweep.txt prints the
   term as an upper bound (Cin + Cf only): 17.2 nV/rtHz at ff_hot for the 1600 um2 pair, which raises
   67.4 to 69.6 nV/rtHz in quadrature.
+
+## Layout
+
+Failures met while drawing the choppers (layout/korbist_core.tcl); the floor plan and the own rule
+checks are described in the layout notes.
+
+- **pSD.i and pSD.j.** Without the bottom gate contact the generator moved the guard ring to within
+  0.3 um of the gate's implant edge. We keep both gate contacts and take source and drain out on
+  Metal3 bars over the strips instead of below the device.
+- **M2.d.** The unused bottom gate pad of a single-finger device is under the Metal2 minimum area. A
+  short Metal2 stub is added to it.
+- **M2.b.** On a device with an even number of fingers the gate riser sat on the centre column,
+  between two gate stubs. It now sits on a finger's own stub.
+- **M3.d and M4.d.** Via pads at the crossover ends stood alone, because the crossed bars ended short
+  of them. The bar ends were corrected and the Metal4 pads enlarged to 0.4 um.
+- **LVS, two extra nets.** The same bar error left STHI and CP one TG short on side B. The right-hand
+  bar of each crossed pair now ends at the other net's via.
+- **LVS, ideal elements.** The schematics' cparasitic wire loads can't be drawn. They are removed from
+  both chopper schematics now that the cells are drawn and matched.
+- **cap_cmim.** Magic's generator clamps a plate to 30 um, while the kit allows 5625 um2 per device
+  (MIM.g). The script passes wmax and lmax of 75 um, so the 57.74 um plates are drawn as specified.
+- **rhigh.** The generator's snake option drew every leg at the full length, so Rf is built from
+  straight segments in series. Magic also writes rhigh without EXTBlock (111/0) and nSD (7/0).
+  `finish.py` adds both as the resistor's poly grown by 0.18 um.
+- **Stale cells.** Magic loads an existing .mag of the same name in place of a new cell, and then
+  fails to name the generated instances. `make layout` starts from an empty folder and fails when the
+  log holds a Tcl error, because Magic itself exits 0.
 
 ## Bias
 

@@ -39,30 +39,6 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 INA and INB join ten wide TGs, and their strips alone carry most of that capacitance. It loads the
 bridge's 2.5 kOhm, so its time constant stays near 1 ns.
 
-## Failures met and their fixes
-
-- **pSD.i and pSD.j.** Without the bottom gate contact the generator moved the guard ring to within
-  0.3 um of the gate's implant edge. We keep both gate contacts and take source and drain out on
-  Metal3 bars over the strips instead of below the device.
-- **M2.d.** The unused bottom gate pad of a single-finger device is under the Metal2 minimum area. A
-  short Metal2 stub is added to it.
-- **M2.b.** On a device with an even number of fingers the gate riser sat on the centre column,
-  between two gate stubs. It now sits on a finger's own stub.
-- **M3.d and M4.d.** Via pads at the crossover ends stood alone, because the crossed bars ended short
-  of them. The bar ends were corrected and the Metal4 pads enlarged to 0.4 um.
-- **LVS, two extra nets.** The same bar error left STHI and CP one TG short on side B. The right-hand
-  bar of each crossed pair now ends at the other net's via.
-- **LVS, ideal elements.** The schematics' cparasitic wire loads can't be drawn. They are removed from
-  both chopper schematics now that the cells are drawn and matched.
-- **cap_cmim.** Magic's generator clamps a plate to 30 um, while the kit allows 5625 um2 per device
-  (MIM.g). The script passes wmax and lmax of 75 um, so the 57.74 um plates are drawn as specified.
-- **rhigh.** The generator's snake option drew every leg at the full length, so Rf is built from
-  straight segments in series. Magic also writes rhigh without EXTBlock (111/0) and nSD (7/0).
-  `finish.py` adds both as the resistor's poly grown by 0.18 um.
-- **Stale cells.** Magic loads an existing .mag of the same name in place of a new cell, and then
-  fails to name the generated instances. `make layout` starts from an empty folder and fails when the
-  log holds a Tcl error, because Magic itself exits 0.
-
 ## Own rule checks
 
 The kit's deck flags under LU.b only an N+ FET that touches no grown tie at all, and prints no worst
@@ -78,9 +54,9 @@ cases at test time (`tests/cases/make_cases.py`) that break each rule, and one t
 
 ## Extracted channel
 
-`signoff sim signoff/korbist_core.toml core_gain --corner tt` gave 31.634 V/V with korbist_chopper_out
-extracted and the other two cells as schematics. With both choppers extracted the transient stopped
-at 620 us, a chopper edge, with "timestep too small" at the bridge node bp. The cause is not analysed
-yet. The extracted input chopper adds about 0.35 pF to INA and INB and many small coupling
-capacitors to the clock lines, and the first suspect is the step that these put on the bridge node at
-each edge.
+With the first input stage, `signoff sim signoff/korbist_core.toml core_gain --corner tt` gave
+31.634 V/V with korbist_chopper_out extracted and the other two cells as schematics; with both
+choppers extracted that run stopped at 620 us, a chopper edge, with "timestep too small" at the bridge
+node bp. With the revised input stage the channel bench ran through at tt with both choppers
+extracted (`signoff sim signoff/korbist.toml channel --corner tt`) and read 32.08 V/V, as the
+schematics did. The extracted input chopper adds about 0.35 pF to INA and INB.
