@@ -32,18 +32,20 @@ CLN OUTN 0 2p
 
 .control
 save v(outp) v(outn) v(xdut.op) v(xdut.on)
-tran 50n 0.7m 0 100n
+tran 50n 0.82m 0 100n
 
-* Average over one whole chopping period, 0.47 ms after the reset, referred to the input by the
-* nominal gain
+* Average over two whole chopping periods from a rising CLK edge, 0.4 ms after the reset, referred to
+* the input by the nominal gain. The stage-1 loads swap on every second rising edge, and the OTA's
+* offset changes with them, so the residual repeats over two periods; one period, or a window across a
+* swap, reads part of that square wave as offset (design notes, Benches).
 let vout = v(outp) - v(outn)
-meas tran vavg avg vout from=0.5m to=0.7m
+meas tran vavg avg vout from=0.42m to=0.82m
 let offset_uv = abs(vavg) / 32 * 1e6
 echo "offset_uv = $&offset_uv"
 
 * Unchopped OTA offset at its output in the same window, for comparison
 let vota = v(xdut.op) - v(xdut.on)
-meas tran vota_pp pp vota from=0.5m to=0.7m
+meas tran vota_pp pp vota from=0.42m to=0.82m
 let ota_pp_mv = vota_pp * 1e3
 echo "ota_pp_mv = $&ota_pp_mv"
 .endc

@@ -44,8 +44,8 @@ CLP OUTP 0 2p
 CLN OUTN 0 2p
 
 * TESTER
-* 20 MHz tester clock, so a window of 1024 cycles lasts 51.2 us and a 213 kHz channel counts 10 or 11.
-* The band is 9 to 13, the typical count +-25% (the datasheet's band, from the testmode figure at tt).
+* 20 MHz tester clock, so a window of 1024 cycles lasts 51.2 us and a 253 kHz channel counts 12 or 13.
+* The band is 10 to 16, the typical count +-25% (the datasheet's band, from the testmode figure at tt).
 * The clock runs only around each window, 1100 cycles from 2 us before its START, with 10 ns edges: each
 * cycle costs about 20 analog steps, and a clock with 2 ns edges kept running from 0.55 ms made the run
 * take 15.5 minutes. It stays an analog source because its edges must be analog time points: a digital
@@ -67,8 +67,8 @@ VLO LO 0 0
 .model tovolt dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/korbist_counter.vvp"]
 
-* band_lo = 9, band_hi = 13
-ABITS [TCLK RSTN START OSC LO LO LO LO LO LO LO LO HI LO LO HI LO LO LO LO LO LO LO LO HI HI LO HI]
+* band_lo = 10, band_hi = 16
+ABITS [TCLK RSTN START OSC LO LO LO LO LO LO LO LO HI LO HI LO LO LO LO LO LO LO LO HI LO LO LO LO]
 + [dclk drstn dstart dosc bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
 + bh11 bh10 bh9 bh8 bh7 bh6 bh5 bh4 bh3 bh2 bh1 bh0] tobit
 ACOUNT [dclk drstn dstart dosc bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0

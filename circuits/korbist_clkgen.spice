@@ -18,28 +18,28 @@ XMDETE DETOK DETHI DETREF VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
-* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 38 us later.
-* Stage 2 charges both virtual grounds (some 40 pF each) through the reset switches from zero at 25 mV/us,
-* so a shorter RST left their common mode 120 mV low, and only the gate current could raise it later.
-* Each ramp inverter lifts its own ramp to VDD through a weak PMOS once it has switched. Without this
-* snap the 16 nA ramps crossed the inverter thresholds at about 50 mV/us, the reset logic and every
-* chopper gate sat in their linear region at the release, and A2 opened before the Cf reset did (design
-* notes). The clear devices overpower the snap by far.
+* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 15 us later.
+* Stage 2 charges both virtual grounds (some 35 pF each) through the reset switches from zero at about
+* 50 mV/us, so they reach the outputs' common mode within that time (design notes, Reset).
+* The 16 nA ramp crosses the inverter threshold at about 50 mV/us, so PORREQ passes two more inverters
+* before it reaches RUN; each gains about ten, and RUN's edge is then fast enough for the A switches to
+* open after the Cf reset does. A weak PMOS that lifted each ramp once its inverter had switched did the
+* same, but every channel run that stopped with "timestep too small" stopped on that regenerative edge
+* (design notes, Reset).
 * A mode-edge pulse also empties the second ramp, so every reset in test mode lasts about 20 us: the OTA,
-* on a sixth of its tail there, needs that long to bring both virtual grounds to its own balance through
-* 17 pF per side, and a shorter reset leaves up to 6 mV stored, 0.19 V at the output (design notes).
+* on a sixth of its tail there, needs that long to bring both virtual grounds to its own balance.
 XMRLOI RAMPLO VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRLOC RAMPLO SUPLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum length leaks least here (halo implant)
 XCRLO RAMPLO VSS cap_cmim w=18.26u l=18.26u
 XIRLO RSTLOREQ RAMPLO VDD VSS sg13g2_inv_1
-XMRLS RAMPLO RSTLOREQ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ snap, a few uA
 XMRLL RAMPLO LATCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRLOC; the OTA's latch detector restarts the reset
 XMRPI RAMPPOR VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCRP RAMPPOR VSS cap_cmim w=25.5u l=25.5u $ about 38 us
+XCRP RAMPPOR VSS cap_cmim w=16.1u l=16.1u $ about 15 us
 XMRPE RAMPPOR EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
-XIRP PORREQ RAMPPOR VDD VSS sg13g2_inv_1
-XMRPS RAMPPOR PORREQ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ snap
+XIRP PORREQ0 RAMPPOR VDD VSS sg13g2_inv_1
+XIRP1 PORREQ1 PORREQ0 VDD VSS sg13g2_inv_1
+XIRP2 PORREQ PORREQ1 VDD VSS sg13g2_inv_1
 
 * MODE EDGE DETECT
 * Each input and its complement pass through slow inverters, and a series NMOS pair per edge direction
@@ -75,7 +75,6 @@ XMHF2 HALFFALL HALFLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMREI RAMPEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u $ about 4.5 us; small, so that the edge pair empties it within its 10 to 40 ns
 XIRE EDGEREQ RAMPEDGE VDD VSS sg13g2_inv_1
-XMRES RAMPEDGE EDGEREQ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ snap; the edge pairs still empty the ramp within their 10 ns
 
 * RESET COMBINE
 XRN RUN PORREQ EDGEREQ VDD VSS sg13g2_nor2_1
@@ -85,7 +84,7 @@ XBRLO RSTLO RSTLOREQ VDD VSS sg13g2_buf_2
 * RESET ORDERING
 * RSTLATE rises late and falls at once, RUNLATE likewise, so the B switches open before the A switches
 * close on entry and the A switches open before the B switches close on exit. The A switches must also
-* open after the Cf reset, which holds only while RUN has a fast edge (power-on ramps, snap).
+* open after the Cf reset, which holds only while RUN has a fast edge (the PORREQ inverters).
 XMRAI RSTLATES VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ unit current, about 30 ns per ramp
 XMRAS RSTLATER RUN RSTLATES VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMRAN RSTLATER RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -191,10 +190,12 @@ XQBD QBD QBD1 VDD VSS sg13g2_buf_1
 
 * LOAD SWAP
 * CLK divided by two swaps the OTA's stage-1 loads every second chopping period. Reset while TEST is
-* high, so the loads hold on LSA there.
+* high, so the loads hold on LSA there. Make before break: the new pair of switches closes before the old
+* one opens, so stage 1 never loses its loads; in a break the 3 uA tail would lift AP and AN at some
+* 15 V/us.
 XLDIV LDQ LDQB CLK LDQB TESTB VDD VSS sg13g2_dfrbp_1
-XLA LSA LDQ LSBD VDD VSS sg13g2_nor2_1
-XLB LSB LDQB LSAD VDD VSS sg13g2_nor2_1
+XLA LSA LDQ LSBD VDD VSS sg13g2_nand2_1
+XLB LSB LDQB LSAD VDD VSS sg13g2_nand2_1
 XLAD1 LSAD1 LSA VDD VSS sg13g2_buf_1
 XLAD LSAD LSAD1 VDD VSS sg13g2_buf_1
 XLBD1 LSBD1 LSB VDD VSS sg13g2_buf_1

@@ -47,15 +47,21 @@ XMSAN LDB LSA AN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSBP LDB LSB AP VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSBN LDA LSB AN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* STAGE 2, 1 UA PER SIDE
-XMOPT OUTP AP SP VSS sg13_lv_nmos w=12u l=1u ng=1 $ self-cascode, as the loads
-XMOPB SP AP VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ narrow, lifts AP for the load headroom
-XMONT OUTN AN SN VSS sg13_lv_nmos w=12u l=1u ng=1
-XMONB SN AN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+* STAGE 2, 2 UA PER SIDE
+* Twice the first cut's current, so that during a reset it charges both virtual grounds (some 35 pF each)
+* from zero at about 50 mV/us and the power-on reset stays near 15 us (design notes, Reset).
+XMOPT OUTP AP SP VSS sg13_lv_nmos w=24u l=1u ng=1 $ self-cascode, as the loads
+XMOPB SP AP VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ narrow, lifts AP for the load headroom
+XMONT OUTN AN SN VSS sg13_lv_nmos w=24u l=1u ng=1
+XMONB SN AN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XMPP1 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMPP2 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMPP3 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMPP4 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMPN1 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMPN2 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMPN3 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMPN4 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * COMPENSATION
 * Nulling resistor of the same rppd as the bias resistor, so Rz gm2 holds over process
