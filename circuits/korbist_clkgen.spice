@@ -18,16 +18,14 @@ XMDETE DETOK DETHI DETREF VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
-* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 15 us later.
-* Stage 2 charges both virtual grounds (some 35 pF each) through the reset switches from zero at about
-* 50 mV/us, so they reach the outputs' common mode within that time (design notes, Reset).
-* The 16 nA ramp crosses the inverter threshold at about 50 mV/us, so PORREQ passes two more inverters
-* before it reaches RUN; each gains about ten, and RUN's edge is then fast enough for the A switches to
-* open after the Cf reset does. A weak PMOS that lifted each ramp once its inverter had switched did the
-* same, but every channel run that stopped with "timestep too small" stopped on that regenerative edge
-* (design notes, Reset).
-* A mode-edge pulse also empties the second ramp, so every reset in test mode lasts about 20 us: the OTA,
-* on a sixth of its tail there, needs that long to bring both virtual grounds to its own balance.
+* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 30 us later.
+* Stage 2 charges both virtual grounds (some 35 pF each) from zero through the reset switches, at 30 to
+* 50 mV/us over the corners, and the reset must not end before they reach the outputs' common mode: a
+* 15 us RST left them 58 mV low at ff_hot, where the ramp runs fastest (design notes, Input stage).
+* Each 16 nA ramp crosses its inverter's threshold at about 50 mV/us, so the request passes two more
+* inverters before it reaches RUN; each gains about ten, and RUN's edge is then fast enough for the A
+* switches to open after the Cf reset does. The first cut lifted each ramp to VDD by a weak PMOS once its
+* inverter had switched, a regenerative edge; the inverters give the same order without one.
 XMRLOI RAMPLO VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRLOC RAMPLO SUPLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum length leaks least here (halo implant)
 XCRLO RAMPLO VSS cap_cmim w=18.26u l=18.26u
@@ -35,11 +33,23 @@ XIRLO RSTLOREQ RAMPLO VDD VSS sg13g2_inv_1
 XMRLL RAMPLO LATCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRLOC; the OTA's latch detector restarts the reset
 XMRPI RAMPPOR VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCRP RAMPPOR VSS cap_cmim w=16.1u l=16.1u $ about 15 us
-XMRPE RAMPPOR EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
+XCRP RAMPPOR VSS cap_cmim w=23u l=23u $ about 30 us
 XIRP PORREQ0 RAMPPOR VDD VSS sg13g2_inv_1
 XIRP1 PORREQ1 PORREQ0 VDD VSS sg13g2_inv_1
 XIRP2 PORREQ PORREQ1 VDD VSS sg13g2_inv_1
+
+* MODE-EDGE DELAY
+* A mode-edge pulse empties a ramp of its own, so every reset in test mode lasts about 20 us: the OTA, on
+* a sixth of its tail there, needs that long to bring both virtual grounds to its own balance, and the
+* virtual grounds start near their common mode, so the power-on length is not needed. Emptied with the
+* power-on ramp during RSTLO, as that ramp is.
+XMRMI RAMPMODE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
+XMRMC RAMPMODE RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRME RAMPMODE EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
+XCRM RAMPMODE VSS cap_cmim w=16.1u l=16.1u $ about 15 us
+XIRM MODEREQ0 RAMPMODE VDD VSS sg13g2_inv_1
+XIRM1 MODEREQ1 MODEREQ0 VDD VSS sg13g2_inv_1
+XIRM2 MODEREQ MODEREQ1 VDD VSS sg13g2_inv_1
 
 * MODE EDGE DETECT
 * Each input and its complement pass through slow inverters, and a series NMOS pair per edge direction
@@ -77,7 +87,7 @@ XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u $ about 4.5 us; small, so that the edge
 XIRE EDGEREQ RAMPEDGE VDD VSS sg13g2_inv_1
 
 * RESET COMBINE
-XRN RUN PORREQ EDGEREQ VDD VSS sg13g2_nor2_1
+XRN RUN PORREQ MODEREQ VDD VSS sg13g2_nor2_1 $ MODEREQ is high while EDGEREQ is
 XRST RST RUN VDD VSS sg13g2_inv_2
 XBRLO RSTLO RSTLOREQ VDD VSS sg13g2_buf_2
 
