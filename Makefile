@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 COUNTER := build/rtl/korbist_counter.vvp
 
-.PHONY: all rtl venv test signoff mismatch noise_sweep layout rules picture $(BENCHES)
+.PHONY: all rtl venv test signoff mismatch noise_sweep crossings layout rules picture $(BENCHES)
 
 all: rtl test
 
@@ -88,3 +88,19 @@ mismatch: rtl layout
 # doc/noise_area.png.
 noise_sweep: $(VENV_STAMP) layout
 	$(PYTHON) benches/noise_sweep.py
+
+# CROSSED CORNERS
+# Each block's shortest bench once at the crossed corners of crossings/korbist_crossings.toml (MOS at one
+# end, passives at the other), outside CI: bias (startup), OTA (loop), input TGs (tg), capacitor network
+# and OTA (noise, highpass, dmdrop at one mismatch sample), the whole channel with clock generator and
+# output chopper (channel), and the limiter (testmode). Writes runs/crossings.txt; a bench that fails
+# there shows as a row not met or not measured.
+CROSSED := ss_cold_hi,ff_hot_lo,ff_cold
+CROSS_BENCHES := startup loop tg noise highpass dmdrop channel testmode
+crossings: rtl layout
+	mkdir -p runs
+	echo "# Written by make crossings (signoff sim of crossings/korbist_crossings.toml at $(CROSSED))." > runs/crossings.txt
+	for bench in $(CROSS_BENCHES); do \
+	    signoff sim crossings/korbist_crossings.toml $$bench --corner $(CROSSED) --samples 1 \
+	        --out build/crossings/$$bench | tee -a runs/crossings.txt; \
+	done

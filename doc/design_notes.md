@@ -59,9 +59,22 @@ ss_cold, 67.4 at ff_hot and 70.1 at ss_hot, against 1460 to 2254 in the first cu
   0, -44 and +42 mV.
 - **Reset too short for Cin = 32 pF.** Stage 2 charges both virtual grounds through the reset switches
   from zero at about 25 mV/us, and the 15 us RST ended with their common mode 120 mV low (channel bench
-  at tt, this session); after the reset only the gate current can raise it, at a few mV per ms, and the
-  channel at ss_hot read a gain of 26.7. Fix: RST lasts about 38 us after RSTLO, and the common mode
-  then sits 3 mV below the outputs' (scratch run of the channel deck at tt).
+  at tt); after the reset only the gate current can raise it, at a few mV per ms, and the channel at
+  ss_hot read a gain of 26.7. First fix: RST lasts about 38 us after RSTLO, and the common mode then sat
+  3 mV below the outputs' (scratch run of the channel deck at tt).
+- **No test-mode oscillation at ss (rows test_osc_ph1, test_osc_ph2, test_f_low).** With that reset
+  the testmode bench read 0 kHz in all four windows at ss_cold and at ss, 27 C, at all three supplies
+  (sign-off run of the revised stage). A scratch copy at ss_cold with the clock generator's ramps saved
+  showed the cause: every mode edge emptied the same power-on ramp, which then took about 46 us at
+  ss_cold, and the next edge came 48 us after the last, so RST never fell. Fix, in two parts. Stage 2
+  runs at 2 uA per side instead of 1, which charges the virtual grounds about twice as fast (phase
+  margin 82 to 88 degrees, loop bench at the four corners). The mode edges empty a ramp of their own,
+  about 15 us at tt, and only the power-on reset waits for the virtual grounds. A 15 us power-on RST
+  with the faster stage 2 still ended early at ff_hot, where the ramp runs fastest: RST fell 8 us after
+  RSTLO, with the virtual grounds 58 mV below the outputs and still rising at 31 mV/us, and the
+  channel there read vg_cm_after_reset -47.8 mV and a gain of 31.60 (scratch copy of the channel deck
+  with the reset nodes saved, and a sign-off run of the same netlist). The power-on RST is now about
+  30 us at tt.
 - **Reset loop oscillating in test mode.** With Cin doubled, every window after the first read 0 kHz
   (testmode bench at tt): during each mode-edge reset the OTA, in unity feedback through the reset
   switches onto some 40 pF per side, oscillated near 400 kHz with a growing amplitude (+-50 mV at the
@@ -229,6 +242,31 @@ checks are described in the layout notes.
   to INP in test mode; a 2 pF pad and ESD load on each input pin, which the real pins have, let the
   same run finish (scratch copy of the channel deck at tt, 2 ms).
 
+- **Stops on the first small step after a quiet stretch.** With the revised stage, runs stopped with
+  "timestep too small, trouble with node bp" or "inp" at the power-on release (channel at tt, 38.6 us,
+  with the choppers schematic or extracted; offset at tt, 125 C, samples 5 and 10 near 41 us) and at
+  CLK breakpoints (offset at tt, 27 C, sample 8, at 0.62 ms), in every case while the circuit itself
+  was quiet: the saved nodes showed only the ramp inverter starting to switch, or nothing at all before
+  the breakpoint. Removing the ramp snap (Clock generator) did not change that. Scratch copies of the
+  extracted channel run at tt: the configuration's options stopped at 38.6 us, and so did trap
+  integration and itl4 = 50; a charge tolerance of 1e-14 or 1e-16 C, cshunt = 1e-16 F or the default
+  solver ran through. Of these, chgtol = 1e-16 C, cshunt = 1e-16 F and the default solver also let the
+  offset run at 0.62 ms through. Fix: the configuration's options take chgtol = 1e-16 C and cshunt =
+  1e-16 F (0.1 fF on every node, below any wire), with rshunt = 1e14 Ohm.
+- **Slow-ramp run at ss_cold still stops (row gain_slow_ramp, open).** With those options the
+  channel_slow bench at ss_cold stops at 6.875 ms, when the power-on ramp's inverter starts to switch at
+  a 0.742 V supply. Scratch copies with trap integration, the default solver, chgtol 1e-14 or 1e-16 C,
+  cshunt, or both, all stopped there within 2 us; the bias and clock generator alone on the same ramp
+  (scratch deck, ss_cold) released at 7.3 ms without a stop. Not solved; the supply detector
+  releasing the reset at 0.74 V, below any supply the channel works at, is the next thing to change.
+- **Offset read across a load swap.** The offset bench averaged one chopping period from 0.5 ms, which
+  straddles the CLK edge at 0.62 ms. The stage-1 loads swap on every second rising CLK edge, and the
+  OTA's offset changes with them (virtual grounds 580 uV apart with one arrangement and -145 uV with the
+  other, sample 4 at 125 C), so the output carries a square wave at a quarter of the clock whose average
+  over any one period depends on where the window sits: -183 to +174 uV in consecutive periods, and 98
+  and 148 uV in two sample runs (scratch copy of the deck with the OTA and chopper nodes saved). Over the
+  two periods of a swap cycle it averages out. Fix: the bench averages two whole periods from a rising
+  CLK edge, 0.42 to 0.82 ms; the same four samples then read 4.1 to 28.9 uV at 125 C.
 - **Window verdicts from an index vector.** A system run that stopped at 20 us still printed
   phases_passed = 1. Cause: ngspice's `vector(4)` holds 0, 1, 2 and 3, not zeros, and the verdicts of
   windows that never closed kept those values, so windows 3 and 4 read as passed. The test-mode bench
@@ -354,6 +392,12 @@ checks are described in the layout notes.
   RAMPPOR, RAMPEDGE) is lifted to VDD by a weak PMOS once its inverter has switched, which makes one fast
   edge. The clear devices and the edge pairs overpower it by far. The channel run at ss_hot, which
   stopped on this edge, is covered under Benches.
+- **Ramp snap replaced by inverters.** The two stops of the revised stage examined at the power-on
+  release (offset, 125 C, sample 5; channel_slow at ss_cold) came on the snap's regenerative edge, and
+  the snap was taken out first. The stops stayed (they were cured
+  by the simulator options, Benches), but the snap was not put back: PORREQ and the new mode-edge
+  request each pass two more inverters before RUN, which sharpen the edge without a loop. The order
+  that the next note needs (RSTLATE after RST) is checked again by the spread rows in the sign-off run.
 - **Offset stored at the end of a mode-edge reset (goal test_spread_low).** After the stimulus fix the
   windows at ff, 27 C and 1.08 V still read 224, 180, 197 and 209 kHz, and every window after a PHASE or
   HALF edge had unequal halves (3.84 and 1.70 us in the window PHASE 0, HALF 1), while the window after
