@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 COUNTER := build/rtl/korbist_counter.vvp
 
-.PHONY: all rtl venv test signoff mismatch noise_sweep crossings layout rules picture $(BENCHES)
+.PHONY: all rtl venv test signoff mismatch noise_sweep crossings layout extracted rules picture $(BENCHES)
 
 all: rtl test
 
@@ -31,6 +31,15 @@ layout:
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(KIT_MAGICRC) layout/korbist_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1
 	! grep -B2 '^Error' $(LAYOUT_DIR)/magic.log
 	$(PYTHON_KLAYOUT) layout/finish.py $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+
+# Magic's netlists of the drawn cells, each with its parallel fingers merged into one device; the models
+# configuration simulates these. The core's configuration extracts them, because the models
+# configuration names the merged files as its own and can't extract while they are missing.
+MERGED_DIR := build/merged
+extracted: layout
+	signoff extract signoff/korbist_core.toml $(DRAWN)
+	mkdir -p $(MERGED_DIR)
+	for cell in $(DRAWN); do python3 layout/merge_fingers.py build/extracted/$$cell.spice $(MERGED_DIR)/$$cell.spice; done
 
 # The committed picture of the drawn cells
 picture: layout
@@ -58,14 +67,14 @@ test: rtl $(VENV_STAMP)
 
 # BENCHES
 # One bench at one corner, for example make testmode CORNER=ss_cold
-$(BENCHES): rtl layout
+$(BENCHES): rtl extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # SIGN-OFF
 # Every configuration in signoff/, one after the other; the locked limits files are only included.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl layout
+signoff: rtl extracted
 	mkdir -p build
 	[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/" >&2; exit 1; }
 	status=0; \
@@ -78,7 +87,7 @@ signoff: rtl layout
 
 # MISMATCH SWEEP
 # Ten fixed-seed samples of the test mode at tt and 1.2 V; the table is committed.
-mismatch: rtl layout
+mismatch: rtl extracted
 	mkdir -p runs
 	echo "# Written by make mismatch (signoff sim, testmode bench, tt, 1.2 V, 10 fixed-seed samples)." > runs/testmode_mismatch.txt
 	signoff sim $(CONFIG) testmode --corner tt --at vdd=1.2 --samples 10 | tee -a runs/testmode_mismatch.txt
@@ -86,7 +95,7 @@ mismatch: rtl layout
 # NOISE SWEEP
 # Input-pair gate area against noise at ss_cold, tt and ff_hot; writes runs/noise_sweep.txt and
 # doc/noise_area.png.
-noise_sweep: $(VENV_STAMP) layout
+noise_sweep: $(VENV_STAMP) extracted
 	$(PYTHON) benches/noise_sweep.py
 
 # CROSSED CORNERS
@@ -97,7 +106,7 @@ noise_sweep: $(VENV_STAMP) layout
 # there shows as a row not met or not measured.
 CROSSED := ss_cold_hi,ff_hot_lo,ff_cold
 CROSS_BENCHES := startup loop tg noise highpass dmdrop channel testmode
-crossings: rtl layout
+crossings: rtl extracted
 	mkdir -p runs
 	echo "# Written by make crossings (signoff sim of crossings/korbist_crossings.toml at $(CROSSED))." > runs/crossings.txt
 	for bench in $(CROSS_BENCHES); do \

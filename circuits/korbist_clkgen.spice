@@ -18,7 +18,7 @@ XMDETE DETOK DETHI DETREF VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
-* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 30 us later.
+* Two ramps in series: RSTLO falls about 8 us after the supply and bias are good, RST about 30 us later.
 * Stage 2 charges both virtual grounds (some 35 pF each) from zero through the reset switches, at 30 to
 * 50 mV/us over the corners, and the reset must not end before they reach the outputs' common mode: a
 * 15 us RST left them 58 mV low at ff_hot, where the ramp runs fastest (design notes, Input stage).
@@ -28,7 +28,7 @@ XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 * inverter had switched, a regenerative edge; the inverters give the same order without one.
 XMRLOI RAMPLO VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRLOC RAMPLO SUPLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum length leaks least here (halo implant)
-XCRLO RAMPLO VSS cap_cmim w=18.26u l=18.26u
+XCRLO RAMPLO VSS cap_cmim w=12.9u l=12.9u $ about 8 us
 XIRLO RSTLOREQ RAMPLO VDD VSS sg13g2_inv_1
 XMRLL RAMPLO LATCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRLOC; the OTA's latch detector restarts the reset
 XMRPI RAMPPOR VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
