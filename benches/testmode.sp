@@ -40,9 +40,10 @@ COSC OSC 0 20f
 
 .control
 save v(ref) v(osc) v(xdut.lim) v(xdut.cp) v(xdut.cn) v(vdd)
-* Largest step 20 ns: with 50 ns the run at ss_cold stopped at 68.7 us with "timestep too small" at
-* node inp (design notes, Benches).
-tran 10n 232u 0 20n
+* Largest step 50 ns. A first cut stopped at ss_cold with 50 ns and ran with 20 ns; with the
+* configuration's charge tolerance and node shunts it runs with 50 ns, which takes about a tenth off each
+* run (design notes, Benches).
+tran 10n 232u 0 50n
 let half = v(ref)[0] / 2
 let vcp = v(xdut.cp) - v(xdut.cn)
 
