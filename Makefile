@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 COUNTER := build/rtl/korbist_counter.vvp
 
-.PHONY: all rtl venv test signoff mismatch $(BENCHES)
+.PHONY: all rtl venv test signoff mismatch layout rules picture $(BENCHES)
 
 all: rtl test
 
@@ -15,6 +15,30 @@ rtl: $(COUNTER)
 $(COUNTER): rtl/korbist_counter.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# The drawn core cells, from the Magic script; KLayout then adds the resistor implant layers.
+KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+DRAWN := korbist_chopper_in korbist_chopper_out
+
+# Magic loads a stale .mag of the same name in place of a new cell, so the folder starts empty, and it
+# exits 0 after a Tcl error, so its log is read.
+layout:
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(KIT_MAGICRC) layout/korbist_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1
+	! grep -B2 '^Error' $(LAYOUT_DIR)/magic.log
+	$(PYTHON_KLAYOUT) layout/finish.py $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+
+# The committed picture of the drawn cells
+picture: layout
+	$(PYTHON_KLAYOUT) layout/picture.py doc/korbist_core_layout.png $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+
+# LU.b and the wide-metal spacing, which the kit's deck leaves out of its run here
+rules: layout
+	$(PYTHON_KLAYOUT) layout/rules.py $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
 
 # PYTHON
 # A venv of its own with the packages of requirements.txt, made on first use. The stamp file stands for

@@ -118,3 +118,67 @@ Second reading
      - Held for the plan. The output chopper is NMOS only and HALF acts on the input chopper and the
        stimulus TGs alone. Each phase's figure is the lower of its two HALF windows.
      - testmode bench at every corner (rows test_osc_ph1, test_osc_ph2): tt 212.2 and 208.0 kHz, ff_hot 233.5 and 237.8 kHz, ss_hot 175.8 and 170.7 kHz; ss_cold *open* (run stopped); full sign-off run of 2026-12-25 03:56 UTC, schematic
+
+Review of the first cut and of the revised input stage
+------------------------------------------------------
+
+The first transistor cut missed the noise row by a factor of 18 to 28, and two of its misses traced
+back to the plan's budgets (R11, R12). The plan's input stage was revised, and a reading of the
+revision by hand calculation found five more faults (R13 to R17), which were fixed in the plan. The
+revised stage is not in this design yet (design notes, "Revised input stage, not in this design
+yet"), so each row below names the check that will cover it and the figures of the revised stage's
+single-bench runs on the schematic where there are any.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with the figures so far
+   * - R11
+     - An lv PMOS tunnels 0.55 pA/um2 at 27 C, and a pair with 30 to 45 nV/rtHz needs hundreds of
+       um2, so the leakage bound and the noise budget can't hold together; the first cut read 1460 to
+       2254 nV/rtHz.
+     - critical
+     - Large pair, gate current taken out of each virtual ground by sinks on a common-mode loop,
+       sinks swapped on every chopper edge.
+     - noise row at every corner: *open*; the revised stage read 54 to 70 nV/rtHz (single bench)
+   * - R12
+     - The pseudo-resistor chains follow the +-160 mV output swing at -40 C: gain 28.48 at ss_cold,
+       droop 0.667 % at ff_hot.
+     - major
+     - Each element's gate following its own terminals through a floating bias.
+     - gain, out_at_power_up and droop rows: *open*; four recorded attempts (design notes, Bias)
+   * - R13
+     - The stage-1 loads set the split of the tail, and the gate current follows it: 2 to 3 pA of
+       mismatch at ff_hot, 0.14 to 0.35 V at the output.
+     - critical
+     - Stage-1 loads swapped at CLK/2 in normal mode, held in test mode.
+     - own row for the static DM drop over the mismatch run: not in this design yet; the revised stage
+       read 25 mV at ss_cold and up to 187 mV at ff_hot, where the input devices' own gate-current
+       mismatch remains (single bench)
+   * - R14
+     - In test mode the chopper holds, and the gate-current mismatch ramps the output until the channel
+       latches some 3.5 ms after the mode edge at ff_hot.
+     - minor
+     - Sinks swapped on OSC edges in test mode; the datasheet bounds the time to the end of the count.
+     - make target holding a window 2 ms after the mode edge: not built yet
+   * - R15
+     - The budget counted the pair once and at 27 C.
+     - critical
+     - Pair sized by a noise sweep at ss_cold, tt and ff_hot, both devices counted.
+     - noise sweep of the revised stage: 54 to 67 nV/rtHz from 1200 to 2400 um2, least near
+       1600 um2 (single-bench runs)
+   * - R16
+     - Shot noise of the gate current and of the sinks, 32 to 50 nV/rtHz at ff_hot with Cin = 16 pF.
+     - critical
+     - Cin = 33 pF, pair at the lowest Vsg its current allows.
+     - noise row at ff_hot: *open*; the revised stage's sinks add at most 17 nV/rtHz in quadrature
+   * - R17
+     - Beta without the pair's gate capacitance overstates the loop's speed.
+     - major
+     - Loop bench with the whole pair on the virtual grounds.
+     - phase_margin: met on this design; the revised stage read 82 to 94 degrees (single bench)

@@ -88,6 +88,24 @@ allowed on a 2-core machine: 9,384 s of CPU, 4,703 s for `make signoff`. Its fau
 8 minutes.
 
 
+## Layout
+
+The input and output choppers are drawn by a Magic script of our own (`layout/korbist_core.tcl`,
+`make layout`) from the kit's device generators, with the TGs of each pair mirrored about the
+differential axis; the OTA is not drawn yet. Single `signoff` runs of a configuration of kind analog
+checked the drawn cells with the kit's KLayout deck and with Magic and netgen; that configuration is
+not part of CI yet, because the whole channel with both choppers extracted stopped with "timestep too
+small" (signoff/pending). `make rules` measures LU.b and the wide-metal spacing on the drawn GDS
+(`layout/rules.py`). The layout notes give the floor plan and the extracted loads.
+
+| Cell | Area | DRC | LVS | Worst LU.b distance (limit 20 um) |
+|---|---|---|---|---|
+| korbist_chopper_in | 3,898 um2 | no violation | match | 2.94 um |
+| korbist_chopper_out | 54,867 um2 | no violation | match | 0.62 um |
+| korbist_ota | not drawn | | | |
+
+![Drawn choppers](doc/korbist_core_layout.png)
+
 ## Blocks
 
 | Block | File |
@@ -102,6 +120,7 @@ allowed on a 2-core machine: 9,384 s of CPU, 4,703 s for `make signoff`. Its fau
 | OTA and both choppers (the core to be drawn) | circuits/korbist_core.spice |
 | whole channel | circuits/korbist_top.spice |
 | window counter | rtl/korbist_counter.sv |
+| drawn choppers (Magic script), finishing step, own rule checks | layout/ |
 
 ## Ports
 
@@ -119,7 +138,8 @@ allowed on a 2-core machine: 9,384 s of CPU, 4,703 s for `make signoff`. Its fau
 ## Running it
 
 Sign-off needs the `signoff` command, which is installed on the machine image with ngspice 45,
-Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of
+Icarus Verilog 13, Magic, KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only SIGNOFF PASS, the last line of
 `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
 items in `signoff/pending`, which CI prints.
 
@@ -132,6 +152,9 @@ make test                     # pytest: measurement code and the window counter 
 
 `make BENCH CORNER=NAME` runs any bench of `signoff/korbist.toml` at one corner, `make signoff` runs
 `signoff run` on every configuration in `signoff/` (each log in `build/signoff-NAME.log`), and
-`make mismatch` runs the test mode over ten fixed-seed mismatch samples at typical and writes `runs/testmode_mismatch.txt`. CI runs `.ci/run`, which installs the Python
-packages of `requirements.txt` into a venv, runs `make test` and then `make signoff`, and fails
-unless the verdict is PASS or OPEN.
+`make mismatch` runs the test mode over ten fixed-seed mismatch samples at typical and writes
+`runs/testmode_mismatch.txt`. `make layout` draws the choppers into `build/layout/`, `make rules`
+checks LU.b and the wide-metal spacing on them, and `make picture` redraws
+`doc/korbist_core_layout.png`. CI runs `.ci/run`, which installs the Python packages of
+`requirements.txt` into a venv, runs `make test` and then `make signoff`, and fails unless the
+verdict is PASS or OPEN.

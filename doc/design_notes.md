@@ -22,6 +22,59 @@ rows that are still missed.
   of 1024 tester cycles closed about 5% early in a first co-simulation of the counter alone. Fix: both
   thresholds at VDD/2 in the system bench.
 
+## Layout
+
+Failures met while drawing the choppers with layout/korbist_core.tcl; the floor plan and the own rule
+checks are described in the layout notes.
+
+- **pSD.i and pSD.j.** Without the bottom gate contact the generator moved the guard ring to within
+  0.3 um of the gate's implant edge. We keep both gate contacts and take source and drain out on
+  Metal3 bars over the strips instead of below the device.
+- **M2.d.** The unused bottom gate pad of a single-finger device is under the Metal2 minimum area. A
+  short Metal2 stub is added to it.
+- **M2.b.** On a device with an even number of fingers the gate riser sat on the centre column,
+  between two gate stubs. It now sits on a finger's own stub.
+- **M3.d and M4.d.** Via pads at the crossover ends stood alone, because the crossed bars ended short
+  of them. The bar ends were corrected and the Metal4 pads enlarged to 0.4 um.
+- **LVS, two extra nets.** The same bar error left STHI and CP one TG short on side B. The right-hand
+  bar of each crossed pair now ends at the other net's via.
+- **LVS, ideal elements.** The schematics' cparasitic wire loads can't be drawn, so the LVS runs used
+  the chopper schematics without them. The committed schematics keep them, because the models
+  configuration still simulates the choppers from their schematics.
+- **cap_cmim.** Magic's generator clamps a plate to 30 um, while the kit allows 5625 um2 per device
+  (MIM.g). The script passes wmax and lmax of 75 um, so the 57.74 um plates are drawn as specified.
+- **rhigh.** The generator's snake option drew every leg at the full length, so Rf is built from
+  straight segments in series. Magic also writes rhigh without EXTBlock (111/0) and nSD (7/0).
+  `finish.py` adds both as the resistor's poly grown by 0.18 um.
+- **Stale cells.** Magic loads an existing .mag of the same name in place of a new cell, and then
+  fails to name the generated instances. `make layout` starts from an empty folder and fails when the
+  log holds a Tcl error, because Magic itself exits 0.
+
+## Revised input stage, not in this design yet
+
+A revised input stage for the noise row was built and checked one bench at a time on the schematic:
+a 200u/8u pair (1600 um2 per device), Cin of 66 and Cf of 2 units per side, thick-oxide gate-current
+sinks set by a common-mode loop and swapped on every chopper or OSC edge, and stage-1 loads swapped
+every second chopping period. The static benches took the operating point that a reset leaves, held by
+DC-only inductors, because Newton did not converge through the pseudo-resistor chains. It read 54 to
+70 nV/rtHz at every corner (noise bench), a phase margin of 82 to 94 degrees (loop bench) and a gain of
+32.57 (tt), 32.20 (ff_hot), 31.50 (ss_hot) and 31.03 (ss_cold) in the channel bench. A full sign-off
+run of it, stopped before the end, showed rows that this design meets failing there: the residual
+offset read up to 256 uV over the mismatch run with four runs stopped, the system bench stopped with
+"timestep too small" at the bridge node at 55 us (the choppers were simulated from their layouts in
+that run), and the test mode did not oscillate at ss in any window. The mode-edge reset of that stage
+also oscillated near 400 kHz with Cin doubled, until a switch shorted the two virtual grounds during
+reset. It is kept out of this design until those rows are mended, and the row noise stays open.
+
+- **Test-mode fixes that failed the system bench.** Two causes of the test-mode spread were found in
+  single-bench runs: the stimulus switch groups were break-before-make, so each LIM edge kicked the
+  ladder taps by up to 140 mV at ff_hot and the limiter fired twice in the PMOS-half windows; and the
+  slow reset ramps let a chopper switch open before the Cf reset did, which stored 30 to 50 mV. Making
+  the stimulus groups switch together, a keeper on the limiter and ramps that snap to VDD gave all four
+  windows within 0.858 and 1.144 of typical. In the clean-clone CI run that followed, the system bench
+  counted 6 and 10 edges against the band 9 to 13 (obist_typ 1, met before), and one offset run stopped
+  with "timestep too small" at node inp, so those changes are not in this design either.
+
 ## Bias
 
 - **Pseudo-resistor too low at 125 C.** A 0.3 um wide element's junction conducts like about 20 GOhm

@@ -1,0 +1,63 @@
+# Layout notes
+
+The core's leaf cells are drawn by `layout/korbist_core.tcl`, a Magic script that places the kit's
+device generators (sg13g2 MOS, rhigh and cap_cmim) and wires them by explicit coordinates. `make layout`
+writes `build/layout/CELL.gds`, and `layout/finish.py` then adds the resistor implant layers that Magic
+leaves out. The cells were checked with the kit's KLayout deck and with Magic and netgen in single
+`signoff` runs of a configuration of kind analog, which is not part of CI yet, and `make rules`
+measures LU.b and the wide-metal spacing with `layout/rules.py`.
+
+| Cell | Area | DRC | LVS |
+|---|---|---|---|
+| korbist_chopper_out | 54,867 um2 | no violation | 12 devices and 12 ports match |
+| korbist_chopper_in | 3,898 um2 | no violation | 40 devices and 22 ports match |
+| korbist_ota | not drawn | | |
+
+## Floor plan
+
+- Each cell has its differential axis at x = 0. The P side (or side A) is drawn to the left and the
+  N side is its mirror image, so every analog net has a mirrored twin of equal length.
+- Every MOS has its own guard ring from the generator (P+ ring for NMOS, N+ ring in the NWell for
+  PMOS), tied by Metal1 to a VSS or VDD rail. The worst N+ point is 2.9 um from a tie (LU.b allows 20).
+- Source and drain strips reach Metal3 bars through Via2 cuts on the strips. The joined gates leave
+  upwards on Metal2 to Metal3 buses.
+- In korbist_chopper_in the 80u NMOS and 160u PMOS of each TG are 16 and 32 fingers of 5 um. The
+  crossed nets (STHI and STLO, CP and CN) change sides in a channel on the axis: one net of each pair
+  on Metal4 and the other on Metal5, with equal lengths.
+- In korbist_chopper_out each Rf is six 122.5 um rhigh segments in series (LVS merges them), and Crf
+  is four 57.74 um cmim plates in a row, top plates FP FN FN FP from the left, so both nets see two
+  top and two bottom plates. FP and FN rise to the array on Metal4 between the middle plates.
+- `centroid_pair` and `interdigitated_pair` place a row of unit devices (A B B A, or A B A B, between
+  dummies) for the OTA's input pair and stage-1 loads once its netlist is final.
+
+## Extracted wiring
+
+| Net | Estimated load | Extracted (Magic, to ground and coupling) |
+|---|---|---|
+| INA, INB | 60 fF | 411 fF each |
+| FP, FN | 150 fF | 141 fF, 139 fF |
+
+INA and INB join ten wide TGs, and their strips alone carry most of that capacitance. It loads the
+bridge's 2.5 kOhm, so its time constant stays near 1 ns.
+
+## Own rule checks
+
+The kit's deck flags under LU.b only an N+ FET that touches no grown tie at all, and prints no worst
+case for either rule, so `layout/rules.py` measures both on the flat GDS:
+
+- LU.b: the largest distance from any N+ active outside an NWell to a contacted P+ tie outside an
+  NWell, found by growing the ties until they cover all N+.
+- Wide metal: the smallest space beside lines wider than the limit over a parallel run above it, for
+  M1.e and M1.f, M2.e to M5.f and TM2.bR.
+
+It exits 1 on a violation and 2 on a missing or unreadable file. `tests/test_rules.py` draws small
+cases at test time (`tests/cases/make_cases.py`) that break each rule, and one that passes.
+
+## Extracted channel
+
+A single run of the core_gain bench of that configuration at tt gave 31.634 V/V with korbist_chopper_out
+extracted and the other two cells as schematics. With both choppers extracted the transient stopped
+at 620 us, a chopper edge, with "timestep too small" at the bridge node bp. The cause is not analysed
+yet. The extracted input chopper adds about 0.35 pF to INA and INB and many small coupling
+capacitors to the clock lines, and the first suspect is the step that these put on the bridge node at
+each edge.
