@@ -101,6 +101,16 @@ reset. It is kept out of this design until those rows are mended, and the row no
   was taken out again, and the row gain stays open at ss_cold. Next: a chain whose gates follow its own
   middle node (a balanced pseudo-resistor), which limits the current of the exponential element itself
   and adds no stored state.
+  Attempt 4 (recorded, on the revised input stage, which is not in this design): with Cin 66 and Cf 2
+  units the channel at ss_cold read 31.03, and a scratch copy with both chains replaced by ideal
+  100 GOhm resistors held the OTA output at 0.3247 V flat over the half period, where the chains let it
+  fall from 0.345 to 0.311 V, so the chains are the whole of the loss there. Each shared-well pair of
+  elements got a gate of its own, coupled to its shared well by a 0.1 pF cmim and set to VPR by a
+  thick-oxide switch during every reset, so that no charge carries from one window into the next.
+  Channel deck at ss_cold in a scratch copy: 31.11 against 31.03, output at power-up 2.35 %. Cause: in
+  a pair of elements on one well, the element that conducts has the outer terminal as its source, and
+  that terminal is the one that swings, so a gate that follows the shared well does not hold its Vsg.
+  Not kept. Next: a gate for each element that follows that element's own outer terminal.
 - **Replica could not raise R.** A diode replica with its source at VOCM cannot push R above its
   Vsg = 0 value, 0.5 GOhm at ff_hot. Fix: the replica source is lifted above VOCM by a PTAT step (a
   share of the core current on copies of the core rppd). A first step left the replica diode out of
