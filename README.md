@@ -90,7 +90,7 @@ allowed on a 2-core machine: 9,384 s of CPU, 4,703 s for `make signoff`. Its fau
 `.ci/run` on a clean clone of commit 757bb08, which adds the drawn choppers and the own rule checks
 and keeps the circuits, benches and configuration of bb1de6c, with shared/ beside it and an empty
 HOME, on 8 cores (started 2026-12-25 15:12 UTC), ended SIGNOFF OPEN with the same figures (offset
-47.2 uV, obist_typ 2, gain 28.49 at ss_cold, the ss_hot channel run stopped at 34.8 us) in 22 min 58 s
+47.2 uV, obist_typ 2, gain 28.48 at ss_cold, the ss_hot channel run stopped at 34.8 us) in 22 min 58 s
 wall: 9,941 s of CPU, 1,360 s for `make signoff`, and `make test` gave 28 passed.
 
 
