@@ -27,12 +27,10 @@ def main(output, paths):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout_from(layout) if hasattr(view, "load_layout_from") else None
-    if index is None:
-        scratch = output + ".gds"
-        layout.write(scratch)
-        index = view.load_layout(scratch, True)
-        os.remove(scratch)
+    scratch = output + ".gds"
+    layout.write(scratch)
+    view.load_layout(scratch, True)
+    os.remove(scratch)
     if os.path.exists(LAYER_PROPERTIES):
         view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
