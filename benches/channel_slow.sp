@@ -1,9 +1,9 @@
 korbist channel_slow: gain after a 10 ms supply ramp, +10 mV then -10 mV
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
-* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
-* chopper edges (design notes, Benches).
-.option klu
+* Default sparse solver. KLU was taken for an earlier cut, whose runs stopped at chopper edges with
+* the default one; with the revised input stage it was KLU that stopped on the first small step after
+* a quiet stretch (design notes, Benches).
 
 * SUPPLY
 * No .ic and no operating point. The clock starts once the supply is up, to keep the ramp cheap to

@@ -1,9 +1,9 @@
 korbist cmrr: common-mode rejection from a 100 mV common-mode step on a balanced bridge
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
-* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
-* chopper edges (design notes, Benches).
-.option klu
+* Default sparse solver. KLU was taken for an earlier cut, whose runs stopped at chopper edges with
+* the default one; with the revised input stage it was KLU that stopped on the first small step after
+* a quiet stretch (design notes, Benches).
 
 * SUPPLY AND BRIDGE
 * A whole 50 Hz period takes over an hour per sample at 5 kHz chopping, so the 50 Hz figure is taken

@@ -2,9 +2,9 @@ korbist core_gain: closed-loop gain of the whole channel from a supply ramp, wit
 * Each level is averaged over one whole chopping period, six ripple-filter time constants after its step.
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
-* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
-* chopper edges (design notes, Benches).
-.option klu
+* Default sparse solver. KLU was taken for an earlier cut, whose runs stopped at chopper edges with
+* the default one; with the revised input stage it was KLU that stopped on the first small step after
+* a quiet stretch (design notes, Benches).
 
 * SUPPLY
 * No .ic and no operating point: every charge starts at zero, as at power-up.

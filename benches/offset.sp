@@ -1,9 +1,9 @@
 korbist offset: chopped residual input offset with a balanced bridge
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
-* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
-* chopper edges (design notes, Benches).
-.option klu
+* Default sparse solver. KLU was taken for an earlier cut, whose runs stopped at chopper edges with
+* the default one; with the revised input stage it was KLU that stopped on the first small step after
+* a quiet stretch (design notes, Benches).
 
 * SUPPLY AND BRIDGE
 * The supply drives the pins directly: with 1 Ohm in series, Newton could not settle node VDD at the

@@ -1,9 +1,9 @@
 korbist system: whole channel from power-up with the window counter in co-simulation
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
-* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
-* chopper edges (design notes, Benches).
-.option klu
+* Default sparse solver. KLU was taken for an earlier cut, whose runs stopped at chopper edges with
+* the default one; with the revised input stage it was KLU that stopped on the first small step after
+* a quiet stretch (design notes, Benches).
 * The code models would cut trtol to 1 for the whole circuit; the bridges' 1 ns edges need no more than
 * the analog default.
 .option xtrtol=7

@@ -1,9 +1,9 @@
 korbist testmode: oscillation frequency in both phases and both TG halves, from a normal-mode start
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
-* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
-* chopper edges (design notes, Benches).
-.option klu
+* Default sparse solver. KLU was taken for an earlier cut, whose runs stopped at chopper edges with
+* the default one; with the revised input stage it was KLU that stopped on the first small step after
+* a quiet stretch (design notes, Benches).
 
 * SUPPLY AND BRIDGE
 * No .ic. The channel powers up in normal mode with a balanced bridge, and TEST rises inside the transient.
