@@ -248,11 +248,16 @@ checks are described in the layout notes.
   CLK breakpoints (offset at tt, 27 C, sample 8, at 0.62 ms), in every case while the circuit itself
   was quiet: the saved nodes showed only the ramp inverter starting to switch, or nothing at all before
   the breakpoint. Removing the ramp snap (Clock generator) did not change that. Scratch copies of the
-  extracted channel run at tt: the configuration's options stopped at 38.6 us, and so did trap
-  integration and itl4 = 50; a charge tolerance of 1e-14 or 1e-16 C, cshunt = 1e-16 F or the default
-  solver ran through. Of these, chgtol = 1e-16 C, cshunt = 1e-16 F and the default solver also let the
-  offset run at 0.62 ms through. Fix: the configuration's options take chgtol = 1e-16 C and cshunt =
-  1e-16 F (0.1 fF on every node, below any wire), with rshunt = 1e14 Ohm.
+  extracted channel run at tt: KLU with the configuration's options (chgtol 1e-17 C) stopped at
+  38.6 us, and so did trap integration and itl4 = 50; a charge tolerance of 1e-14 or 1e-16 C,
+  cshunt = 1e-16 F or the default solver ran through, and the last three also let the offset run at
+  0.62 ms through. First fix: chgtol = 1e-16 C, cshunt = 1e-16 F (0.1 fF on every node, below any wire)
+  and rshunt = 1e14 Ohm. The sign-off run that followed still stopped twice with KLU: the channel at
+  ss_cold at 0.52 ms and offset sample 2 at 27 C at 0.62 ms, both CLK breakpoints. Scratch copies of
+  both: gmin = 1e-10 stopped at the same instants; the default solver, or rshunt = 1e12 Ohm, ran
+  through, with the same outputs to 0.1 mV. Fix: the whole-channel decks use the default solver.
+  rshunt = 1e12 Ohm was not taken, because it would hang 1 TOhm on every inner node of the
+  pseudo-resistor chains, whose elements reach that at ss_cold.
 - **Slow-ramp run at ss_cold still stops (row gain_slow_ramp, open).** With those options the
   channel_slow bench at ss_cold stops at 6.875 ms, when the power-on ramp's inverter starts to switch at
   a 0.742 V supply. Scratch copies with trap integration, the default solver, chgtol 1e-14 or 1e-16 C,
@@ -282,12 +287,16 @@ checks are described in the layout notes.
   operating point found another DC solution. With a stage-1 bleed in the OTA (since taken out, see OTA) normal mode agreed, but
   test mode still read 58 dB against 97 dB. Fix: KLU only in the whole-channel transient decks (channel,
   channel_slow, offset, cmrr, testmode, system), which start from a supply ramp and have no operating
-  point to choose; the loop, noise, highpass and startup benches keep the default solver.
+  point to choose; the loop, noise, highpass and startup benches keep the default solver. (With the
+  revised input stage all decks are back on the default solver, see "Stops on the first small step".)
 - **Test-mode run stopped at ss_cold.** The testmode bench at ss_cold (-40 C, 1.08 V) stopped at 68.7 us
   with "timestep too small, trouble with node inp", in the first window. Scratch copies of that run:
   100 Ohm between the pad capacitance and the pin stopped at 85.4 us (node padp); no pad capacitance
   stopped at 130.9 us (node inp); a largest step of 20 ns instead of 50 ns ran all four windows
-  (172.5 kHz lowest). Fix: 20 ns largest step in the testmode deck.
+  (172.5 kHz lowest). Fix: 20 ns largest step in the testmode deck. With the revised stage's options
+  and solver the deck is back at 50 ns, which takes about a tenth off each run: each LIM edge costs
+  some 370 time points down to 1 ps, and between edges the largest step sets the count (scratch copy
+  at ff_hot with the time points written out).
 - **System bench too slow.** The system bench at tt took 15.5 minutes of CPU (over the 10-minute bound
   for one run). Cause: the 20 MHz tester clock, an analog pulse with 2 ns edges, ran from 0.55 ms to the
   end; in a small scratch deck such a clock cost about 23 analog steps per cycle (89,000 steps in 190 us),

@@ -60,3 +60,14 @@ choppers extracted that run stopped at 620 us, a chopper edge, with "timestep to
 node bp. With the revised input stage the channel bench ran through at tt with both choppers
 extracted (`signoff sim signoff/korbist.toml channel --corner tt`) and read 32.08 V/V, as the
 schematics did. The extracted input chopper adds about 0.35 pF to INA and INB.
+
+Magic writes each finger as a device of its own, so the input chopper's 20 TGs came out as 480
+devices, and with them the testmode bench's two first runs at ss_cold took 10.8 and 12.5 minutes
+(`signoff sim`, seven runs sharing the eight cores). `make extracted` takes
+Magic's netlist (`signoff extract` of the core's configuration) and merges the parallel fingers of
+each device into one with `layout/merge_fingers.py`: summed width, ng, and drain and source areas and
+perimeters summed to their nets; every wiring capacitor is kept. The models configuration names the
+merged netlists as the choppers' `extracted` views, and signoff matches them against the schematics
+as it does Magic's. With them the testmode runs at ss_cold took 6.6 to 7.3 minutes, and those at
+ff_hot and at ff, 27 C, 8.8 to 9.7 minutes (eight runs sharing the cores). The core's configuration
+keeps Magic's netlist as it is.
