@@ -255,9 +255,20 @@ checks are described in the layout notes.
   and rshunt = 1e14 Ohm. The sign-off run that followed still stopped twice with KLU: the channel at
   ss_cold at 0.52 ms and offset sample 2 at 27 C at 0.62 ms, both CLK breakpoints. Scratch copies of
   both: gmin = 1e-10 stopped at the same instants; the default solver, or rshunt = 1e12 Ohm, ran
-  through, with the same outputs to 0.1 mV. Fix: the whole-channel decks use the default solver.
-  rshunt = 1e12 Ohm was not taken, because it would hang 1 TOhm on every inner node of the
-  pseudo-resistor chains, whose elements reach that at ss_cold.
+  through, with the same outputs to 0.1 mV. Second fix: the whole-channel decks use the default
+  solver. rshunt = 1e12 Ohm was not taken, because it would hang 1 TOhm on every inner node of the
+  pseudo-resistor chains, whose elements reach that at ss_cold. The next sign-off run stopped twice
+  more, channel at ss_cold at 1.22 ms (a CLK breakpoint) and testmode at ss_cold at 160 us. Scratch
+  copies of the channel run: vntol 1e-5 V with abstol 1e-11 A stopped at 1.22 ms as before, KLU with
+  rshunt 1e12 Ohm at 0.62 ms; reltol 1e-3, rshunt 1e12 Ohm on the default solver, and cshunt 1e-15 F
+  ran through. Third fix: cshunt = 1e-15 F, 1 fF on every node, less than any drawn net with wiring
+  carries. The next sign-off run still stopped three times: offset at 125 C, sample 5, and at 27 C,
+  sample 9, both at 0.62 ms, and testmode at ss_cold at 135.6 us. Scratch copies of both offset runs:
+  reltol 1e-3 let one through and stopped the other at 42.8 us; rshunt 1e12 Ohm let both through, as
+  it had the channel run at ss_cold. The dmdrop bench puts the chains at 3 to 124 GOhm at ss_cold, so
+  1 TOhm on each inner node moves them by a few percent at most, less than the first rejection of
+  rshunt 1e12 above assumed. Fix: rshunt = 1e12 Ohm as well, which the noise and loop benches
+  already used.
 - **Slow-ramp run at ss_cold still stops (row gain_slow_ramp, open).** With those options the
   channel_slow bench at ss_cold stops at 6.875 ms, when the power-on ramp's inverter starts to switch at
   a 0.742 V supply. Scratch copies with trap integration, the default solver, chgtol 1e-14 or 1e-16 C,
