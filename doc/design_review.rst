@@ -125,8 +125,8 @@ Review of the first cut and of the revised input stage
 The first transistor cut missed the noise row by a factor of 18 to 28, and two of its misses traced
 back to the plan's budgets. The plan's input stage was revised, and a reading of the revision by hand
 calculation found five more faults (R13 to R17), which were fixed in the plan before the stage was
-built. Figures marked *single bench* come from ``signoff sim`` runs of one bench on the schematic in
-this session; the others from the sign-off run named in the README.
+built. The figures come from the sign-off run named in the README, on the schematics with the
+choppers extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -144,25 +144,28 @@ this session; the others from the sign-off run named in the README.
      - critical
      - 200u/8u pair (1600 um2 per device), gate current taken out of each virtual ground by a
        thick-oxide sink set by a common-mode loop, sinks swapped on every QA/QB edge.
-     - noise row at every corner: 58.5 (tt), 54.3 (ss_cold), 67.4 (ff_hot), 70.1 (ss_hot) nV/rtHz,
-       *single bench*; own rows vg_cm_after_reset and dm_drop (below)
+     - noise row at every corner: 58.3 (tt), 54.1 (ss_cold), 67.1 (ff_hot), 69.9 (ss_hot) nV/rtHz,
+       met; own rows vg_cm_after_reset and dm_drop (below)
    * - R12
      - The pseudo-resistor chains follow the +-160 mV output swing at -40 C: gain 28.48 at ss_cold,
        droop 0.667 % at ff_hot in the first cut.
      - major
-     - Each element's gate following its own terminals through a floating bias: not built yet. With
-       the chains replaced by an ideal 100 GOhm, the OTA output held 0.3247 V flat over the half period
+     - Each element's gate following its own terminals through a floating bias: not built. With the
+       chains replaced by an ideal 100 GOhm, the OTA output held 0.3247 V flat over the half period
        at ss_cold, against 0.345 falling to 0.311 V with the chains (scratch runs of the channel deck),
-       so the chains are the whole of the loss there.
-     - gain, out_at_power_up and droop rows: *open* (signoff/pending)
+       so the chains are the whole of the loss there. Cin of 66.25 units centres the gain between the
+       corners instead.
+     - gain and out_at_power_up: met at tt, ss_hot and ff_hot; at ss_cold 31.32 V/V and 1.41 % in
+       one sign-off run, while the run named in the README stops at 0.62 ms; droop 1.04 % at ff_hot,
+       *open* (signoff/pending)
    * - R13
      - The stage-1 loads set how the tail splits, and the gate current follows the split: 2 to 3 pA
        of mismatch at ff_hot, 0.14 to 0.35 V at the output.
      - critical
-     - Stage-1 loads swapped at CLK/2 in normal mode, held in test mode.
-     - own row dm_drop (dmdrop bench, ten samples): 25.1 mV at ss_cold, met; 187 mV at ff_hot,
-       *open*: the average of the two arrangements still carries up to 2.7 pA, the input devices' own
-       gate-current mismatch, which no swap reaches (*single bench*)
+     - Stage-1 loads swapped at CLK/2 in normal mode (make before break), held in test mode.
+     - own row dm_drop (dmdrop bench, ten samples): 4.6 mV at ss_cold, met; 219 mV at ff_hot, *open*:
+       the average of the two arrangements still carries up to 2.3 pA, the input devices' own
+       gate-current mismatch, which no swap reaches
    * - R14
      - In test mode the chopper holds, so the sinks' and pair's mismatch ramps the output by 16 to
        18 mV/ms at ff_hot and latches the channel some 3.5 ms after the mode edge.
@@ -174,18 +177,18 @@ this session; the others from the sign-off run named in the README.
      - The budget counted the pair once and at 27 C.
      - critical
      - Pair sized by a noise sweep at ss_cold, tt and ff_hot, counting both devices.
-     - make noise_sweep (runs/noise_sweep.txt, doc/noise_area.png): 54 to 67 nV/rtHz from 1200 to
-       2400 um2, minimum near 1600 um2 at ff_hot
+     - make noise_sweep (runs/noise_sweep.txt, doc/noise_area.png, run before stage 2 was doubled
+       and Cin trimmed): 54 to 67 nV/rtHz from 1200 to 2400 um2, minimum near 1600 um2 at ff_hot
    * - R16
      - Shot noise of the gate current and of the sinks, 32 to 50 nV/rtHz at ff_hot with Cin = 16 pF.
      - critical
-     - Cin = 33 pF (66 units), pair at the lowest Vsg its current allows.
-     - noise row at ff_hot; runs/noise_sweep.txt prints the sinks' term, which the reset-state
-       operating point leaves out: at most 17.2 nV/rtHz at ff_hot, 69.6 in place of 67.4 in quadrature
+     - Cin = 33 pF (66.25 units), pair at the lowest Vsg its current allows.
+     - noise row at ff_hot, 67.1 nV/rtHz; runs/noise_sweep.txt prints the sinks' term, which the
+       reset-state operating point leaves out: at most 17.2 nV/rtHz at ff_hot, about 69.3 in place of
+       67.1 in quadrature
    * - R17
      - Beta without the pair's gate capacitance overstates the loop's speed.
      - major
      - The loop bench injects at the OTA outputs, so the virtual grounds carry the whole pair; Cc
-       unchanged, because beta fell only from 1/34 to about 1/38.
-     - phase_margin at every corner: 81.5 (ss_cold) to 94.0 (ff_hot) degrees, crossover 285 to
-       390 kHz (*single bench*)
+       unchanged, because beta fell only from 1/34 to about 1/38; stage 2 at 2 uA per side.
+     - phase_margin at every corner: 82.5 (tt) to 87.8 (ff_hot) degrees, crossover 319 to 437 kHz

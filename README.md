@@ -5,11 +5,13 @@ Wheatstone bridge on IHP SG13G2. It amplifies a +-10 mV bridge signal by 32, set
 cmim capacitors, from a 1.08 to 1.32 V supply over -40 to 125 C on about 12 uW. The bridge signal is
 chopped at 5 kHz ahead of the input capacitors, amplified by a fully differential two-stage Miller OTA,
 demodulated after it and smoothed by an RC ripple filter, so the OTA's offset and 1/f noise are moved
-to 5 kHz.
+to 5 kHz. The input pair is large (1600 um2 per device) for the noise row; its gate current leaves
+the virtual grounds through thick-oxide sinks on a common-mode loop, which trade sides on every chopper
+edge, and the OTA's stage-1 loads trade sides every second chopping period.
 
 In test mode the input and output are isolated, the chopper holds one phase, and a Schmitt-trigger
 limiter closes a second loop through a small stimulus from a resistor ladder. The channel then runs
-as a relaxation oscillator near 200 kHz, whose frequency follows the closed-loop gain and bandwidth.
+as a relaxation oscillator near 250 kHz, whose frequency follows the closed-loop gain and bandwidth.
 A tester judges the channel by one count of a window counter (SystemVerilog) in each of four windows:
 two chopper phases, each with the NMOS and then the PMOS halves of the input TGs.
 
@@ -27,81 +29,85 @@ two chopper phases, each with the NMOS and then the PMOS halves of the input TGs
 
 ## Results
 
-Every figure below comes from one full `signoff run signoff/korbist.toml` of 2026-12-25 (started
-03:56 UTC, 8 cores, 26 min 46 s wall, 10,800 s of CPU), on the schematic netlists: nothing is drawn or
-extracted yet. Its verdict was SIGNOFF FAIL, because the open rows below were not all in `signoff/pending` yet;
-they are now, each with its reason.
+The figures below come from one `make signoff` in a worktree of this tree (started 2026-12-25 18:33
+UTC on 8 cores; `signoff run` of `signoff/korbist.toml` and then of `signoff/korbist_core.toml`). In
+the models configuration the two choppers are simulated from their extracted layouts (Magic's netlist
+with the parallel fingers merged, `make extracted`), everything else from the schematics; the core's
+configuration simulates Magic's netlist of the choppers as it is and the OTA's schematic, which is not
+drawn yet.
 
 | Row | Limit | Figure (worst, where) | Status |
 |---|---|---|---|
-| gain | 31.2 to 32.8 V/V | 31.63 tt, 31.45 ff_hot, 28.48 ss_cold; ss_hot run stopped | open |
-| offset | at most 50 uV | 47.2 uV (tt, 125 C, sample 9 of 10) | met |
-| power | at most 24 uW | 9.32 uW (tt) | met |
-| noise | at most 80 nV/rtHz | 1460 (tt) to 2254 (ss_cold) | open |
-| phase_margin | at least 55 deg | 63.65 (ss_hot) to 65.01 | met |
-| startup_time | at most 100 us | 3.42 us (ss_cold) | met |
-| startup_current | at least 2 uA | 5.28 uA (ss_cold) | met |
-| hp_corner | at most 5 Hz | 3.06 Hz (ff_hot, 125 C) | met |
-| droop | at most 0.5 % | 0.667 % (ff_hot, 125 C); 0.26 to 0.33 % elsewhere | open |
-| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 170.7 to 237.8 kHz at tt, ss_hot, ff_hot; ss_cold run stopped | open |
-| test_f_typ | at least 50 kHz | 212.2 kHz (tt) | met |
-| test_f_low, test_f_high | 50 kHz to 100 MHz | 145.5 to 244.3 kHz (27 C, 1.08 to 1.32 V) | met |
-| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.686 / 1.151 | low open |
-| function_typ | at most 2.5 % | 1.80 % (tt) | met |
-| obist_typ | at least 2 | 2 (counts 11 and 11, band 9 to 13) | met |
-| cmrr (stretch) | at least 90 dB | 58.4 dB (sample 3 of 4) | missed, stretch |
-| fault_coverage (stretch) | at least 90 % | 100 % of a fixed subset of 7 of 365 faults | met, stretch |
-| out_at_power_up (own) | at most 2.5 % | 1.05 % tt, 1.71 % ff_hot, 9.32 % ss_cold | open |
-| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops near 8.7 ms | open |
+| gain | 31.2 to 32.8 V/V | 32.72 tt, 32.35 ff_hot, 31.72 ss_hot; the ss_cold run stops at 0.62 ms | open |
+| offset | at most 50 uV | 65.0 uV (tt, 125 C, sample 7 of 10); 0.4 to 2.6 uV at 27 C | open |
+| power | at most 24 uW | 11.83 uW (tt) | met |
+| noise | at most 80 nV/rtHz | 58.3 tt, 54.1 ss_cold, 67.1 ff_hot, 69.9 ss_hot | met |
+| phase_margin | at least 55 deg | 82.5 (tt) to 87.8 | met |
+| startup_time | at most 100 us | 3.83 us (ss_cold) | met |
+| startup_current | at least 2 uA | 6.78 uA (ss_cold) | met |
+| hp_corner | at most 5 Hz | 2.54 Hz (ff_hot, 125 C) | met |
+| droop | at most 0.5 % | 1.04 % (ff_hot, 125 C); 0.03 to 0.26 % elsewhere | open |
+| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 185.4 (ss_hot) to 265.3 kHz; every window oscillates at every corner | met |
+| test_f_typ | at least 50 kHz | 252.2 kHz (tt) | met |
+| test_f_low, test_f_high | 50 kHz to 100 MHz | 202.0 to 299.0 kHz over all four windows (27 C, 1.08 to 1.32 V) | met |
+| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.801 / 1.185 | met |
+| function_typ | at most 2.5 % | 1.50 % (tt) | met |
+| obist_typ | at least 2 | 2 (counts 13 and 12, band 10 to 16) | met |
+| cmrr (stretch) | at least 90 dB | 76.1 dB (sample 4 of 4); samples 1 and 3 stop at 0.62 ms | missed, stretch |
+| fault_coverage (stretch) | at least 90 % | 100 % of a fixed subset of 7 of 405 faults | met, stretch |
+| out_at_power_up (own) | at most 2.5 % | 2.32 % tt, 1.03 % ff_hot, 0.76 % ss_hot; ss_cold run stops | open |
+| vg_cm_after_reset (own) | -20 to 20 mV | -1.4 mV tt, 4.8 ff_hot, 3.5 ss_hot; ss_cold run stops | open |
+| dm_drop (own) | at most 50 mV | 4.6 mV ss_cold, 219 mV ff_hot (ten samples each) | open |
+| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 6.36 ms (ss_cold) | open |
 | tg_ron (own) | at most 1 kOhm | 0.784 kOhm (ss_cold) | met |
+| core_gain (core configuration) | 31.2 to 32.8 V/V | 32.72 tt, 32.35 ff_hot, 31.72 ss_hot; the ss_cold run stops at 0.92 ms | open |
 | model_gain, rtl_*, flow_* | | not built yet | open |
 
-Since that run, the test-mode and reset fixes of the design notes (Clock generator, Limiter, Benches)
-were checked one bench at a time with `signoff sim signoff/korbist.toml BENCH --corner CORNER`, on the
-schematic netlists. The rows that they touch now read as follows; the other rows were not rerun.
+The core's configuration also gave no kit DRC error and an LVS match for both choppers (the OTA is
+not drawn), and its planted layout fault (a demodulator gate on the wrong phase bus) failed LVS as
+it should.
 
-| Row | Limit | Figure (worst, where) | Status |
-|---|---|---|---|
-| gain | 31.2 to 32.8 V/V | 31.64 tt, 31.45 ff_hot, 31.33 ss_hot, 28.48 ss_cold | open |
-| out_at_power_up (own) | at most 2.5 % | 1.05 % tt, 1.72 % ff_hot, 1.93 % ss_hot, 9.32 % ss_cold | open |
-| power | at most 24 uW | 9.35 uW (tt), 20 nA more for the supply detector's reference copy | met |
-| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 168.3 kHz (ss_cold), 174.4 (ss_hot), 207.6 (tt), 204.7 (ff_hot); every window oscillates | met |
-| test_f_typ | at least 50 kHz | 207.9 kHz (tt) | met |
-| test_f_low, test_f_high | 50 kHz to 100 MHz | 178.3 to 237.8 kHz over all four windows (27 C, 1.08 to 1.32 V) | met |
-| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.858 / 1.144 | met |
-| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 8.56 ms (ss_cold) | open |
+In the sign-off run before this one, which differed only in the node shunt to ground (100 TOhm where
+this one has 1 TOhm), the channel at ss_cold ran through and read 31.32 V/V, 1.41 % at power-up and
+11.1 mV of virtual-ground common mode, while two offset runs and the testmode run at ss_cold stopped
+instead; the design notes (Benches) give every option that was tried.
 
-Time of each bench in that run, summed over its runs (each run one ngspice on one core):
+Time of each bench in that run, summed over its runs (each run one ngspice on one core, the runs
+sharing the 8 cores, so these are wall-clock times):
 
 | Bench | Runs | Sum | Longest run |
 |---|---|---|---|
-| channel | 4 | 920 s | 587 s (ff_hot) |
-| channel_slow | 1 | 177 s | 177 s |
-| offset | 20 | 1664 s | 100 s |
-| noise | 4 | 403 s | 271 s |
-| loop | 4 | 5 s | 2 s |
-| startup | 4 | 32 s | 9 s |
-| highpass | 4 | 24 s | 8 s |
-| testmode | 13 | 4821 s | 510 s |
-| system | 1 | 590 s | 590 s |
-| cmrr | 4 | 445 s | 117 s |
-| faults | 8 ngspice runs in parallel | 628 s wall | |
+| channel | 4 | 626 s | 185 s (tt) |
+| channel_slow | 1 | 87 s (stops) | |
+| offset | 20 | 2107 s | 114 s |
+| noise, loop, highpass, startup, tg, dmdrop | 37 | 85 s | 9 s |
+| testmode | 13 | 6026 s | 644 s (ff, 27 C, 1.32 V) |
+| system | 1 | 1183 s | 1183 s |
+| cmrr | 4 | 619 s | 237 s |
+| faults | 8 ngspice runs in parallel | 498 s wall | |
 
-The times are wall-clock times of runs that shared the 8 cores, so they overstate CPU time a little.
-The channel run at ff_hot and the system run come within 10 % of the 10-minute bound for one run. `.ci/run` on a clean
-clone of commit e6617b6 with an empty HOME, on 8 cores, ended SIGNOFF OPEN with the same figures:
-25 min 52 s wall for the whole of CI, 10,259 s of CPU, 1535 s for `make signoff`. A second `.ci/run` on a
-clean clone of commit 527179b, which changed documents and the mismatch target only, ended SIGNOFF OPEN
-in 29 min 23 s wall (11,286 s of CPU, 1746 s for `make signoff`); its faults command ran 12 to 14
-minutes, the fault-free reference run and then the seven faults. CI is therefore just inside the
-30 minutes it aims at on 8 cores. Since then the faults command runs its fault-free reference in the
-first round beside the faults, one ngspice per core of its affinity. `.ci/run` on a clean clone of
-commit 707d0ee with an empty HOME, pinned to 2 cores by `taskset -c 0,1` (started 2026-12-25 08:21
-UTC), ended SIGNOFF OPEN with the same figures in 1 h 18 min 35 s wall, against the 120 minutes
-allowed on a 2-core machine: 9,384 s of CPU, 4,703 s for `make signoff`. Its faults command ran about
-18 minutes, with two ngspice runs at a time and the channel_slow run sharing the cores for the first
-8 minutes.
+The system run and three testmode runs are over the 10 minutes allowed for one run, and the models
+configuration took about 33 minutes, so CI is over its 30 minutes on 8 cores (signoff/pending,
+run_time).
 
+## Layout
+
+The input and output choppers are drawn by a Magic script of our own (`layout/korbist_core.tcl`,
+`make layout`) from the kit's device generators, with the TGs of each pair mirrored about the
+differential axis; the OTA is not drawn yet. `signoff/korbist_core.toml` (kind analog) checks the
+drawn cells with the kit's KLayout deck and with Magic and netgen, and runs the core_gain bench, the
+whole channel with both choppers as Magic extracts them. The models configuration simulates the same
+extraction with each device's parallel fingers merged (`make extracted`, `layout/merge_fingers.py`).
+`make rules` measures LU.b and the wide-metal spacing on the drawn GDS (`layout/rules.py`). The layout
+notes give the floor plan and the extracted loads.
+
+| Cell | Area | DRC | LVS | Worst LU.b distance (limit 20 um) |
+|---|---|---|---|---|
+| korbist_chopper_in | 3,898 um2 | no violation | match | 2.94 um |
+| korbist_chopper_out | 54,867 um2 | no violation | match | 0.62 um |
+| korbist_ota | not drawn | | | |
+
+![Drawn choppers](doc/korbist_core_layout.png)
 
 ## Blocks
 
@@ -117,7 +123,7 @@ allowed on a 2-core machine: 9,384 s of CPU, 4,703 s for `make signoff`. Its fau
 | OTA and both choppers (the drawn core; the choppers are drawn, the OTA not yet) | circuits/korbist_core.spice |
 | whole channel | circuits/korbist_top.spice |
 | window counter | rtl/korbist_counter.sv |
-| drawn choppers (Magic script) and own checks of LU.b and wide-metal spacing | layout/ |
+| drawn choppers (Magic script), finger merging of their extracted netlists, own checks of LU.b and wide-metal spacing | layout/ |
 
 ## Ports
 
@@ -151,8 +157,12 @@ make test                     # pytest: measurement code and the window counter 
 `signoff run` on every configuration in `signoff/` (each log in `build/signoff-NAME.log`), and
 `make mismatch` runs the test mode over ten fixed-seed mismatch samples at typical and writes
 `runs/testmode_mismatch.txt`. `make layout` draws the choppers into `build/layout/` with Magic,
-`make rules` measures LU.b and the wide-metal spacing on them, `make picture` redraws
+`make extracted` extracts them and merges each device's parallel fingers into `build/merged/`,
+`make rules` measures LU.b and the wide-metal spacing on them, `make crossings` runs each block's
+shortest bench at the crossed corners of `crossings/korbist_crossings.toml` and writes
+`runs/crossings.txt` (not run yet), `make picture` redraws
 `doc/korbist_core_layout.png`, and `make noise_sweep` writes `runs/noise_sweep.txt` and
 `doc/noise_area.png` (input-pair area against noise at ss_cold, tt and ff_hot). CI runs `.ci/run`,
 which installs the Python packages of `requirements.txt` into a venv, runs `make test` and then
-`make signoff` (which draws the layout first), and fails unless the verdict is PASS or OPEN.
+`make signoff` (which draws and extracts the layout first), and fails unless the verdict of every
+configuration is PASS or OPEN.

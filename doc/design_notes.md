@@ -24,11 +24,12 @@ rows that are still missed.
 
 ## Input stage
 
-The input stage was rebuilt for the noise row. The pair is 200u/8u per device (1600 um2), Cin is 65
-units and Cf 2 units per side, the gate current leaves each virtual ground through a thick-oxide sink
-that a common-mode loop sets, the sinks trade sides on every QA/QB edge, and the stage-1 loads trade
-sides every second chopping period. Noise bench, schematic, this session: 58.5 nV/rtHz at tt, 54.3 at
-ss_cold, 67.4 at ff_hot and 70.1 at ss_hot, against 1460 to 2254 in the first cut.
+The input stage was rebuilt for the noise row. The pair is 200u/8u per device (1600 um2), Cin is
+66.25 units and Cf 2 units per side, the gate current leaves each virtual ground through a thick-oxide
+sink that a common-mode loop sets, the sinks trade sides on every QA/QB edge, and the stage-1 loads
+trade sides every second chopping period. Noise bench in the sign-off run named in the README: 58.3
+nV/rtHz at tt, 54.1 at ss_cold, 67.1 at ff_hot and 69.9 at ss_hot, against 1460 to 2254 in the first
+cut.
 
 - **Pair area.** make noise_sweep (runs/noise_sweep.txt, doc/noise_area.png) gives 54 to 67 nV/rtHz
   from 1200 to 2400 um2 per device over ss_cold, tt and ff_hot, with the minimum near 1600 um2: beyond
@@ -153,16 +154,18 @@ checks are described in the layout notes.
   was taken out again, and the row gain stays open at ss_cold. Next: a chain whose gates follow its own
   middle node (a balanced pseudo-resistor), which limits the current of the exponential element itself
   and adds no stored state.
-  With the revised input stage (Cin 66 and Cf 2 units) the channel at ss_cold reads 31.03. A scratch copy
+  With the revised input stage (Cin 66 and Cf 2 units) the channel at ss_cold read 31.03. A scratch copy
   of that run with both chains replaced by ideal 100 GOhm resistors held the OTA output at 0.3247 V flat
   over the half period, where the chains let it fall from 0.345 to 0.311 V, so the chains are the whole
-  of the loss there. Attempt 4 (recorded, this session): each shared-well pair of elements got a gate of
+  of the loss there. Attempt 4 (recorded): each shared-well pair of elements got a gate of
   its own, coupled to its shared well by a 0.1 pF cmim and set to VPR by a thick-oxide switch during every
   reset, so that no charge carries from one window into the next. Channel deck at ss_cold in a scratch
   copy: 31.11 against 31.03, output at power-up 2.35 %. Cause: in a pair of elements on one well, the
   element that conducts has the outer terminal as its source, and that terminal is the one that swings,
   so a gate that follows the shared well does not hold its Vsg. Not kept. Next: a gate for each element
-  that follows that element's own outer terminal.
+  that follows that element's own outer terminal. With stage 2 at 2 uA per side and Cin of 66.25 units
+  the channel at ss_cold read 31.32 (the sign-off run before the one in the README), inside the row by
+  0.12, while tt read 32.72; the chains still cost some 4 % at ss_cold against tt.
 - **Replica could not raise R.** A diode replica with its source at VOCM cannot push R above its
   Vsg = 0 value, 0.5 GOhm at ff_hot. Fix: the replica source is lifted above VOCM by a PTAT step (a
   share of the core current on copies of the core rppd). A first step left the replica diode out of
@@ -283,6 +286,18 @@ checks are described in the layout notes.
   and 148 uV in two sample runs (scratch copy of the deck with the OTA and chopper nodes saved). Over the
   two periods of a swap cycle it averages out. Fix: the bench averages two whole periods from a rising
   CLK edge, 0.42 to 0.82 ms; the same four samples then read 4.1 to 28.9 uV at 125 C.
+- **Offset at 125 C from the stimulus TGs' leakage (row offset, open).** The sign-off run with the
+  bench averaging two periods read 0.3 to 2.7 uV at 27 C but 61.8 and 65.1 uV at 125 C (samples 6 and
+  7 of 10). A scratch copy of sample 7 with the chopper nodes saved: the OTA output stepped by 4.2 mV
+  between the two chopper phases in both load arrangements, and CP - CN read -64.5 uV in phase 1 and
+  +64.5 uV in phase 2, so INA and INB themselves sat 64.5 uV apart, and INP and INN as much: INP 441 uV
+  and INN 377 uV below the bridge's 0.6 V, some 176 and 151 nA through its 2.5 kOhm. With TEST low the
+  limiter's ladder rests at VSS, so each off stimulus NMOS (80u/0.13u) has 0.6 V across it, and at
+  125 C its leakage is of that order; its mismatch sets the difference. The same scratch run with STHI
+  and STLO held at 0.6 V read INA = INB to 1 uV. The fix is either a longer stimulus NMOS or a ladder
+  that rests near the input's common mode in normal mode. The first changes the drawn input chopper;
+  a floating ladder would load the input differentially through the leaking TGs, and a mid-rail rest
+  needs a source of low impedance. Neither is built yet.
 - **Window verdicts from an index vector.** A system run that stopped at 20 us still printed
   phases_passed = 1. Cause: ngspice's `vector(4)` holds 0, 1, 2 and 3, not zeros, and the verdicts of
   windows that never closed kept those values, so windows 3 and 4 read as passed. The test-mode bench
