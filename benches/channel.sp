@@ -2,9 +2,9 @@ korbist channel: gain and power from a supply ramp, +10 mV then -10 mV
 * Each level is averaged over one whole chopping period, six ripple-filter time constants after its step.
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
-* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
-* chopper edges (design notes, Benches).
-.option klu
+* Default sparse solver. KLU was taken for an earlier cut, whose runs stopped at chopper edges with
+* the default one; with the revised input stage it was KLU that stopped on the first small step after
+* a quiet stretch (design notes, Benches).
 
 * SUPPLY
 * No .ic and no operating point: every charge starts at zero, as at power-up.
@@ -49,13 +49,17 @@ meas tran vneg avg vout from=1.2m to=1.4m
 meas tran pavg avg pwr from=0.5m to=0.7m
 let vgcm = (v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vocm)
 meas tran vgerr avg vgcm from=0.5m to=0.7m
+let vgout = (v(xdut.vgp) + v(xdut.vgn) - v(xdut.op) - v(xdut.on)) / 2
+meas tran vgouterr avg vgout from=0.5m to=0.7m
 let gain = (vpos - vneg) / 20m
 let out_pos_err_pct = abs(vpos - 0.32) / 0.32 * 100
 let power_uw = pavg * 1e6
 let vg_cm_err_mv = vgerr * 1e3
+let vg_out_cm_mv = vgouterr * 1e3
 echo "gain = $&gain"
 echo "out_pos_err_pct = $&out_pos_err_pct"
 echo "power_uw = $&power_uw"
 echo "vg_cm_err_mv = $&vg_cm_err_mv"
+echo "vg_out_cm_mv = $&vg_out_cm_mv"
 .endc
 .end

@@ -1,9 +1,9 @@
 korbist testmode: oscillation frequency in both phases and both TG halves, from a normal-mode start
 .include ../circuits/korbist_top.spice
 .param vdd=1.2
-* KLU solver: with the default one, whole-channel transients stopped with "timestep too small" at
-* chopper edges (design notes, Benches).
-.option klu
+* Default sparse solver. KLU was taken for an earlier cut, whose runs stopped at chopper edges with
+* the default one; with the revised input stage it was KLU that stopped on the first small step after
+* a quiet stretch (design notes, Benches).
 
 * SUPPLY AND BRIDGE
 * No .ic. The channel powers up in normal mode with a balanced bridge, and TEST rises inside the transient.
@@ -40,9 +40,10 @@ COSC OSC 0 20f
 
 .control
 save v(ref) v(osc) v(xdut.lim) v(xdut.cp) v(xdut.cn) v(vdd)
-* Largest step 20 ns: with 50 ns the run at ss_cold stopped at 68.7 us with "timestep too small" at
-* node inp (design notes, Benches).
-tran 10n 232u 0 20n
+* Largest step 50 ns. A first cut stopped at ss_cold with 50 ns and ran with 20 ns; with the
+* configuration's charge tolerance and node shunts it runs with 50 ns, which takes about a tenth off each
+* run (design notes, Benches).
+tran 10n 232u 0 50n
 let half = v(ref)[0] / 2
 let vcp = v(xdut.cp) - v(xdut.cn)
 
@@ -85,7 +86,8 @@ echo "f_w10_khz = $&f_w10_khz"
 echo "f_w11_khz = $&f_w11_khz"
 
 * PHASE FIGURES
-* Each phase reads the lower of its two TG halves.
+* Each phase reads the lower of its two TG halves, for the oscillation rows. The spread rows take every
+* window, so that a half that runs at twice the frequency of the others shows as a high figure.
 let f_ph1_khz = f_w00_khz
 if f_w01_khz < f_ph1_khz
   let f_ph1_khz = f_w01_khz
@@ -96,8 +98,10 @@ if f_w11_khz < f_ph2_khz
 end
 echo "f_ph1_khz = $&f_ph1_khz"
 echo "f_ph2_khz = $&f_ph2_khz"
-echo "f_khz = $&f_ph1_khz"
-echo "f_khz = $&f_ph2_khz"
+echo "f_khz = $&f_w00_khz"
+echo "f_khz = $&f_w01_khz"
+echo "f_khz = $&f_w10_khz"
+echo "f_khz = $&f_w11_khz"
 
 * STIMULUS LAG
 * From the limiter edge to the sign change of the chopped stimulus at the Cin plates, worst window

@@ -1,33 +1,55 @@
 .subckt korbist_clkgen VDD VSS CLK TEST PHASE HALF LIM VBP TESTB P1 P2 A1N A1P B1N B1P A2N A2P B2N B2P ISON ISOP
-+ SHN SHP SLN SLP RST RSTLO LATCH
++ SHN SHP SLN SLP RST RSTLO LATCH LSA LSB QA QB
 
 * SUPPLY LEVEL DETECTOR
 * The stack pulls DETHI down once VDD exceeds two NMOS gate drops at about 20 nA. Both NMOS sit near their
 * zero-temperature-coefficient current density, so the trip stays between about 0.68 and 0.98 V over the
-* corners. DETHI can only fall to DETMID, so the pull-down of the next stage takes DETMID as its source
-* to stay off. DETOK rests near DETMID while the supply is low, which costs current only during power-up.
+* corners. DETHI can only fall to DETMID, so the pull-down of the next stage takes a copy of DETMID
+* (DETREF) as its source to stay off. It must not take DETMID itself: at ff_hot its current then lifted
+* DETMID to 0.83 V, which weakened the stack and raised DETHI further, and the pair oscillated near 2 MHz
+* with DETOK between 0.83 and 1.26 V for the whole run. DETOK rests near DETREF while the supply is low.
 XMDETP DETHI VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ about 20 nA, the idle current of the block
 XMDETA DETHI VDD DETMID VSS sg13_lv_nmos w=0.15u l=60u ng=1
 XMDETB DETMID DETMID VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1
+XMDETR DETREF VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ copy of XMDETP, another 20 nA
+XMDETD DETREF DETREF VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1 $ copy of XMDETB
 XMDETK DETOK DETHI VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMDETE DETOK DETHI DETMID VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMDETE DETOK DETHI DETREF VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XIDET SUPLOW DETOK VDD VSS sg13g2_inv_1
 
 * POWER-ON DELAY
-* Two ramps in series: RSTLO falls about 16 us after the supply and bias are good, RST about 15 us later.
-* A mode-edge pulse also empties the second ramp, so every reset in test mode lasts about 20 us: the OTA,
-* on a sixth of its tail there, needs that long to bring both virtual grounds to its own balance through
-* 17 pF per side, and a shorter reset leaves up to 6 mV stored, 0.19 V at the output (design notes).
+* Two ramps in series: RSTLO falls about 8 us after the supply and bias are good, RST about 30 us later.
+* Stage 2 charges both virtual grounds (some 35 pF each) from zero through the reset switches, at 30 to
+* 50 mV/us over the corners, and the reset must not end before they reach the outputs' common mode: a
+* 15 us RST left them 58 mV low at ff_hot, where the ramp runs fastest (design notes, Input stage).
+* Each 16 nA ramp crosses its inverter's threshold at about 50 mV/us, so the request passes two more
+* inverters before it reaches RUN; each gains about ten, and RUN's edge is then fast enough for the A
+* switches to open after the Cf reset does. The first cut lifted each ramp to VDD by a weak PMOS once its
+* inverter had switched, a regenerative edge; the inverters give the same order without one.
 XMRLOI RAMPLO VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRLOC RAMPLO SUPLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum length leaks least here (halo implant)
-XCRLO RAMPLO VSS cap_cmim w=18.26u l=18.26u
+XCRLO RAMPLO VSS cap_cmim w=12.9u l=12.9u $ about 8 us
 XIRLO RSTLOREQ RAMPLO VDD VSS sg13g2_inv_1
 XMRLL RAMPLO LATCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRLOC; the OTA's latch detector restarts the reset
 XMRPI RAMPPOR VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XMRPC RAMPPOR RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCRP RAMPPOR VSS cap_cmim w=16.1u l=16.1u $ about 15 us
-XMRPE RAMPPOR EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
-XIRP PORREQ RAMPPOR VDD VSS sg13g2_inv_1
+XCRP RAMPPOR VSS cap_cmim w=23u l=23u $ about 30 us
+XIRP PORREQ0 RAMPPOR VDD VSS sg13g2_inv_1
+XIRP1 PORREQ1 PORREQ0 VDD VSS sg13g2_inv_1
+XIRP2 PORREQ PORREQ1 VDD VSS sg13g2_inv_1
+
+* MODE-EDGE DELAY
+* A mode-edge pulse empties a ramp of its own, so every reset in test mode lasts about 20 us: the OTA, on
+* a sixth of its tail there, needs that long to bring both virtual grounds to its own balance, and the
+* virtual grounds start near their common mode, so the power-on length is not needed. Emptied with the
+* power-on ramp during RSTLO, as that ramp is.
+XMRMI RAMPMODE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
+XMRMC RAMPMODE RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRME RAMPMODE EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
+XCRM RAMPMODE VSS cap_cmim w=16.1u l=16.1u $ about 15 us
+XIRM MODEREQ0 RAMPMODE VDD VSS sg13g2_inv_1
+XIRM1 MODEREQ1 MODEREQ0 VDD VSS sg13g2_inv_1
+XIRM2 MODEREQ MODEREQ1 VDD VSS sg13g2_inv_1
 
 * MODE EDGE DETECT
 * Each input and its complement pass through slow inverters, and a series NMOS pair per edge direction
@@ -65,13 +87,14 @@ XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u $ about 4.5 us; small, so that the edge
 XIRE EDGEREQ RAMPEDGE VDD VSS sg13g2_inv_1
 
 * RESET COMBINE
-XRN RUN PORREQ EDGEREQ VDD VSS sg13g2_nor2_1
+XRN RUN PORREQ MODEREQ VDD VSS sg13g2_nor2_1 $ MODEREQ is high while EDGEREQ is
 XRST RST RUN VDD VSS sg13g2_inv_2
 XBRLO RSTLO RSTLOREQ VDD VSS sg13g2_buf_2
 
 * RESET ORDERING
 * RSTLATE rises late and falls at once, RUNLATE likewise, so the B switches open before the A switches
-* close on entry and the A switches open before the B switches close on exit.
+* close on entry and the A switches open before the B switches close on exit. The A switches must also
+* open after the Cf reset, which holds only while RUN has a fast edge (the PORREQ inverters).
 XMRAI RSTLATES VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ unit current, about 30 ns per ramp
 XMRAS RSTLATER RUN RSTLATES VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMRAN RSTLATER RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -133,13 +156,17 @@ XDB2P B2P B2PI VDD VSS sg13g2_inv_8
 XDTB TESTB TEST VDD VSS sg13g2_inv_4
 
 * ISOLATION AND STIMULUS SELECT
-* Each of the three switch groups closes only after the other two have been open for a few ns, set by
-* the weak pull-up of the delay nodes. A group that opens blocks the others at once.
+* The isolation group closes only after both stimulus groups have been open for a few ns, and either
+* stimulus group only after the isolation group has, set by the weak pull-up of the delay nodes. The two
+* stimulus groups switch together, so that at every tap and chopper input one TG turns on while another
+* turns off and their channel charges cancel. With a gap between them each LIM edge kicked the ladder
+* taps by up to 140 mV and the virtual grounds by 70 mV in common mode (PMOS half, ff_hot), and the
+* limiter fired twice.
 XQSH SHREQB LIM TEST VDD VSS sg13g2_nand2b_1
 XQSL SLREQB TEST LIM VDD VSS sg13g2_nand2_1
 XSISO ISOON TEST SHOND SLOND VDD VSS sg13g2_nor3_1
-XSSH SHON SHREQB ISOOND SLOND VDD VSS sg13g2_nor3_1
-XSSL SLON SLREQB ISOOND SHOND VDD VSS sg13g2_nor3_1
+XSSH SHON SHREQB ISOOND VDD VSS sg13g2_nor2_1
+XSSL SLON SLREQB ISOOND VDD VSS sg13g2_nor2_1
 XMIDS ISOR ISOON VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ weak pull-up, a few ns of delay
 XMIDN ISOR ISOON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIID ISOOND ISOR VDD VSS sg13g2_inv_1
@@ -159,6 +186,31 @@ XDSLN SLN SLNB VDD VSS sg13g2_inv_8
 XDSLP SLP SLPI VDD VSS sg13g2_buf_16
 XDISN ISON ISOON VDD VSS sg13g2_buf_8
 XDISP ISOP ISOON VDD VSS sg13g2_inv_8
+* SINK SWAP
+* The capacitor network's gate-current sinks trade sides on every chopper edge, and on every OSC edge in
+* test mode, where the chopper holds. Break before make, so the virtual grounds never touch.
+XQSRC SQ SOURCE LIM TEST VDD VSS sg13g2_mux2_1
+XQINV SQB SQ VDD VSS sg13g2_inv_1
+XQA QA SQB QBD VDD VSS sg13g2_nor2_1
+XQB QB SQ QAD VDD VSS sg13g2_nor2_1
+XQAD1 QAD1 QA VDD VSS sg13g2_buf_1
+XQAD QAD QAD1 VDD VSS sg13g2_buf_1
+XQBD1 QBD1 QB VDD VSS sg13g2_buf_1
+XQBD QBD QBD1 VDD VSS sg13g2_buf_1
+
+* LOAD SWAP
+* CLK divided by two swaps the OTA's stage-1 loads every second chopping period. Reset while TEST is
+* high, so the loads hold on LSA there. Make before break: the new pair of switches closes before the old
+* one opens, so stage 1 never loses its loads; in a break the 3 uA tail would lift AP and AN at some
+* 15 V/us.
+XLDIV LDQ LDQB CLK LDQB TESTB VDD VSS sg13g2_dfrbp_1
+XLA LSA LDQ LSBD VDD VSS sg13g2_nand2_1
+XLB LSB LDQB LSAD VDD VSS sg13g2_nand2_1
+XLAD1 LSAD1 LSA VDD VSS sg13g2_buf_1
+XLAD LSAD LSAD1 VDD VSS sg13g2_buf_1
+XLBD1 LSBD1 LSB VDD VSS sg13g2_buf_1
+XLBD LSBD LSBD1 VDD VSS sg13g2_buf_1
+
 * WIRE LOADS
 XCPA1N A1N VSS cparasitic c=30f
 XCPA1P A1P VSS cparasitic c=30f
@@ -178,4 +230,8 @@ XCPP1 P1 VSS cparasitic c=20f
 XCPP2 P2 VSS cparasitic c=20f
 XCPRST RST VSS cparasitic c=20f
 XCPRLO RSTLO VSS cparasitic c=20f
+XCPQA QA VSS cparasitic c=20f
+XCPQB QB VSS cparasitic c=20f
+XCPLSA LSA VSS cparasitic c=20f
+XCPLSB LSB VSS cparasitic c=20f
 .ends korbist_clkgen

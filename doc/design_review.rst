@@ -123,11 +123,10 @@ Review of the first cut and of the revised input stage
 ------------------------------------------------------
 
 The first transistor cut missed the noise row by a factor of 18 to 28, and two of its misses traced
-back to the plan's budgets (R11, R12). The plan's input stage was revised, and a reading of the
-revision by hand calculation found five more faults (R13 to R17), which were fixed in the plan. The
-revised stage is not in this design yet (design notes, "Revised input stage, not in this design
-yet"), so each row below names the check that will cover it and the figures of the revised stage's
-single-bench runs on the schematic where there are any.
+back to the plan's budgets. The plan's input stage was revised, and a reading of the revision by hand
+calculation found five more faults (R13 to R17), which were fixed in the plan before the stage was
+built. The figures come from the sign-off run named in the README, on the schematics with the
+choppers extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -137,48 +136,59 @@ single-bench runs on the schematic where there are any.
      - Failing case
      - Severity
      - Fix
-     - Covered by, with the figures so far
+     - Covered by, with this run's figure
    * - R11
-     - An lv PMOS tunnels 0.55 pA/um2 at 27 C, and a pair with 30 to 45 nV/rtHz needs hundreds of
-       um2, so the leakage bound and the noise budget can't hold together; the first cut read 1460 to
-       2254 nV/rtHz.
+     - An lv PMOS tunnels 0.55 pA/um2 at 27 C, and a pair with 30 to 45 nV/rtHz at 5 kHz needs
+       hundreds of um2, so the leakage bound and the noise budget can't hold together; the first cut
+       read 1460 to 2254 nV/rtHz.
      - critical
-     - Large pair, gate current taken out of each virtual ground by sinks on a common-mode loop,
-       sinks swapped on every chopper edge.
-     - noise row at every corner: *open*; the revised stage read 54 to 70 nV/rtHz (single bench)
+     - 200u/8u pair (1600 um2 per device), gate current taken out of each virtual ground by a
+       thick-oxide sink set by a common-mode loop, sinks swapped on every QA/QB edge.
+     - noise row at every corner: 58.3 (tt), 54.1 (ss_cold), 67.1 (ff_hot), 69.9 (ss_hot) nV/rtHz,
+       met; own rows vg_cm_after_reset and dm_drop (below)
    * - R12
      - The pseudo-resistor chains follow the +-160 mV output swing at -40 C: gain 28.48 at ss_cold,
-       droop 0.667 % at ff_hot.
+       droop 0.667 % at ff_hot in the first cut.
      - major
-     - Each element's gate following its own terminals through a floating bias.
-     - gain, out_at_power_up and droop rows: *open*; four recorded attempts (design notes, Bias)
+     - Each element's gate following its own terminals through a floating bias: not built. With the
+       chains replaced by an ideal 100 GOhm, the OTA output held 0.3247 V flat over the half period
+       at ss_cold, against 0.345 falling to 0.311 V with the chains (scratch runs of the channel deck),
+       so the chains are the whole of the loss there. Cin of 66.25 units centres the gain between the
+       corners instead.
+     - gain and out_at_power_up: met at tt, ss_hot and ff_hot; at ss_cold 31.32 V/V and 1.41 % in
+       one sign-off run, while the run named in the README stops at 0.62 ms; droop 1.04 % at ff_hot,
+       *open* (signoff/pending)
    * - R13
-     - The stage-1 loads set the split of the tail, and the gate current follows it: 2 to 3 pA of
-       mismatch at ff_hot, 0.14 to 0.35 V at the output.
+     - The stage-1 loads set how the tail splits, and the gate current follows the split: 2 to 3 pA
+       of mismatch at ff_hot, 0.14 to 0.35 V at the output.
      - critical
-     - Stage-1 loads swapped at CLK/2 in normal mode, held in test mode.
-     - own row for the static DM drop over the mismatch run: not in this design yet; the revised stage
-       read 25 mV at ss_cold and up to 187 mV at ff_hot, where the input devices' own gate-current
-       mismatch remains (single bench)
+     - Stage-1 loads swapped at CLK/2 in normal mode (make before break), held in test mode.
+     - own row dm_drop (dmdrop bench, ten samples): 4.6 mV at ss_cold, met; 219 mV at ff_hot, *open*:
+       the average of the two arrangements still carries up to 2.3 pA, the input devices' own
+       gate-current mismatch, which no swap reaches
    * - R14
-     - In test mode the chopper holds, and the gate-current mismatch ramps the output until the channel
-       latches some 3.5 ms after the mode edge at ff_hot.
+     - In test mode the chopper holds, so the sinks' and pair's mismatch ramps the output by 16 to
+       18 mV/ms at ff_hot and latches the channel some 3.5 ms after the mode edge.
      - minor
-     - Sinks swapped on OSC edges in test mode; the datasheet bounds the time to the end of the count.
-     - make target holding a window 2 ms after the mode edge: not built yet
+     - Sinks swapped on OSC edges in test mode.
+     - make target holding a window 2 ms after the mode edge: not built yet, listed in
+       signoff/pending
    * - R15
      - The budget counted the pair once and at 27 C.
      - critical
-     - Pair sized by a noise sweep at ss_cold, tt and ff_hot, both devices counted.
-     - noise sweep of the revised stage: 54 to 67 nV/rtHz from 1200 to 2400 um2, least near
-       1600 um2 (single-bench runs)
+     - Pair sized by a noise sweep at ss_cold, tt and ff_hot, counting both devices.
+     - make noise_sweep (runs/noise_sweep.txt, doc/noise_area.png, run before stage 2 was doubled
+       and Cin trimmed): 54 to 67 nV/rtHz from 1200 to 2400 um2, minimum near 1600 um2 at ff_hot
    * - R16
      - Shot noise of the gate current and of the sinks, 32 to 50 nV/rtHz at ff_hot with Cin = 16 pF.
      - critical
-     - Cin = 33 pF, pair at the lowest Vsg its current allows.
-     - noise row at ff_hot: *open*; the revised stage's sinks add at most 17 nV/rtHz in quadrature
+     - Cin = 33 pF (66.25 units), pair at the lowest Vsg its current allows.
+     - noise row at ff_hot, 67.1 nV/rtHz; runs/noise_sweep.txt prints the sinks' term, which the
+       reset-state operating point leaves out: at most 17.2 nV/rtHz at ff_hot, about 69.3 in place of
+       67.1 in quadrature
    * - R17
      - Beta without the pair's gate capacitance overstates the loop's speed.
      - major
-     - Loop bench with the whole pair on the virtual grounds.
-     - phase_margin: met on this design; the revised stage read 82 to 94 degrees (single bench)
+     - The loop bench injects at the OTA outputs, so the virtual grounds carry the whole pair; Cc
+       unchanged, because beta fell only from 1/34 to about 1/38; stage 2 at 2 uA per side.
+     - phase_margin at every corner: 82.5 (tt) to 87.8 (ff_hot) degrees, crossover 319 to 437 kHz

@@ -22,9 +22,88 @@ rows that are still missed.
   of 1024 tester cycles closed about 5% early in a first co-simulation of the counter alone. Fix: both
   thresholds at VDD/2 in the system bench.
 
+## Input stage
+
+The input stage was rebuilt for the noise row. The pair is 200u/8u per device (1600 um2), Cin is
+66.25 units and Cf 2 units per side, the gate current leaves each virtual ground through a thick-oxide
+sink that a common-mode loop sets, the sinks trade sides on every QA/QB edge, and the stage-1 loads
+trade sides every second chopping period. Noise bench in the sign-off run named in the README: 58.3
+nV/rtHz at tt, 54.1 at ss_cold, 67.1 at ff_hot and 69.9 at ss_hot, against 1460 to 2254 in the first
+cut.
+
+- **Pair area.** make noise_sweep (runs/noise_sweep.txt, doc/noise_area.png) gives 54 to 67 nV/rtHz
+  from 1200 to 2400 um2 per device over ss_cold, tt and ff_hot, with the minimum near 1600 um2: beyond
+  it the gate current's shot noise and the gate capacitance in the noise gain outweigh the pair's 1/f
+  noise at ff_hot (74.6 nV/rtHz at 3200 um2). The pair stays at 1600 um2.
+- **Gate current against pair shape.** A single-device sweep (1.5 uA, gate at VDD/3, scratch decks on
+  the kit's corner files) gave 17 to 33 nV/rtHz at 5 kHz for 1200 to 1600 um2 whatever the shape, but
+  a gate current from -1.35 nA to +200 pA: wide short devices (600u/2.5u) sit at Vsg = 0.1 V at ff_hot
+  and their drain overlap then draws current out of the gate. 200u/8u keeps the current flowing into
+  the virtual ground at every corner (30 to 550 pA) as long as the drain sits 0.1 to 0.2 V above the
+  gate, which the cascodes hold.
+- **Thin-oxide sinks leak at ff_hot.** A 1u/4u lv NMOS sink carried 16 nA at zero gate bias at ff and
+  125 C, and a 0.15u/20u stack still 2 nA, above the gate current it must match; the common-mode loop
+  then held the virtual grounds 60 mV below the outputs. Fix: sg13_hv_nmos sinks and diode, 4 pA at zero
+  bias at ff_hot and 0.1 nA near 0.53 V at ss_cold.
+- **Common-mode sense on the outputs.** A weak-inversion pair with its gates on the two outputs follows
+  the lower one under the chopped +-160 mV swing (the sum of two exponentials), so the loop would have
+  held the virtual grounds up to 130 mV low. Fix: two 20 MOhm rhigh resistors average the outputs.
+- **Cascode noise with the pair in triode.** With the pair at low Vsg its drain sat 88 mV below its
+  source at ss_hot (4 VT is 137 mV there), and the cascodes' noise reached the output: 133 nV/rtHz at
+  ss_hot. Fix: 16u/0.5u cascodes, which lower the drains by some 90 mV, and stage-1 loads of 22 um2
+  (2.7u/8u) for their 1/f noise: 70 nV/rtHz at ss_hot.
+- **Common-mode ringing after a step.** Loads of 49 um2 (4.05u/12u) doubled the gate capacitance on
+  VCF, and the output common mode rang at 40 to 60 kHz, growing, after the 10 mV step of the highpass
+  bench (tt, 125 C). Fix: loads of 22 um2 and the CMFB degeneration raised from 1 to 2 MOhm. The CMFB
+  gain is now low, so the diode's width sets the output common mode at 650 mV per um (loop bench, tt):
+  1.1u gives -1 mV at tt, +58 mV at ss_cold and -51 mV at ff_hot, and the test-mode diode of 4.15u gives
+  0, -44 and +42 mV.
+- **Reset too short for Cin = 32 pF.** Stage 2 charges both virtual grounds through the reset switches
+  from zero at about 25 mV/us, and the 15 us RST ended with their common mode 120 mV low (channel bench
+  at tt); after the reset only the gate current can raise it, at a few mV per ms, and the channel at
+  ss_hot read a gain of 26.7. First fix: RST lasts about 38 us after RSTLO, and the common mode then sat
+  3 mV below the outputs' (scratch run of the channel deck at tt).
+- **No test-mode oscillation at ss (rows test_osc_ph1, test_osc_ph2, test_f_low).** With that reset
+  the testmode bench read 0 kHz in all four windows at ss_cold and at ss, 27 C, at all three supplies
+  (sign-off run of the revised stage). A scratch copy at ss_cold with the clock generator's ramps saved
+  showed the cause: every mode edge emptied the same power-on ramp, which then took about 46 us at
+  ss_cold, and the next edge came 48 us after the last, so RST never fell. Fix, in two parts. Stage 2
+  runs at 2 uA per side instead of 1, which charges the virtual grounds about twice as fast (phase
+  margin 82 to 88 degrees, loop bench at the four corners). The mode edges empty a ramp of their own,
+  about 15 us at tt, and only the power-on reset waits for the virtual grounds. A 15 us power-on RST
+  with the faster stage 2 still ended early at ff_hot, where the ramp runs fastest: RST fell 8 us after
+  RSTLO, with the virtual grounds 58 mV below the outputs and still rising at 31 mV/us, and the
+  channel there read vg_cm_after_reset -47.8 mV and a gain of 31.60 (scratch copy of the channel deck
+  with the reset nodes saved, and a sign-off run of the same netlist). The power-on RST is now about
+  30 us at tt.
+- **Reset loop oscillating in test mode.** With Cin doubled, every window after the first read 0 kHz
+  (testmode bench at tt): during each mode-edge reset the OTA, in unity feedback through the reset
+  switches onto some 40 pF per side, oscillated near 400 kHz with a growing amplitude (+-50 mV at the
+  virtual grounds), and at the release that difference, times 34, latched the channel (scratch run
+  with the limiter input and the virtual grounds saved). A reset switch of 0.6u/0.13u in place of
+  0.15u/0.5u and twice the stage-2 current did not stop it. Fix: XMRSTD shorts the two virtual grounds
+  during every reset, so the reset holds no differential loop; all four windows then read 257 to
+  258 kHz at tt (scratch copy of the testmode bench). The OTA's offset now reaches its output 34 times
+  after a reset: about 8 mV for one sigma, estimated from the pair's and the loads' areas and not
+  simulated over mismatch yet, against (r - 1) VH = 53 mV.
+- **Static benches without an operating point.** The noise bench's operating point came only from
+  ngspice's transient fallback, and with the new stage that left the virtual grounds 90 mV high and the
+  sinks at 10 nA, 50 times the gate current, so the sinks' noise read 64 nV/rtHz each. Newton did not
+  converge through the pseudo-resistor chains with any of itl1, gminsteps, srcsteps, gmin or nodesets.
+  A bisection on a common-mode offset between the virtual grounds and the outputs, to find where the
+  sink loop balances, failed near the balance, because it runs the sink loop's amplifier open loop.
+  Fix: in the noise, loop and highpass benches two inductors (1e12 or 1e15 H) join each virtual ground
+  to its output at DC, as the reset switches do, which is the state that a reset leaves; nodesets start
+  Newton there, and rshunt (1e12 in noise and loop, 1e13 in highpass) regularises the floating wells of
+  the chains. The TG on-resistance sweep moved to a bench of its own (tg), because its op failed the
+  noise bench's at ss_cold. In that state the sinks carry only what their loop gives at zero error, so
+  the noise figure leaves out their own shot noise at the gate current. runs/noise_sweep.txt prints the
+  term as an upper bound (Cin + Cf only): 17.2 nV/rtHz at ff_hot for the 1600 um2 pair, which raises
+  67.4 to 69.6 nV/rtHz in quadrature.
+
 ## Layout
 
-Failures met while drawing the choppers with layout/korbist_core.tcl; the floor plan and the own rule
+Failures met while drawing the choppers (layout/korbist_core.tcl); the floor plan and the own rule
 checks are described in the layout notes.
 
 - **pSD.i and pSD.j.** Without the bottom gate contact the generator moved the guard ring to within
@@ -38,9 +117,8 @@ checks are described in the layout notes.
   of them. The bar ends were corrected and the Metal4 pads enlarged to 0.4 um.
 - **LVS, two extra nets.** The same bar error left STHI and CP one TG short on side B. The right-hand
   bar of each crossed pair now ends at the other net's via.
-- **LVS, ideal elements.** The schematics' cparasitic wire loads can't be drawn, so the LVS runs used
-  the chopper schematics without them. The committed schematics keep them, because the models
-  configuration still simulates the choppers from their schematics.
+- **LVS, ideal elements.** The schematics' cparasitic wire loads can't be drawn. They are removed from
+  both chopper schematics now that the cells are drawn and matched.
 - **cap_cmim.** Magic's generator clamps a plate to 30 um, while the kit allows 5625 um2 per device
   (MIM.g). The script passes wmax and lmax of 75 um, so the 57.74 um plates are drawn as specified.
 - **rhigh.** The generator's snake option drew every leg at the full length, so Rf is built from
@@ -49,31 +127,6 @@ checks are described in the layout notes.
 - **Stale cells.** Magic loads an existing .mag of the same name in place of a new cell, and then
   fails to name the generated instances. `make layout` starts from an empty folder and fails when the
   log holds a Tcl error, because Magic itself exits 0.
-
-## Revised input stage, not in this design yet
-
-A revised input stage for the noise row was built and checked one bench at a time on the schematic:
-a 200u/8u pair (1600 um2 per device), Cin of 66 and Cf of 2 units per side, thick-oxide gate-current
-sinks set by a common-mode loop and swapped on every chopper or OSC edge, and stage-1 loads swapped
-every second chopping period. The static benches took the operating point that a reset leaves, held by
-DC-only inductors, because Newton did not converge through the pseudo-resistor chains. It read 54 to
-70 nV/rtHz at every corner (noise bench), a phase margin of 82 to 94 degrees (loop bench) and a gain of
-32.57 (tt), 32.20 (ff_hot), 31.50 (ss_hot) and 31.03 (ss_cold) in the channel bench. A full sign-off
-run of it, stopped before the end, showed rows that this design meets failing there: the residual
-offset read up to 256 uV over the mismatch run with four runs stopped, the system bench stopped with
-"timestep too small" at the bridge node at 55 us (the choppers were simulated from their layouts in
-that run), and the test mode did not oscillate at ss in any window. The mode-edge reset of that stage
-also oscillated near 400 kHz with Cin doubled, until a switch shorted the two virtual grounds during
-reset. It is kept out of this design until those rows are mended, and the row noise stays open.
-
-- **Test-mode fixes that failed the system bench.** Two causes of the test-mode spread were found in
-  single-bench runs: the stimulus switch groups were break-before-make, so each LIM edge kicked the
-  ladder taps by up to 140 mV at ff_hot and the limiter fired twice in the PMOS-half windows; and the
-  slow reset ramps let a chopper switch open before the Cf reset did, which stored 30 to 50 mV. Making
-  the stimulus groups switch together, a keeper on the limiter and ramps that snap to VDD gave all four
-  windows within 0.858 and 1.144 of typical. In the clean-clone CI run that followed, the system bench
-  counted 6 and 10 edges against the band 9 to 13 (obist_typ 1, met before), and one offset run stopped
-  with "timestep too small" at node inp, so those changes are not in this design either.
 
 ## Bias
 
@@ -101,16 +154,18 @@ reset. It is kept out of this design until those rows are mended, and the row no
   was taken out again, and the row gain stays open at ss_cold. Next: a chain whose gates follow its own
   middle node (a balanced pseudo-resistor), which limits the current of the exponential element itself
   and adds no stored state.
-  Attempt 4 (recorded, on the revised input stage, which is not in this design): with Cin 66 and Cf 2
-  units the channel at ss_cold read 31.03, and a scratch copy with both chains replaced by ideal
-  100 GOhm resistors held the OTA output at 0.3247 V flat over the half period, where the chains let it
-  fall from 0.345 to 0.311 V, so the chains are the whole of the loss there. Each shared-well pair of
-  elements got a gate of its own, coupled to its shared well by a 0.1 pF cmim and set to VPR by a
-  thick-oxide switch during every reset, so that no charge carries from one window into the next.
-  Channel deck at ss_cold in a scratch copy: 31.11 against 31.03, output at power-up 2.35 %. Cause: in
-  a pair of elements on one well, the element that conducts has the outer terminal as its source, and
-  that terminal is the one that swings, so a gate that follows the shared well does not hold its Vsg.
-  Not kept. Next: a gate for each element that follows that element's own outer terminal.
+  With the revised input stage (Cin 66 and Cf 2 units) the channel at ss_cold read 31.03. A scratch copy
+  of that run with both chains replaced by ideal 100 GOhm resistors held the OTA output at 0.3247 V flat
+  over the half period, where the chains let it fall from 0.345 to 0.311 V, so the chains are the whole
+  of the loss there. Attempt 4 (recorded): each shared-well pair of elements got a gate of
+  its own, coupled to its shared well by a 0.1 pF cmim and set to VPR by a thick-oxide switch during every
+  reset, so that no charge carries from one window into the next. Channel deck at ss_cold in a scratch
+  copy: 31.11 against 31.03, output at power-up 2.35 %. Cause: in a pair of elements on one well, the
+  element that conducts has the outer terminal as its source, and that terminal is the one that swings,
+  so a gate that follows the shared well does not hold its Vsg. Not kept. Next: a gate for each element
+  that follows that element's own outer terminal. With stage 2 at 2 uA per side and Cin of 66.25 units
+  the channel at ss_cold read 31.32 (the sign-off run before the one in the README), inside the row by
+  0.12, while tt read 32.72; the chains still cost some 4 % at ss_cold against tt.
 - **Replica could not raise R.** A diode replica with its source at VOCM cannot push R above its
   Vsg = 0 value, 0.5 GOhm at ff_hot. Fix: the replica source is lifted above VOCM by a PTAT step (a
   share of the core current on copies of the core rppd). A first step left the replica diode out of
@@ -190,6 +245,59 @@ reset. It is kept out of this design until those rows are mended, and the row no
   to INP in test mode; a 2 pF pad and ESD load on each input pin, which the real pins have, let the
   same run finish (scratch copy of the channel deck at tt, 2 ms).
 
+- **Stops on the first small step after a quiet stretch.** With the revised stage, runs stopped with
+  "timestep too small, trouble with node bp" or "inp" at the power-on release (channel at tt, 38.6 us,
+  with the choppers schematic or extracted; offset at tt, 125 C, samples 5 and 10 near 41 us) and at
+  CLK breakpoints (offset at tt, 27 C, sample 8, at 0.62 ms), in every case while the circuit itself
+  was quiet: the saved nodes showed only the ramp inverter starting to switch, or nothing at all before
+  the breakpoint. Removing the ramp snap (Clock generator) did not change that. Scratch copies of the
+  extracted channel run at tt: KLU with the configuration's options (chgtol 1e-17 C) stopped at
+  38.6 us, and so did trap integration and itl4 = 50; a charge tolerance of 1e-14 or 1e-16 C,
+  cshunt = 1e-16 F or the default solver ran through, and the last three also let the offset run at
+  0.62 ms through. First fix: chgtol = 1e-16 C, cshunt = 1e-16 F (0.1 fF on every node, below any wire)
+  and rshunt = 1e14 Ohm. The sign-off run that followed still stopped twice with KLU: the channel at
+  ss_cold at 0.52 ms and offset sample 2 at 27 C at 0.62 ms, both CLK breakpoints. Scratch copies of
+  both: gmin = 1e-10 stopped at the same instants; the default solver, or rshunt = 1e12 Ohm, ran
+  through, with the same outputs to 0.1 mV. Second fix: the whole-channel decks use the default
+  solver. rshunt = 1e12 Ohm was not taken, because it would hang 1 TOhm on every inner node of the
+  pseudo-resistor chains, whose elements reach that at ss_cold. The next sign-off run stopped twice
+  more, channel at ss_cold at 1.22 ms (a CLK breakpoint) and testmode at ss_cold at 160 us. Scratch
+  copies of the channel run: vntol 1e-5 V with abstol 1e-11 A stopped at 1.22 ms as before, KLU with
+  rshunt 1e12 Ohm at 0.62 ms; reltol 1e-3, rshunt 1e12 Ohm on the default solver, and cshunt 1e-15 F
+  ran through. Third fix: cshunt = 1e-15 F, 1 fF on every node, less than any drawn net with wiring
+  carries. The next sign-off run still stopped three times: offset at 125 C, sample 5, and at 27 C,
+  sample 9, both at 0.62 ms, and testmode at ss_cold at 135.6 us. Scratch copies of both offset runs:
+  reltol 1e-3 let one through and stopped the other at 42.8 us; rshunt 1e12 Ohm let both through, as
+  it had the channel run at ss_cold. The dmdrop bench puts the chains at 3 to 124 GOhm at ss_cold, so
+  1 TOhm on each inner node moves them by a few percent at most, less than the first rejection of
+  rshunt 1e12 above assumed. Fix: rshunt = 1e12 Ohm as well, which the noise and loop benches
+  already used.
+- **Slow-ramp run at ss_cold still stops (row gain_slow_ramp, open).** With those options the
+  channel_slow bench at ss_cold stops at 6.875 ms, when the power-on ramp's inverter starts to switch at
+  a 0.742 V supply. Scratch copies with trap integration, the default solver, chgtol 1e-14 or 1e-16 C,
+  cshunt, or both, all stopped there within 2 us; the bias and clock generator alone on the same ramp
+  (scratch deck, ss_cold) released at 7.3 ms without a stop. Not solved; the supply detector
+  releasing the reset at 0.74 V, below any supply the channel works at, is the next thing to change.
+- **Offset read across a load swap.** The offset bench averaged one chopping period from 0.5 ms, which
+  straddles the CLK edge at 0.62 ms. The stage-1 loads swap on every second rising CLK edge, and the
+  OTA's offset changes with them (virtual grounds 580 uV apart with one arrangement and -145 uV with the
+  other, sample 4 at 125 C), so the output carries a square wave at a quarter of the clock whose average
+  over any one period depends on where the window sits: -183 to +174 uV in consecutive periods, and 98
+  and 148 uV in two sample runs (scratch copy of the deck with the OTA and chopper nodes saved). Over the
+  two periods of a swap cycle it averages out. Fix: the bench averages two whole periods from a rising
+  CLK edge, 0.42 to 0.82 ms; the same four samples then read 4.1 to 28.9 uV at 125 C.
+- **Offset at 125 C from the stimulus TGs' leakage (row offset, open).** The sign-off run with the
+  bench averaging two periods read 0.3 to 2.7 uV at 27 C but 61.8 and 65.1 uV at 125 C (samples 6 and
+  7 of 10). A scratch copy of sample 7 with the chopper nodes saved: the OTA output stepped by 4.2 mV
+  between the two chopper phases in both load arrangements, and CP - CN read -64.5 uV in phase 1 and
+  +64.5 uV in phase 2, so INA and INB themselves sat 64.5 uV apart, and INP and INN as much: INP 441 uV
+  and INN 377 uV below the bridge's 0.6 V, some 176 and 151 nA through its 2.5 kOhm. With TEST low the
+  limiter's ladder rests at VSS, so each off stimulus NMOS (80u/0.13u) has 0.6 V across it, and at
+  125 C its leakage is of that order; its mismatch sets the difference. The same scratch run with STHI
+  and STLO held at 0.6 V read INA = INB to 1 uV. The fix is either a longer stimulus NMOS or a ladder
+  that rests near the input's common mode in normal mode. The first changes the drawn input chopper;
+  a floating ladder would load the input differentially through the leaking TGs, and a mid-rail rest
+  needs a source of low impedance. Neither is built yet.
 - **Window verdicts from an index vector.** A system run that stopped at 20 us still printed
   phases_passed = 1. Cause: ngspice's `vector(4)` holds 0, 1, 2 and 3, not zeros, and the verdicts of
   windows that never closed kept those values, so windows 3 and 4 read as passed. The test-mode bench
@@ -205,12 +313,16 @@ reset. It is kept out of this design until those rows are mended, and the row no
   operating point found another DC solution. With a stage-1 bleed in the OTA (since taken out, see OTA) normal mode agreed, but
   test mode still read 58 dB against 97 dB. Fix: KLU only in the whole-channel transient decks (channel,
   channel_slow, offset, cmrr, testmode, system), which start from a supply ramp and have no operating
-  point to choose; the loop, noise, highpass and startup benches keep the default solver.
+  point to choose; the loop, noise, highpass and startup benches keep the default solver. (With the
+  revised input stage all decks are back on the default solver, see "Stops on the first small step".)
 - **Test-mode run stopped at ss_cold.** The testmode bench at ss_cold (-40 C, 1.08 V) stopped at 68.7 us
   with "timestep too small, trouble with node inp", in the first window. Scratch copies of that run:
   100 Ohm between the pad capacitance and the pin stopped at 85.4 us (node padp); no pad capacitance
   stopped at 130.9 us (node inp); a largest step of 20 ns instead of 50 ns ran all four windows
-  (172.5 kHz lowest). Fix: 20 ns largest step in the testmode deck.
+  (172.5 kHz lowest). Fix: 20 ns largest step in the testmode deck. With the revised stage's options
+  and solver the deck is back at 50 ns, which takes about a tenth off each run: each LIM edge costs
+  some 370 time points down to 1 ps, and between edges the largest step sets the count (scratch copy
+  at ff_hot with the time points written out).
 - **System bench too slow.** The system bench at tt took 15.5 minutes of CPU (over the 10-minute bound
   for one run). Cause: the 20 MHz tester clock, an analog pulse with 2 ns edges, ran from 0.55 ms to the
   end; in a small scratch deck such a clock cost about 23 analog steps per cycle (89,000 steps in 190 us),
@@ -235,8 +347,36 @@ reset. It is kept out of this design until those rows are mended, and the row no
 - **Channel runs stopped at reset release.** With the latch detector in, the channel bench at tt stopped
   at 37 us ("timestep too small, trouble with node bp") with a 200 ns largest step and ran through with
   100 ns (channel bench at tt, this session). Fix: 100 ns in the channel, offset and cmrr decks. The
-  same failure still stops some runs at other corners (channel at ss_hot at 34.8 us, testmode at ss_cold
-  at 113.5 us, channel_slow near 8.7 ms; sign-off run of 2026-12-25); those rows are open.
+  same failure still stopped some runs at other corners (channel at ss_hot at 34.8 us, testmode at ss_cold
+  at 113.5 us, channel_slow near 8.7 ms; sign-off run of 2026-12-25). The testmode stop had a circuit
+  cause (Limiter), the channel stop was mended in its deck (next note), and channel_slow is still open.
+- **Channel run at ss_hot stopped at the power-on release (rows gain and out_at_power_up).** The
+  channel bench at ss_hot stopped at 34.8 us with "timestep too small, trouble with node bp", while the
+  reset was still on and RAMPPOR was crossing its inverter's threshold (scratch copy with the clock
+  generator nodes saved). Scratch copies of the deck showed that the options move the stop: KLU with the
+  1e-17 C charge tolerance of the configuration stopped at 34.8 us, the default solver with 1e-17 C at
+  34.8 us, KLU with 1e-14 C at a CLK edge (620 us), and the default solver with 1e-14 C ran through.
+  With the ramp snap (Clock generator) the run went through with the configuration's options: gain
+  31.33 V/V, output at power-up 1.93 %, 9.90 uW (`signoff sim signoff/korbist.toml channel --corner
+  ss_hot`). Two later changes showed how narrow that is. Taking RSTLATE from RST stopped it again at
+  34.1 us, so that change was taken out. The default solver with 1e-14 C in the channel deck let ss_hot
+  through but stopped ff_hot at 16.2 us and ss_cold at 52.8 us, so the deck keeps its options. The stop
+  at ff_hot came from the supply detector (Clock generator), which oscillated there.
+- **Slow-ramp run at ss_cold still stops (row gain_slow_ramp, open).** With the ramp snap in, the
+  channel_slow bench at ss_cold stopped at 9.006 ms instead of 8.6 ms (scratch copy with the reset and
+  latch-detector nodes saved, `--corner ss_cold`). From 8.7 ms on, at 0.94 to 0.97 V, the channel cycles
+  every 40 us: RSTLO pulls both outputs to VSS, and once it lets go they rise to 0.43 to 0.67 V while the
+  virtual grounds stay near 0.45 V, LATCH rises and RSTLO starts again. RST stays high all the while, yet
+  the reset switches (NMOS 0.15u/0.5u, gate at VDD, source near 0.45 V) have about 0.5 V of gate drive,
+  below their threshold at ss and -40 C, so they no longer tie the virtual grounds to the outputs. The
+  run stops during one of the LATCH edges, where LATN (0.5 pF, about 0.2 uA) crosses its inverter's
+  threshold slowly, the same pattern as the power-on ramps. With the supply detector fix as well, the
+  bench stops at 8.56 ms (`signoff sim signoff/korbist.toml channel_slow --corner ss_cold`). Not mended
+  here, because both the reset switches and the latch detector belong to the OTA and capacitor network
+  that are being redesigned.
+- **Spread rows blind to one TG half.** The testmode bench gave the spread rows the lower window of each
+  phase, so a half that oscillated at twice the frequency (as the PMOS half did at ff_hot, see Clock
+  generator) passed. Fix: `f_khz` carries all four windows.
 
 ## Clock generator
 
@@ -264,12 +404,71 @@ reset. It is kept out of this design until those rows are mended, and the row no
   of 1e-17 C (`chgtol`) cured that one; later runs still stopped at some CLK breakpoints and not at
   others, and moving the edge by 0.37 us or halving the largest step avoided it.
 
+- **Common-mode kick of the stimulus TGs (goal test_spread_low, and the ff_hot doubling).** At ff_hot
+  the windows with HALF = 1 read 462 and 447 kHz against 234 and 238 kHz, and at ff, 27 C and 1.08 V
+  the window PHASE 0, HALF 1 read 145.5 kHz against 187 to 229 kHz (testmode bench, scratch copy with
+  the switch gates, taps and virtual grounds saved, `--corner ff_hot` with and without
+  `--at temp=27 --at vdd=1.08`). The waveforms showed the cause. The SH and SL groups were
+  break-before-make, so each LIM edge first turned one group off and, some nanoseconds later, the other
+  on. The turn-off dumped the channel and overlap charge of the 160 um PMOS onto STHI, STLO, INA and INB
+  with no turn-on to absorb it. The ladder taps rose by 140 mV and, through Cin and Cf, the virtual
+  grounds and the OTA outputs by 70 and 50 mV in common mode. The limiter's references sit on the same
+  ladder, and the kick pulled GAIN back across the inverter threshold within a nanosecond, so LIM gave
+  two edges per period. The NMOS half kicks half as hard (80 um) and did not double at these corners.
+  Fix: the SH and SL groups switch together and keep their break-before-make only against the isolation
+  group. Each tap and chopper input then sees one TG turn on as another turns off. The common-mode swing
+  of the virtual grounds in the window PHASE 0, HALF 1 fell from 108 mV to 2 mV at ff_hot, and the
+  windows read 227, 205, 280 and 213 kHz (scratch run with the default solver and a minimum-length reset
+  switch, see Open observations; the third window still fired twice now and then, see Limiter).
+- **Reset release in the linear region.** RAMPPOR and RAMPLO charge at 16 nA and cross their
+  inverters' thresholds at about 50 mV/us, so PORREQ, RUN, RST, RSTLATE and the chopper gates all passed
+  slowly through their linear region together, and the reset switches and the chopper switched in an
+  order set by where each gate happens to switch (next note). Fix: each of the three slow ramps (RAMPLO,
+  RAMPPOR, RAMPEDGE) is lifted to VDD by a weak PMOS once its inverter has switched, which makes one fast
+  edge. The clear devices and the edge pairs overpower it by far. The channel run at ss_hot, which
+  stopped on this edge, is covered under Benches.
+- **Ramp snap replaced by inverters.** The two stops of the revised stage examined at the power-on
+  release (offset, 125 C, sample 5; channel_slow at ss_cold) came on the snap's regenerative edge, and
+  the snap was taken out first. The stops stayed (they were cured
+  by the simulator options, Benches), but the snap was not put back: PORREQ and the new mode-edge
+  request each pass two more inverters before RUN, which sharpen the edge without a loop. The order
+  that the next note needs (RSTLATE after RST) is checked again by the spread rows in the sign-off run.
+- **Offset stored at the end of a mode-edge reset (goal test_spread_low).** After the stimulus fix the
+  windows at ff, 27 C and 1.08 V still read 224, 180, 197 and 209 kHz, and every window after a PHASE or
+  HALF edge had unequal halves (3.84 and 1.70 us in the window PHASE 0, HALF 1), while the window after
+  the TEST edge did not (2.26 and 2.19 us). Each such window started with 30 to 50 mV of offset at the
+  output. Cause: RSTLATE follows RUN through an NMOS that switches near 0.35 V, and RST through an
+  inverter that switches near VDD/2. On the slow RUN edge RSTLATE fell 3.7 ns before RST, so A2 opened
+  while the Cf reset still held the virtual grounds, and its charge was kept on Cf. The virtual grounds
+  read 33 to 65 mV apart when RST crossed VDD/2. With the ramp snap, RSTLATE falls 0.4 ns after RST, the
+  virtual grounds read under 0.1 mV apart there, and all four windows read 222.9 to 223.0 kHz with equal
+  halves (testmode bench and a scratch copy with the gates saved, `--corner ff_hot --at temp=27 --at
+  vdd=1.08`). Taking RSTLATE from RST through an inverter gave the same windows but stopped the channel
+  run at ss_hot (Benches), so the order rests on the fast RUN edge.
+- **Supply detector oscillated at ff_hot.** The pull-down of the detector's second stage took DETMID,
+  the diode node of the threshold stack, as its source. At ff_hot its current lifted DETMID to 0.83 V,
+  which weakened the stack, raised DETHI and turned the pull-down on further, and DETHI and DETOK
+  oscillated near 2 MHz (DETOK between 0.83 and 1.26 V) for the whole run. SUPLOW stayed low, so it went
+  unnoticed, but the channel run at ff_hot with the default solver stopped on it at 16.2 us (scratch
+  copy with the detector nodes saved). The other corners were quiet. Fix: the second stage takes a copy
+  of DETMID (DETREF, its own 20 nA and diode), so its current no longer acts on the stack. DETOK then
+  sits at VDD once the supply is up, and at ff_hot the detector lets go at about 0.68 V (scratch run,
+  60 us).
+
 ## Open observations
 
-- **Twice the frequency in the PMOS-half windows at ff_hot.** The testmode bench at ff_hot read 462 and
-  447 kHz in the two windows with HALF = 1, against 234 and 238 kHz with HALF = 0 (this session, after
-  the latch detector). The rows take the lower window of each phase, so they read 234 and 238 kHz. Not
-  analysed yet; a fault that doubled the frequency in one half would pass unseen at this corner.
+- **Reset loop rings after a mode edge.** During a test-mode reset the OTA works in unity feedback
+  through the reset switches onto Cin. After a PHASE or HALF edge, which starts the reset with the
+  oscillation running, the virtual grounds ring at about 590 kHz (period 1.69 us) and decay with a time
+  constant of 3.5 to 4.4 us, from 7 to 12 mV to about 1.5 mV peak at the end of the 20 us reset
+  (testmode bench at ff_hot and at ff, 27 C, 1.08 V, scratch copies with the virtual grounds saved).
+  What is stored depends on the phase of the ring when RST falls, up to about 50 mV at the output. At
+  ff, 27 C, 1.08 V the release falls near a zero crossing and the four windows agree within 0.1 kHz; at
+  ff, 27 C, 1.2 V they read 231.5, 188.9, 198.0 and 203.2 kHz, and at ff_hot 231.8, 217.1, 217.7 and
+  204.7 kHz (testmode bench, `--corner ff_hot`). A reset switch of minimum length (0.15u/0.13u instead
+  of 0.15u/0.5u) only moved the time constant from 4.4 to 3.5 us, so the switch resistance against Cin
+  is not the main cause; the OTA's margin at unity feedback in test mode is the likely one. This belongs
+  to the redesigned OTA and capacitor network.
 
 - **Mismatch against the count band.** Over ten fixed-seed mismatch samples at tt and 1.2 V (make
   mismatch, 2026-12-25) every window oscillated, from 170.8 to 226.6 kHz. The lowest would count 8 or 9
@@ -283,3 +482,14 @@ reset. It is kept out of this design until those rows are mended, and the row no
   the half period. Fix: 2 uA tails and 0.5 um mirror and gain devices, 17 to 30 ns over the corners.
 - **Ladder switch leakage.** An 80u/0.13u switch leaked 1.2 uA at ff_hot in normal mode. Fix:
   120u/0.3u, 0.42 uA at the same on-resistance.
+- **Double edges after a stimulus kick.** GAIN, the limiter's last analog node, crosses its inverter's
+  threshold at the rate that the 2 uA stage allows, and with the stimulus groups switching together a
+  residual kick still pulled it back now and then: at ff_hot the window PHASE 1, HALF 0 read 280 kHz
+  against 227 kHz, with pulses under 10 ns on LIM (the same scratch run). The testmode run at ss_cold
+  also stopped at 113.5 us on the first limiter edge of the window PHASE 0, HALF 1, where GAIN was
+  crossing the threshold under that kick (scratch run with the limiter nodes saved). Fix: a weak keeper
+  around the output inverter, 0.5 uA from VBP to hold GAIN high and a 0.15u/40u NMOS to hold it low,
+  both well below the 2 uA stage current. No window of the scratch run at ff, 27 C and 1.08 V showed a
+  double edge since (223.8, 180.5, 196.5 and 209.0 kHz), and the testmode bench at ss_cold ran all four
+  windows (174.9, 168.4, 174.8 and 168.3 kHz, `signoff sim signoff/korbist.toml testmode --corner
+  ss_cold`).

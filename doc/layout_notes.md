@@ -3,9 +3,8 @@
 The core's leaf cells are drawn by `layout/korbist_core.tcl`, a Magic script that places the kit's
 device generators (sg13g2 MOS, rhigh and cap_cmim) and wires them by explicit coordinates. `make layout`
 writes `build/layout/CELL.gds`, and `layout/finish.py` then adds the resistor implant layers that Magic
-leaves out. The cells were checked with the kit's KLayout deck and with Magic and netgen in single
-`signoff` runs of a configuration of kind analog, which is not part of CI yet, and `make rules`
-measures LU.b and the wide-metal spacing with `layout/rules.py`.
+leaves out. `signoff/korbist_core.toml` checks the cells with the kit's KLayout deck and with Magic and
+netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/rules.py`.
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
@@ -55,9 +54,23 @@ cases at test time (`tests/cases/make_cases.py`) that break each rule, and one t
 
 ## Extracted channel
 
-A single run of the core_gain bench of that configuration at tt gave 31.634 V/V with korbist_chopper_out
-extracted and the other two cells as schematics. With both choppers extracted the transient stopped
-at 620 us, a chopper edge, with "timestep too small" at the bridge node bp. The cause is not analysed
-yet. The extracted input chopper adds about 0.35 pF to INA and INB and many small coupling
-capacitors to the clock lines, and the first suspect is the step that these put on the bridge node at
-each edge.
+With the first input stage, `signoff sim signoff/korbist_core.toml core_gain --corner tt` gave
+31.634 V/V with korbist_chopper_out extracted and the other two cells as schematics; with both
+choppers extracted that run stopped at 620 us, a chopper edge, with "timestep too small" at the bridge
+node bp. With the revised input stage the channel bench ran through at tt with both choppers
+extracted (`signoff sim signoff/korbist.toml channel --corner tt`) and read 32.08 V/V, as the
+schematics did. The extracted input chopper adds about 0.35 pF to INA and INB.
+
+Magic writes each finger as a device of its own, so the input chopper's 20 TGs came out as 480
+devices, and with them the testmode bench's two first runs at ss_cold took 10.8 and 12.5 minutes
+(`signoff sim`, seven runs sharing the eight cores). `make extracted` takes
+Magic's netlist (`signoff extract` of the core's configuration) and merges the parallel fingers of
+each device into one with `layout/merge_fingers.py`: summed width, ng, and drain and source areas and
+perimeters summed to their nets; every wiring capacitor is kept. The models configuration names the
+merged netlists as the choppers' `extracted` views, and signoff matches them against the schematics
+as it does Magic's. With them the testmode runs at ss_cold took 6.6 to 7.3 minutes, and those at
+ff_hot and at ff, 27 C, 8.8 to 9.7 minutes (eight runs sharing the cores). The core's configuration
+keeps Magic's netlist as it is. In the sign-off run named in the README both configurations ran the
+whole channel with both choppers extracted at tt, ss_hot and ff_hot (32.72, 31.72 and 32.35 V/V in
+either), and both runs at ss_cold stopped with "timestep too small" at a CLK breakpoint (design notes,
+Benches).
