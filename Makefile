@@ -101,15 +101,19 @@ noise_sweep: $(VENV_STAMP) extracted
 # CROSSED CORNERS
 # Each block's shortest bench once at the crossed corners of crossings/korbist_crossings.toml (MOS at one
 # end, passives at the other), outside CI: bias (startup), OTA (loop), input TGs (tg), capacitor network
-# and OTA (noise, highpass, dmdrop at one mismatch sample), the whole channel with clock generator and
-# output chopper (channel), and the limiter (testmode). Writes runs/crossings.txt; a bench that fails
+# and OTA (noise, highpass), the whole channel with clock generator and output chopper (channel), and
+# the limiter (testmode). Without mismatch: the dmdrop bench, which exists for its mismatch run, is not
+# among them. Writes runs/crossings.txt; a bench that fails
 # there shows as a row not met or not measured.
 CROSSED := ss_cold_hi,ff_hot_lo,ff_cold
-CROSS_BENCHES := startup loop tg noise highpass dmdrop channel testmode
+CROSS_BENCHES := startup loop tg noise highpass channel testmode
 crossings: rtl extracted
-	mkdir -p runs
+	mkdir -p runs build/crossings
 	echo "# Written by make crossings (signoff sim of crossings/korbist_crossings.toml at $(CROSSED))." > runs/crossings.txt
+	status=0; \
 	for bench in $(CROSS_BENCHES); do \
-	    signoff sim crossings/korbist_crossings.toml $$bench --corner $(CROSSED) --samples 1 \
-	        --out build/crossings/$$bench | tee -a runs/crossings.txt; \
-	done
+	    signoff sim crossings/korbist_crossings.toml $$bench --corner $(CROSSED) --samples 0 \
+	        --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	    cat build/crossings/$$bench.log >> runs/crossings.txt; \
+	done; \
+	exit $$status

@@ -29,8 +29,10 @@ two chopper phases, each with the NMOS and then the PMOS halves of the input TGs
 
 ## Results
 
-The figures below come from one `make signoff` in a worktree of this tree (started 2026-12-25 18:33
-UTC on 8 cores; `signoff run` of `signoff/korbist.toml` and then of `signoff/korbist_core.toml`). In
+The figures below come from one `make signoff` of commit d469678, whose circuits, benches and
+configuration options are those of this tree (started 2026-12-25 18:33 UTC on 8 cores; `signoff run`
+of `signoff/korbist.toml` and then of `signoff/korbist_core.toml`); the clean-clone CI run below gave
+the same figures. In
 the models configuration the two choppers are simulated from their extracted layouts (Magic's netlist
 with the parallel fingers merged, `make extracted`), everything else from the schematics; the core's
 configuration simulates Magic's netlist of the choppers as it is and the OTA's schematic, which is not
@@ -68,9 +70,10 @@ not drawn), and its planted layout fault (a demodulator gate on the wrong phase 
 it should.
 
 In the sign-off run before this one, which differed only in the node shunt to ground (100 TOhm where
-this one has 1 TOhm), the channel at ss_cold ran through and read 31.32 V/V, 1.41 % at power-up and
-11.1 mV of virtual-ground common mode, while two offset runs and the testmode run at ss_cold stopped
-instead; the design notes (Benches) give every option that was tried.
+this one has 1 TOhm) and was stopped once its offset and testmode runs had ended, the channel at
+ss_cold ran through and read 31.32 V/V, 1.41 % at power-up and 11.1 mV of virtual-ground common mode,
+while two offset runs and the testmode run at ss_cold stopped instead; the design notes (Benches)
+give every option that was tried.
 
 Time of each bench in that run, summed over its runs (each run one ngspice on one core, the runs
 sharing the 8 cores, so these are wall-clock times):
@@ -86,9 +89,14 @@ sharing the 8 cores, so these are wall-clock times):
 | cmrr | 4 | 619 s | 237 s |
 | faults | 8 ngspice runs in parallel | 498 s wall | |
 
-The system run and three testmode runs are over the 10 minutes allowed for one run, and the models
-configuration took about 33 minutes, so CI is over its 30 minutes on 8 cores (signoff/pending,
+The system run and three testmode runs are over the 10 minutes allowed for one run (signoff/pending,
 run_time).
+
+`.ci/run` on a clean clone of commit 33d462c with shared/ beside it and an empty HOME, on 8 cores
+(started 2026-12-25 19:15 UTC), ended with SIGNOFF OPEN for both configurations and the same figures
+as above: `make test` gave 32 passed, `make signoff` took 2,484 s, and the whole of CI 41 min 42 s wall
+with 13,694 s of CPU, over the 30 minutes it aims at. The run pinned to 2 cores was not repeated for
+this design.
 
 ## Layout
 
@@ -160,7 +168,7 @@ make test                     # pytest: measurement code and the window counter 
 `make extracted` extracts them and merges each device's parallel fingers into `build/merged/`,
 `make rules` measures LU.b and the wide-metal spacing on them, `make crossings` runs each block's
 shortest bench at the crossed corners of `crossings/korbist_crossings.toml` and writes
-`runs/crossings.txt` (not run yet), `make picture` redraws
+`runs/crossings.txt` (run once for this design; its misses are listed in `signoff/pending`), `make picture` redraws
 `doc/korbist_core_layout.png`, and `make noise_sweep` writes `runs/noise_sweep.txt` and
 `doc/noise_area.png` (input-pair area against noise at ss_cold, tt and ff_hot). CI runs `.ci/run`,
 which installs the Python packages of `requirements.txt` into a venv, runs `make test` and then

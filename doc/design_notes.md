@@ -298,6 +298,18 @@ checks are described in the layout notes.
   that rests near the input's common mode in normal mode. The first changes the drawn input chopper;
   a floating ladder would load the input differentially through the leaking TGs, and a mid-rail rest
   needs a source of low impedance. Neither is built yet.
+- **Crossed corners (make crossings, open).** The first run of runs/crossings.txt found three
+  failures, none mended yet. At ff, 125 C, 1.08 V with the resistors and capacitors at wcs the channel
+  read 28.17 V/V and 12.5 % at power-up, and the highpass bench 15.9 Hz and 4.2 % droop, so the
+  pseudo-resistor chains sit far below their value at ff_hot there; the bias that sets them at the
+  lowest supply is the likely cause and was not looked at yet. The
+  highpass bench runs at 125 C at every corner, so its ff_cold case (ff, 125 C, 1.2 V, wcs) read 6.4 Hz
+  and 2.9 % as well. At ss, -40 C, 1.32 V the loop bench's operating point put both OTA outputs at
+  1.28 V, 843 mV above their common-mode target, and read 17 degrees; the channel there, which starts
+  from the supply ramp with its reset, read 32.59 V/V, so the static bench found the latched state
+  that the reset avoids. The noise bench read 79.1 nV/rtHz at ff, 125 C, 1.08 V, inside the row by
+  0.9, and every test-mode window oscillated at all three crossed corners (198 to 312 kHz). make
+  crossings exits non-zero while any row misses at a crossed corner.
 - **Window verdicts from an index vector.** A system run that stopped at 20 us still printed
   phases_passed = 1. Cause: ngspice's `vector(4)` holds 0, 1, 2 and 3, not zeros, and the verdicts of
   windows that never closed kept those values, so windows 3 and 4 read as passed. The test-mode bench
