@@ -103,8 +103,8 @@ noise_sweep: $(VENV_STAMP) extracted
 # end, passives at the other), outside CI: bias (startup), OTA (loop), input TGs (tg), capacitor network
 # and OTA (noise, highpass), the whole channel with clock generator and output chopper (channel), and
 # the limiter (testmode). Without mismatch: the dmdrop bench, which exists for its mismatch run, is not
-# among them. Writes runs/crossings.txt; a bench that fails
-# there shows as a row not met or not measured.
+# among them. Writes runs/crossings.txt, where a bench that fails shows as a row not met or not
+# measured, and exits non-zero when any does.
 CROSSED := ss_cold_hi,ff_hot_lo,ff_cold
 CROSS_BENCHES := startup loop tg noise highpass channel testmode
 crossings: rtl extracted

@@ -40,10 +40,14 @@ def parse_device(line):
     return tokens[0], tokens[1], tokens[2], tokens[3], tokens[4], tokens[5], params
 
 
+def ends(drain, source):
+    """Keys for summing areas: the nets, or the terminals of a device whose drain and source are one net."""
+    return (drain, source) if drain != source else ("drain", "source")
+
+
 def merge(lines):
     """The lines with each group of parallel fingers replaced by one device, in first-seen order."""
     groups = {}
-    order = []
     out = []
     for line in lines:
         device = parse_device(line)
@@ -57,14 +61,13 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "w": 0.0, "n": 0,
                            "area": {}, "perim": {}, "params": params}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["w"] += number(params["w"])
         group["n"] += int(params.get("ng", "1"))
-        for net, area, perim in ((drain, "ad", "pd"), (source, "as", "ps")):
-            group["area"][net] = group["area"].get(net, 0.0) + number(params.get(area, "0"))
-            group["perim"][net] = group["perim"].get(net, 0.0) + number(params.get(perim, "0"))
+        for end, area, perim in zip(ends(drain, source), ("ad", "as"), ("pd", "ps")):
+            group["area"][end] = group["area"].get(end, 0.0) + number(params.get(area, "0"))
+            group["perim"][end] = group["perim"].get(end, 0.0) + number(params.get(perim, "0"))
     text = []
     for item in out:
         if not isinstance(item, tuple):
@@ -73,12 +76,13 @@ def merge(lines):
         group = groups[item]
         model, length, gate, bulk = item[0], item[1], item[2], item[3]
         drain, source = group["drain"], group["source"]
+        end_d, end_s = ends(drain, source)
         extra = " ".join(f"{k}={v}" for k, v in group["params"].items()
                          if k not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
         text.append(
             f"{group['name']} {drain} {gate} {source} {bulk} {model}"
-            f" ad={group['area'][drain]:.6g} pd={group['perim'][drain]:.6g}"
-            f" as={group['area'][source]:.6g} ps={group['perim'][source]:.6g}"
+            f" ad={group['area'][end_d]:.6g} pd={group['perim'][end_d]:.6g}"
+            f" as={group['area'][end_s]:.6g} ps={group['perim'][end_s]:.6g}"
             f" w={group['w']:.6g} l={length} ng={group['n']}" + (f" {extra}" if extra else ""))
     return text
 

@@ -46,6 +46,8 @@ def test_other_devices_and_lines_are_kept(tmp_path):
     found = devices(out)
     assert [d for d in found if d[5] == "sg13_lv_pmos"][0][4] == "VDD"
     assert sum(1 for d in found if d[1] == d[3]) == 2, "each shorted dummy stays a device of its own"
+    dummy = params([d for d in found if d[1] == d[3]][0])
+    assert float(dummy["ad"]) == pytest.approx(1e-12) and float(dummy["as"]) == pytest.approx(1e-12)
     text = out.read_text()
     assert "Cw0 A B 1.5e-15" in text and ".subckt fingers A B G VDD VSS" in text and ".ends fingers" in text
 
