@@ -26,7 +26,7 @@ XCINN7 VGN CN korbist_cu8
 XCINN8 VGN CN korbist_cu8
 XCINN9 VGN CN cap_cmim w=18.26u l=18.26u
 XCINN10 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN11 VGN CN cap_cmim w=9.13u l=9.13u
+XCINN11 VGN CN cap_cmim w=9.13u l=9.13u $ quarter unit, as XCINP11
 
 * FEEDBACK CAPACITORS, 2 UNITS PER SIDE
 XCFP1 VGP OUTN cap_cmim w=18.26u l=18.26u

@@ -43,8 +43,8 @@ XIRP2 PORREQ PORREQ1 VDD VSS sg13g2_inv_1
 * a sixth of its tail there, needs that long to bring both virtual grounds to its own balance, and the
 * virtual grounds start near their common mode, so the power-on length is not needed. Emptied with the
 * power-on ramp during RSTLO, as that ramp is.
-XMRMI RAMPMODE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
-XMRMC RAMPMODE RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRMI RAMPMODE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ as XMRPI, the same 16 nA
+XMRMC RAMPMODE RSTLOREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC
 XMRME RAMPMODE EDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRPC; EDGEREQ is high for microseconds
 XCRM RAMPMODE VSS cap_cmim w=16.1u l=16.1u $ about 15 us
 XIRM MODEREQ0 RAMPMODE VDD VSS sg13g2_inv_1
