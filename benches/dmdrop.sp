@@ -36,7 +36,8 @@ LRP VGP ON 1e15
 LRN VGN OP 1e15
 .option rshunt=1e12
 .nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
-.nodeset v(xota.tail)={vdd/3+0.3} v(xota.dp)={vdd/3+0.15} v(xota.dn)={vdd/3+0.15}
+.nodeset v(xota.tail)={vdd/3+0.4} v(xota.dp)={vdd/2} v(xota.dn)={vdd/2}
+.nodeset v(xota.sa)={vdd/2} v(xota.sb)={vdd/2} v(xota.lda)=0.37 v(xota.ldb)=0.37
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(xbias.fold)=0.3 v(vpr)={vdd/3-0.25}
 .nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
 
@@ -47,30 +48,47 @@ IDN 0 VGN dc 0 ac -0.5
 .control
 save all
 
-* ARRANGEMENT A
+* FOUR ARRANGEMENTS
+* The sinks trade sides on every chopper edge and the loads, with their cascodes, every second period,
+* so each of the four combinations holds for a quarter of the time. The sources step through them one
+* at a time.
 op
 let supply = v(vdd)
-let idm_a = i(lrp) - i(lrn)
-
-* ARRANGEMENT B
+let idm_1 = i(lrp) - i(lrn)
+let vd_1 = v(vgp) - v(vgn)
 alter vqa dc = 0
 alter vqb dc = $&op1.supply
+op
+let idm_2 = i(lrp) - i(lrn)
+let vd_2 = v(vgp) - v(vgn)
 alter vlsa dc = 0
 alter vlsb dc = $&op1.supply
 op
-let idm_b = i(lrp) - i(lrn)
-let idm_pa = (op1.idm_a + idm_b) / 2 * 1e12
-let idm_a_pa = op1.idm_a * 1e12
-let idm_b_pa = idm_b * 1e12
-echo "idm_a_pa = $&idm_a_pa"
-echo "idm_b_pa = $&idm_b_pa"
+let idm_3 = i(lrp) - i(lrn)
+let vd_3 = v(vgp) - v(vgn)
+alter vqa dc = $&op1.supply
+alter vqb dc = 0
+op
+let idm_4 = i(lrp) - i(lrn)
+let vd_4 = v(vgp) - v(vgn)
+let idm_pa = (op1.idm_1 + op2.idm_2 + op3.idm_3 + idm_4) / 4 * 1e12
+let vos_max_uv = max(max(abs(op1.vd_1), abs(op2.vd_2)), max(abs(op3.vd_3), abs(vd_4))) * 1e6
 echo "idm_pa = $&idm_pa"
+echo "vos_max_uv = $&vos_max_uv"
 
 ac lin 1 10m 10m
 let zfb = abs(v(op) - v(on))
 let rps_gohm = zfb / 1e9
-let dm_drop_mv = abs(op2.idm_pa * 1e-12 * zfb) * 1e3
+let dm_drop_mv = abs(op4.idm_pa * 1e-12 * zfb) * 1e3
 echo "rps_gohm = $&rps_gohm"
 echo "dm_drop_mv = $&dm_drop_mv"
+
+* RIPPLE AT FULL SCALE
+* The demodulator turns the DC at the OTA output into a square wave at the chopping frequency. Right
+* after a reset that DC holds the OTA offset times 34 beside the static drop. The ripple filter
+* (2 MOhm per side, 20 pF across, tau 80 us) passes 2 tanh(T / 4 tau) = 1.11 of the square wave's
+* amplitude peak to peak at T = 200 us.
+let ripple_mv = 1.11 * (dm_drop_mv + 34 * op4.vos_max_uv * 1e-3)
+echo "ripple_mv = $&ripple_mv"
 .endc
 .end

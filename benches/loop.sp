@@ -42,7 +42,8 @@ LRN VGN OUTP 1e12
 * gate current that the virtual grounds pass.
 .option rshunt=1e12
 .nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(outp)={vdd/3} v(outn)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
-.nodeset v(xota.tail)={vdd/3+0.3} v(xota.dp)={vdd/3+0.15} v(xota.dn)={vdd/3+0.15}
+.nodeset v(xota.tail)={vdd/3+0.4} v(xota.dp)={vdd/2} v(xota.dn)={vdd/2}
+.nodeset v(xota.sa)={vdd/2} v(xota.sb)={vdd/2} v(xota.lda)=0.37 v(xota.ldb)=0.37
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(xbias.fold)=0.3 v(vpr)={vdd/3-0.25}
 .nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
 

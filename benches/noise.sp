@@ -40,7 +40,8 @@ LRN VGN OP 1e12
 * gate current that the virtual grounds pass.
 .option rshunt=1e12
 .nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
-.nodeset v(xcore.xota.tail)={vdd/3+0.3} v(xcore.xota.dp)={vdd/3+0.15} v(xcore.xota.dn)={vdd/3+0.15}
+.nodeset v(xcore.xota.tail)={vdd/3+0.4} v(xcore.xota.dp)={vdd/2} v(xcore.xota.dn)={vdd/2}
+.nodeset v(xcore.xota.sa)={vdd/2} v(xcore.xota.sb)={vdd/2} v(xcore.xota.lda)=0.37 v(xcore.xota.ldb)=0.37
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(xbias.fold)=0.3 v(vpr)={vdd/3-0.25}
 .nodeset v(xcore.xota.ap)=0.37 v(xcore.xota.an)=0.37 v(xcore.xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
 .nodeset v(cp)={vdd/2} v(cn)={vdd/2} v(bp)={vdd/2} v(bn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}

@@ -21,9 +21,11 @@ XMIN DN INN TAIL TAIL sg13_lv_pmos w=200u l=8u ng=20
 
 * CASCODES
 * Gates at VDD/6 leave the pair about VDD/6 and give the rest above AP to the cascode. With the gates on
-* VSS the cascodes sat near triode and stage 1 lost 10 dB when hot.
-XMKP AP VKC DP DP sg13_lv_pmos w=16u l=0.5u ng=1 $ wide, so the pair keeps 4 VT across it when hot
-XMKN AN VKC DN DN sg13_lv_pmos w=16u l=0.5u ng=1
+* VSS the cascodes sat near triode and stage 1 lost 10 dB when hot. Each cascode sits on its own load
+* and trades sides with it (LOAD SWAP), because the cascode's Vsg sets the pair's drain voltage, and the
+* pair's gate current follows that through the drain overlap.
+XMKA LDA VKC SA SA sg13_lv_pmos w=16u l=0.5u ng=1 $ wide, so the pair keeps 4 VT across it when hot
+XMKB LDB VKC SB SB sg13_lv_pmos w=16u l=0.5u ng=1
 XRK1 VDD K1 VSS rhigh w=0.5u l=122u b=2 $ 1 MOhm units, 0.2 uA
 XRK2 K1 K2 VSS rhigh w=0.5u l=122u b=2
 XRK3 K2 K3 VSS rhigh w=0.5u l=122u b=2
@@ -40,12 +42,20 @@ XMLBT LDB VCF LB VSS sg13_lv_nmos w=10.8u l=4u ng=1
 XMLBB LB VCF VSS VSS sg13_lv_nmos w=2.7u l=8u ng=1
 
 * LOAD SWAP
-* The loads trade sides every second chopping period (LSA, LSB), because their mismatch sets how the
-* tail splits and the pair's gate current follows that split. Held on LSA in test mode.
+* Each load with its cascode trades sides every second chopping period (LSA, LSB), because their
+* mismatch sets how the tail splits and where the pair's drains sit, and the pair's gate current follows
+* both. Held on LSA in test mode. The PMOS switches at the pair's drains have their wells on the pair
+* side, which carries the current, to keep body effect out of their gate drive.
 XMSAP LDA LSA AP VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSAN LDB LSA AN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSBP LDB LSB AP VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSBN LDA LSB AN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMTAP SA LSAN DP DP sg13_lv_pmos w=16u l=0.13u ng=1 $ a few kOhm at ss_cold, a few mV off the pair's drain
+XMTAN SB LSAN DN DN sg13_lv_pmos w=16u l=0.13u ng=1
+XMTBP SB LSBN DP DP sg13_lv_pmos w=16u l=0.13u ng=1
+XMTBN SA LSBN DN DN sg13_lv_pmos w=16u l=0.13u ng=1
+XILSA LSAN LSA VDD VSS sg13g2_inv_1
+XILSB LSBN LSB VDD VSS sg13g2_inv_1
 
 * STAGE 2, 2 UA PER SIDE
 * Twice the first cut's current, so that during a reset it charges both virtual grounds (some 35 pF each)
