@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 COUNTER := build/rtl/korbist_counter.vvp
 
-.PHONY: all rtl venv test signoff mismatch noise_sweep crossings layout extracted rules picture $(BENCHES)
+.PHONY: all rtl venv test signoff mismatch noise_sweep crossings hold_window layout extracted rules picture $(BENCHES)
 
 all: rtl test
 
@@ -116,4 +116,17 @@ crossings: rtl extracted
 	        --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	    cat build/crossings/$$bench.log >> runs/crossings.txt; \
 	done; \
+	exit $$status
+
+# HELD TEST-MODE WINDOW
+# One test-mode window held 2 ms after its mode edge at ff_hot (about an hour on one core), outside CI;
+# writes runs/hold_window.txt.
+hold_window: rtl extracted
+	mkdir -p runs
+	echo "# Written by make hold_window (signoff sim of longruns/korbist_long.toml, hold_window bench at ff_hot)." > runs/hold_window.txt
+	mkdir -p build
+	status=0; \
+	signoff sim longruns/korbist_long.toml hold_window --corner ff_hot -j 1 --out build/hold_window \
+	    > build/hold_window.log 2>&1 || status=1; \
+	cat build/hold_window.log >> runs/hold_window.txt; \
 	exit $$status
