@@ -20,9 +20,9 @@ VLSA LSA 0 {vdd}
 VLSB LSB 0 0
 
 * BLOCKS
-XBIAS VDD VSS VBP VOCM VPR korbist_bias
+XBIAS VDD VSS VBP VOCM VPR FOLD korbist_bias
 XOTA VDD VSS VGP VGN OAP OAN VBP VOCM TEST TESTB LATCH LSA LSB korbist_ota
-XCAP VDD VSS CP CN VGP VGN OUTP OUTN VPR VBP RST RSTLO QA QB korbist_capnet
+XCAP VDD VSS CP CN VGP VGN OUTP OUTN VPR VBP FOLD RST RSTLO QA QB korbist_capnet
 CLP OUTP 0 1p
 CLN OUTN 0 1p
 
@@ -37,14 +37,17 @@ VBRN OUTN OAN dc 0 ac -0.5
 * does not converge through the pseudo-resistor chains (noise bench). The nodesets start Newton there.
 LRP VGP OUTN 1e12
 LRN VGN OUTP 1e12
-* 1 TOhm from every node regularises the floating wells of the pseudo-resistor chains, where Newton
-* failed at ss_cold without it (10 TOhm was not always enough); 0.4 pA per node is below 1 % of the
-* gate current that the virtual grounds pass.
-.option rshunt=1e12
+* 10 TOhm from every node regularises the floating wells of the pseudo-resistor chains, where Newton
+* failed at ss_cold without any shunt. With 1 TOhm Newton failed at ss_cold once the chains were split,
+* because the shunts pulled the inner nodes of the output halves, which conduct least there, some 15 mV
+* low. The nodesets start those nodes at the virtual grounds' level.
+.option rshunt=1e13
 .nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(outp)={vdd/3} v(outn)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
 .nodeset v(xota.tail)={vdd/3+0.3} v(xota.dp)={vdd/3+0.15} v(xota.dn)={vdd/3+0.15}
-.nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(xbias.fold)=0.3 v(vpr)={vdd/3-0.25}
+.nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(fold)=0.3 v(vpr)={vdd/3-0.25}
 .nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
+.nodeset v(xcap.xprp.wa)={vdd/3} v(xcap.xprp.wb)={vdd/3} v(xcap.xprp.wm)={vdd/3} v(xcap.xprp.wc)={vdd/3} v(xcap.xprp.wd)={vdd/3}
+.nodeset v(xcap.xprn.wa)={vdd/3} v(xcap.xprn.wb)={vdd/3} v(xcap.xprn.wm)={vdd/3} v(xcap.xprn.wc)={vdd/3} v(xcap.xprn.wd)={vdd/3}
 
 .control
 set num_threads=1

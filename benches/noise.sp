@@ -28,21 +28,24 @@ RSIGN BN INN 0.001
 
 * SIGNAL PATH
 * Chopper phase 1 (A1 and B1 on, A2 and B2 off), isolation on, stimulus off, no reset, normal mode.
-XBIAS VDD VSS VBP VOCM VPR korbist_bias
+XBIAS VDD VSS VBP VOCM VPR FOLD korbist_bias
 XCORE VDD VSS INP INN STLO STLO CP CN VGP VGN OP ON DP DN OUTP OUTN VBP VOCM VSS VDD
 + VDD VSS VSS VDD VSS VDD VDD VSS VDD VSS VSS VDD VSS VDD VDD VSS LATCH VDD VSS korbist_core
-XCAP VDD VSS CP CN VGP VGN OP ON VPR VBP VSS VSS VDD VSS korbist_capnet
+XCAP VDD VSS CP CN VGP VGN OP ON VPR VBP FOLD VSS VSS VDD VSS korbist_capnet
 RSTLO STLO 0 1
 LRP VGP ON 1e12
 LRN VGN OP 1e12
-* 1 TOhm from every node regularises the floating wells of the pseudo-resistor chains, where Newton
-* failed at ss_cold without it (10 TOhm was not always enough); 0.4 pA per node is below 1 % of the
-* gate current that the virtual grounds pass.
-.option rshunt=1e12
+* 10 TOhm from every node regularises the floating wells of the pseudo-resistor chains, where Newton
+* failed at ss_cold without any shunt. With 1 TOhm Newton failed at ss_cold once the chains were split,
+* because the shunts pulled the inner nodes of the output halves, which conduct least there, some 15 mV
+* low. The nodesets start those nodes at the virtual grounds' level.
+.option rshunt=1e13
 .nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
 .nodeset v(xcore.xota.tail)={vdd/3+0.3} v(xcore.xota.dp)={vdd/3+0.15} v(xcore.xota.dn)={vdd/3+0.15}
-.nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(xbias.fold)=0.3 v(vpr)={vdd/3-0.25}
+.nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(fold)=0.3 v(vpr)={vdd/3-0.25}
 .nodeset v(xcore.xota.ap)=0.37 v(xcore.xota.an)=0.37 v(xcore.xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
+.nodeset v(xcap.xprp.wa)={vdd/3} v(xcap.xprp.wb)={vdd/3} v(xcap.xprp.wm)={vdd/3} v(xcap.xprp.wc)={vdd/3} v(xcap.xprp.wd)={vdd/3}
+.nodeset v(xcap.xprn.wa)={vdd/3} v(xcap.xprn.wb)={vdd/3} v(xcap.xprn.wm)={vdd/3} v(xcap.xprn.wc)={vdd/3} v(xcap.xprn.wd)={vdd/3}
 .nodeset v(cp)={vdd/2} v(cn)={vdd/2} v(bp)={vdd/2} v(bn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .nodeset v(xcore.xchin.ina)={vdd/2} v(xcore.xchin.inb)={vdd/2} v(dp)={vdd/3} v(dn)={vdd/3} v(outp)={vdd/3} v(outn)={vdd/3}
 CLP OUTP 0 2p

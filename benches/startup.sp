@@ -13,9 +13,9 @@ VSS VSS 0 0
 
 * BIAS AND ITS LOADS
 * The OTA and the capacitor network load VBP, VOCM and VPR as in the channel, held in reset.
-XBIAS VDD VSS VBP VOCM VPR korbist_bias
+XBIAS VDD VSS VBP VOCM VPR FOLD korbist_bias
 XOTA VDD VSS VGP VGN OP ON VBP VOCM TEST TESTB LATCH LSA LSB korbist_ota
-XCAP VDD VSS CP CN VGP VGN OP ON VPR VBP RST RSTLO QA QB korbist_capnet
+XCAP VDD VSS CP CN VGP VGN OP ON VPR VBP FOLD RST RSTLO QA QB korbist_capnet
 CLP OP 0 1p
 CLN ON 0 1p
 

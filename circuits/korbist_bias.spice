@@ -1,4 +1,4 @@
-.subckt korbist_bias VDD VSS VBP VOCM VPR
+.subckt korbist_bias VDD VSS VBP VOCM VPR FOLD
 
 * BETA MULTIPLIER
 * The NMOS pair sets the current near weak inversion. Each branch runs 0.25 uA, so a w=2u l=2u
@@ -29,7 +29,8 @@ XCVOCM VOCM VSS cap_cmim w=18.26u l=18.26u
 * PSEUDO-RESISTOR REPLICA
 * The replica source sits a PTAT step above VOCM, a fixed share of the core current on copies of the
 * core resistor, so an element at VOCM carries a fixed fraction of a replica finger's current. The
-* step current returns through VOCM, and an equal copy folded through XMFN takes it out again.
+* step current returns through VOCM, and an equal copy folded through XMFN takes it out again. FOLD also
+* sets the sinks of the output-side replica copies in korbist_capnet.
 XMSHP SREP VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1
 XRSH1 SREP SH1 VSS rppd w=0.5u l=90u b=5
 XRSH2 SH1 SH2 VSS rppd w=0.5u l=90u b=5

@@ -1,4 +1,4 @@
-.subckt korbist_capnet VDD VSS CP CN VGP VGN OUTP OUTN VPR VBP RST RSTLO QA QB
+.subckt korbist_capnet VDD VSS CP CN VGP VGN OUTP OUTN VPR VBP FOLD RST RSTLO QA QB
 * Top plates (PLUS) sit on the virtual grounds, so each bottom plate and its substrate load hangs on a
 * driven node (CP, CN or an OTA output).
 
@@ -35,21 +35,9 @@ XCFN1 VGN OUTP cap_cmim w=18.26u l=18.26u
 XCFN2 VGN OUTP cap_cmim w=18.26u l=18.26u
 
 * PSEUDO-RESISTORS
-* Six minimum-width elements per side. At 125 C each P+ junction conducts like about 45 GOhm at zero
-* bias, so two elements could never reach 70 GOhm at ff_hot. Elements pair up on a shared well, so exactly
-* one junction sits across each element and none carries DC current.
-XMPSP1 VGP VPR PXA PXA sg13_lv_pmos w=0.15u l=5u ng=1 $ same finger as the bias replica
-XMPSP2 PXB VPR PXA PXA sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSP3 PXB VPR PXM PXM sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSP4 PXC VPR PXM PXM sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSP5 PXC VPR PXD PXD sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSP6 OUTN VPR PXD PXD sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSN1 VGN VPR NXA NXA sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSN2 NXB VPR NXA NXA sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSN3 NXB VPR NXM NXM sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSN4 NXC VPR NXM NXM sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSN5 NXC VPR NXD NXD sg13_lv_pmos w=0.15u l=5u ng=1
-XMPSN6 OUTP VPR NXD NXD sg13_lv_pmos w=0.15u l=5u ng=1
+* Each chain ends on the output that its feedback capacitors face.
+XPRP VDD VSS VGP OUTN VPR VBP FOLD korbist_prchain
+XPRN VDD VSS VGN OUTP VPR VBP FOLD korbist_prchain
 
 * RESET SWITCHES
 * Minimum width: the N+ junction on the virtual ground leaks about 0.1 pA to the substrate at 125 C,
@@ -119,3 +107,47 @@ XC6 PLUS MINUS cap_cmim w=18.26u l=18.26u
 XC7 PLUS MINUS cap_cmim w=18.26u l=18.26u
 XC8 PLUS MINUS cap_cmim w=18.26u l=18.26u
 .ends korbist_cu8
+
+.subckt korbist_prchain VDD VSS VG OUT VPR VBP FOLD
+* Six minimum-width elements. At 125 C each P+ junction conducts like about 45 GOhm at zero bias, so two
+* elements could never reach 70 GOhm at ff_hot. Elements pair up on a shared well, so exactly one
+* junction sits across each element and none carries DC current.
+* With every gate on VPR the chain rectified the +-160 mV output swing, since in subthreshold its current
+* goes as e^(V/nUT) - 1 whatever the number of elements. The output half therefore takes its gates from
+* a copy of the bias replica whose resistor string ends on OUT, so that their bias is VPR + (OUT - VOCM).
+* Whichever way the current flows, one half then has its source on a node whose gate bias is fixed, and
+* that half bounds the current.
+
+* VIRTUAL-GROUND HALF
+XM1 VG VPR WA WA sg13_lv_pmos w=0.15u l=5u ng=1 $ same finger as the bias replica
+XM2 WB VPR WA WA sg13_lv_pmos w=0.15u l=5u ng=1
+XM3 WB VPR WM WM sg13_lv_pmos w=0.15u l=5u ng=1
+
+* OUTPUT HALF
+XM4 WC VPRO WM WM sg13_lv_pmos w=0.15u l=5u ng=1
+XM5 WC VPRO WD WD sg13_lv_pmos w=0.15u l=5u ng=1
+XM6 OUT VPRO WD WD sg13_lv_pmos w=0.15u l=5u ng=1
+
+* REPLICA COPY
+* Every device matches its counterpart in korbist_bias, so that VPRO - OUT equals VPR - VOCM. The step
+* current returns into the OTA output. Stage 2 drives that node with 2 uA and its CMFB takes the step
+* as common mode, so unlike VOCM it needs no folded sink.
+XMSH SREP VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1 $ as XMSHP
+XRSH1 SREP SH1 VSS rppd w=0.5u l=90u b=5 $ 12 core-resistor units, as XRSH1 to XRSH12
+XRSH2 SH1 SH2 VSS rppd w=0.5u l=90u b=5
+XRSH3 SH2 SH3 VSS rppd w=0.5u l=90u b=5
+XRSH4 SH3 SH4 VSS rppd w=0.5u l=90u b=5
+XRSH5 SH4 SH5 VSS rppd w=0.5u l=90u b=5
+XRSH6 SH5 SH6 VSS rppd w=0.5u l=90u b=5
+XRSH7 SH6 SH7 VSS rppd w=0.5u l=90u b=5
+XRSH8 SH7 SH8 VSS rppd w=0.5u l=90u b=5
+XRSH9 SH8 SH9 VSS rppd w=0.5u l=90u b=5
+XRSH10 SH9 SH10 VSS rppd w=0.5u l=90u b=5
+XRSH11 SH10 SH11 VSS rppd w=0.5u l=90u b=5
+XRSH12 SH11 OUT VSS rppd w=0.5u l=90u b=5
+XMREP VPRO VPRO SREP SREP sg13_lv_pmos w=0.75u l=5u ng=5 $ as XMREP, 5 element fingers
+XMREPS VPRO FOLD VSS VSS sg13_lv_nmos w=0.3u l=80u ng=1 $ as XMREPS
+
+* WIRE LOADS
+XCPVPRO VPRO VSS cparasitic c=50f
+.ends korbist_prchain
