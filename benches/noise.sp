@@ -46,6 +46,7 @@ LRN VGN OP 1e12
 .nodeset v(xcore.xota.ap)=0.37 v(xcore.xota.an)=0.37 v(xcore.xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
 .nodeset v(xcap.xprp.wa)={vdd/3} v(xcap.xprp.wb)={vdd/3} v(xcap.xprp.wm)={vdd/3} v(xcap.xprp.wc)={vdd/3} v(xcap.xprp.wd)={vdd/3}
 .nodeset v(xcap.xprn.wa)={vdd/3} v(xcap.xprn.wb)={vdd/3} v(xcap.xprn.wm)={vdd/3} v(xcap.xprn.wc)={vdd/3} v(xcap.xprn.wd)={vdd/3}
+.nodeset v(xcap.xrsp.mid)={vdd/3} v(xcap.xrsn.mid)={vdd/3}
 .nodeset v(cp)={vdd/2} v(cn)={vdd/2} v(bp)={vdd/2} v(bn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .nodeset v(xcore.xchin.ina)={vdd/2} v(xcore.xchin.inb)={vdd/2} v(dp)={vdd/3} v(dn)={vdd/3} v(outp)={vdd/3} v(outn)={vdd/3}
 CLP OUTP 0 2p

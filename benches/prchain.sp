@@ -1,4 +1,4 @@
-korbist prchain: DC current of one pseudo-resistor chain against the voltage across it
+korbist prchain: DC current of one pseudo-resistor chain and one open reset switch against the voltage across them
 .include ../circuits/korbist_bias.spice
 .include ../circuits/korbist_capnet.spice
 .param vdd=1.2
@@ -12,12 +12,17 @@ VSS VSS 0 0
 XBIAS VDD VSS VBP VOCM VPR FOLD korbist_bias
 XPR VDD VSS VG OUT VPR VBP FOLD korbist_prchain
 
+* RESET SWITCH
+* Open, beside the chain in the channel, with its middle held at the outputs' common mode
+XRS VDD VSS VGR OUT VGS VSS korbist_rstsw
+
 * ENDS
 * Both ends follow VOCM through controlled sources, so that neither the chain's current nor the replica
-* step current that returns through OUT loads the VOCM divider. VMEAS reads the current at the
-* virtual-ground end, positive from OUT towards VG.
+* step current that returns through OUT loads the VOCM divider. VMEAS and VMEASR read the current at
+* the virtual-ground end of the chain and of the switch, positive from OUT towards the virtual ground.
 EVG VGS 0 VOCM 0 1
 VMEAS VG VGS 0
+VMEASR VGR VGS 0
 EOUT OUT SWEEP VOCM 0 1
 VSWEEP SWEEP 0 0
 
@@ -28,14 +33,16 @@ VSWEEP SWEEP 0 0
 .nodeset v(fold)=0.3 v(vpr)={vdd/3-0.25} v(xpr.vpro)={vdd/3-0.25}
 
 .control
-save i(vmeas)
+save i(vmeas) i(vmeasr)
 
 * OPERATING POINT AT ZERO
 * What the chain puts on the virtual ground with no voltage across it, the junction and gate leakage of
 * its elements, including the three whose gates the replica copy drives
 op
 let i_zero_pa = i(vmeas) * 1e12
+let rst_zero_pa = i(vmeasr) * 1e12
 echo "i_zero_pa = $&i_zero_pa"
+echo "rst_zero_pa = $&rst_zero_pa"
 
 * SWEEP
 dc VSWEEP -0.32 0.32 0.005
@@ -47,8 +54,15 @@ meas dc i_down find i_chain at=-0.005
 let i_pos_pa = i_pos * 1e12
 let i_neg_pa = i_neg * 1e12
 let r_gohm = 0.01 / (i_up - i_down) * 1e-9
+let i_switch = i(vmeasr)
+meas dc rst_pos find i_switch at=0.16
+meas dc rst_neg find i_switch at=-0.16
+let rst_pos_pa = rst_pos * 1e12
+let rst_neg_pa = rst_neg * 1e12
 echo "r_gohm = $&r_gohm"
 echo "i_pos_pa = $&i_pos_pa"
 echo "i_neg_pa = $&i_neg_pa"
+echo "rst_pos_pa = $&rst_pos_pa"
+echo "rst_neg_pa = $&rst_neg_pa"
 .endc
 .end

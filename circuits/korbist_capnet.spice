@@ -40,10 +40,8 @@ XPRP VDD VSS VGP OUTN VPR VBP FOLD korbist_prchain
 XPRN VDD VSS VGN OUTP VPR VBP FOLD korbist_prchain
 
 * RESET SWITCHES
-* Minimum width: the N+ junction on the virtual ground leaks about 0.1 pA to the substrate at 125 C,
-* and the drain overlap adds gate tunnelling when RST is low.
-XMRSTP VGP RST OUTN VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMRSTN VGN RST OUTP VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XRSP VDD VSS VGP OUTN OCM RST korbist_rstsw
+XRSN VDD VSS VGN OUTP OCM RST korbist_rstsw
 * In reset the OTA would follow its own outputs onto some 40 pF per side, and it oscillated there at
 * 400 kHz, growing, in test mode. XMRSTD shorts the two virtual grounds so that the reset holds no
 * differential loop; the OTA's offset then reaches its output 34 times after the reset, an estimated 8 mV
@@ -151,3 +149,15 @@ XMREPS VPRO FOLD VSS VSS sg13_lv_nmos w=0.3u l=80u ng=1 $ as XMREPS
 * WIRE LOADS
 XCPVPRO VPRO VSS cparasitic c=50f
 .ends korbist_prchain
+
+.subckt korbist_rstsw VDD VSS VG OUT OCM RST
+* A single NMOS from the virtual ground to the output rectified the output swing when off, as the
+* pseudo-resistor chain did: with the output below the virtual ground, the output is its source and its
+* leakage grows as e^(V/nUT). Two halves in series with their middle held at the outputs' common mode
+* leave the half on the virtual ground with almost no voltage across it.
+* Minimum width on the virtual ground: its N+ junction leaks about 0.1 pA to the substrate at 125 C,
+* and the drain overlap adds gate tunnelling when RST is low.
+XMA VG RST MID VSS sg13_lv_nmos w=0.15u l=0.25u ng=1 $ with XMB, the on-resistance of one 0.15u/0.5u
+XMB MID RST OUT VSS sg13_lv_nmos w=0.15u l=0.25u ng=1
+XMH MID RST OCM VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 $ only carries XMB's leakage, pA
+.ends korbist_rstsw

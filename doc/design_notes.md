@@ -177,6 +177,66 @@ checks are described in the layout notes.
   22 nA at ff_hot. Fix: pull-up gate on a VDD/2 tap with L = 40 um (13 nA), start-up device 0.15u/10u.
 - **VOCM pulled by the replica step.** Returning the step current through VOCM moved it by 60 to
   85 mV. Fix: a folded copy takes the same current back out, leaving VOCM within 9 mV of VDD/3.
+- **Pseudo-resistor chains split (attempt 5, kept).** Each chain (korbist_prchain in the capacitor
+  network's file) keeps the three elements at the virtual-ground end on VPR, and the three at the output
+  end take their gates from a copy of the bias replica whose resistor string ends on that chain's OTA
+  output, so their gate bias is VPR + (VOUT - VOCM). The chain from VGP ends on OUTN, beside its Cf.
+  The copy's step current (45 to 105 nA over the corners, scratch operating point of the chain bench)
+  returns into the OTA output, which stage 2 and its CMFB hold, so it has no folded sink as VOCM has.
+  The prchain bench holds the virtual-ground end at VOCM and sweeps the output end
+  (`signoff sim signoff/korbist.toml prchain --corner tt,ss_cold,ss_hot,ff_hot -j 2`):
+
+  | Corner | R at 0 V | I at +160 mV | I at -160 mV | Earlier chain, +160 / -160 mV |
+  |---|---|---|---|---|
+  | tt | 188 GOhm | 0.38 pA | -0.39 pA | 29.3 / -0.19 pA |
+  | ss_cold | 148 GOhm | 0.40 pA | -0.36 pA | 131.9 / -0.17 pA |
+  | ss_hot | 113 GOhm | 1.25 pA | -1.22 pA | 10.8 / -0.73 pA |
+  | ff_hot | 113 GOhm | 1.67 pA | -0.92 pA | 7.8 / -0.35 pA |
+
+  The earlier chain's column comes from `make pseudo_r_iv`, which also draws doc/pseudo_r_iv.png. At
+  zero volts the chain puts 0.35 pA on the virtual ground at ff_hot, as the earlier chain did, so the
+  copy adds no current there. The channel at ss_cold read 31.27 V/V, 1.58 % at power-up and 9.4 mV of
+  virtual-ground common mode (`signoff sim signoff/korbist.toml channel --corner ss_cold -j 1`), against
+  31.32 V/V in the sign-off run before the last options change. The droop at ff_hot did not move (1.05 %
+  against 1.04 %, highpass bench), which led to the entry after next. With this first cut the channel
+  at tt stopped with "timestep too small, trouble with node bp" at 0.62 ms, a CLK edge, where it had run
+  through before; with the reset switches below it ran through at tt and at ss_cold.
+- **Chains no longer cost gain at ss_cold.** A scratch copy of the channel at ss_cold with both chains
+  replaced by ideal 150 GOhm resistors read 31.33 V/V, against 31.27 with the split chains, so the
+  chains now cost 0.2 % there. The 4 % between ss_cold and tt comes from elsewhere in the channel and
+  was not traced further. The Cin trim stays. The split channel read 31.27 at ss_cold and 32.68 at tt,
+  centred within 0.03 of the row's middle, and without the quarter unit both would fall by 0.38 %, which
+  takes ss_cold below 31.2 (estimated from the ratio, not simulated).
+- **Droop at ff_hot came from the reset switches (row droop).** Scratch copies of the highpass bench at
+  ff_hot: without XMRSTP and XMRSTN the droop read 0.097 % (split chains) and 0.072 % (earlier chains),
+  while ideal 100 GOhm chains with the switches read 1.15 %, and taking out XMRSTD changed nothing. Cause:
+  an open NMOS from the virtual ground to the output rectifies the swing, as the chain did. With the
+  output 160 mV below the virtual ground, the output is its source, and a 0.15u/0.5u switch carried
+  -6.56 pA at -160 mV and -0.09 pA at +160 mV at ff_hot (scratch copy of the prchain bench). The same
+  cause made the ff, 125 C, 1.08 V crossing read 16.1 Hz and 3.81 % (0.20 % without the two switches),
+  where the outputs sit at 293 mV (highpass bench), further below VOCM than at ff_hot. Fix: each reset
+  switch is two 0.15u/0.25u halves in series (korbist_rstsw) whose middle a small PMOS holds at the
+  outputs' common mode (OCM) while RST is low, so the half on the virtual ground has almost no voltage
+  across it. The on-resistance is that of the single switch. The prchain bench prints the open switch's
+  current at the virtual ground: -0.16 pA at ff_hot, flat from -160 to +160 mV (the N+ junction). Highpass
+  bench (`signoff sim signoff/korbist.toml highpass --corner tt,ss_cold,ss_hot,ff_hot -j 2`): 1.45 Hz and
+  0.093 % at ff_hot, 0.018 to 0.037 % elsewhere. Crossing
+  (`signoff sim crossings/korbist_crossings.toml highpass --corner ff_hot_lo -j 1`): 2.73 Hz and 0.20 %.
+  Channel at tt: 32.68 V/V, 2.19 % at power-up, -1.7 mV; at ss_cold as above. A scratch copy of the
+  testmode bench oscillated in all four windows at tt (248 kHz) and at ss_cold (185 to 201 kHz); the
+  runs at 27 C and the other supplies were not run. The dmdrop bench (ff_hot, no samples) now reads
+  162 GOhm where it read 70, because the switches no longer shunt the chains, so the static DM of the
+  pair's mismatch (row dm_drop) should grow by about that ratio (not run over samples).
+- **Static benches lost their operating point with the split chains.** The noise bench at ss_cold read
+  6103 nV/rtHz, and its log showed the noise analysis's operating point coming from ngspice's transient
+  fallback, with the OTA outputs following the virtual grounds. The loop bench's operating point at
+  ss_cold failed outright. Cause: the output halves now conduct least at ss_cold, and the 1 TOhm shunts
+  of the benches pulled their inner nodes some 15 mV low. Fix: noise and loop shunt at 10 TOhm, and
+  the static benches start every inner chain node, and the reset switches' middles, at the virtual
+  grounds' level; the loop bench also starts the replica copies at VPR. Noise then read 54.1 to
+  69.9 nV/rtHz and the phase margin 84.7 to 90.7 degrees at the four corners, with no fallback
+  (`signoff sim signoff/korbist.toml noise loop --corner tt,ss_cold,ss_hot,ff_hot -j 2`). The dmdrop
+  bench at ss_cold still converges only by the fallback, as before.
 
 ## OTA
 
