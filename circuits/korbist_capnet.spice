@@ -42,6 +42,7 @@ XPRN VDD VSS VGN OUTP VPR VBP FOLD korbist_prchain
 * RESET SWITCHES
 XRSP VDD VSS VGP OUTN OCM RST korbist_rstsw
 XRSN VDD VSS VGN OUTP OCM RST korbist_rstsw
+
 * In reset the OTA would follow its own outputs onto some 40 pF per side, and it oscillated there at
 * 400 kHz, growing, in test mode. XMRSTD shorts the two virtual grounds so that the reset holds no
 * differential loop; the OTA's offset then reaches its output 34 times after the reset, an estimated 8 mV
