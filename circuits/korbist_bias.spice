@@ -32,7 +32,7 @@ XCVOCM VOCM VSS cap_cmim w=18.26u l=18.26u
 * step current returns through VOCM, and an equal copy folded through XMFN takes it out again. FOLD also
 * sets the sinks of the output-side replica copies in korbist_capnet.
 XMSHP SREP VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1
-XRSH1 SREP SH1 VSS rppd w=0.5u l=90u b=5
+XRSH1 SREP SH1 VSS rppd w=0.5u l=90u b=5 $ 10 units: each chain near 50 GOhm at every corner, for the static DM drop
 XRSH2 SH1 SH2 VSS rppd w=0.5u l=90u b=5
 XRSH3 SH2 SH3 VSS rppd w=0.5u l=90u b=5
 XRSH4 SH3 SH4 VSS rppd w=0.5u l=90u b=5
@@ -41,9 +41,7 @@ XRSH6 SH5 SH6 VSS rppd w=0.5u l=90u b=5
 XRSH7 SH6 SH7 VSS rppd w=0.5u l=90u b=5
 XRSH8 SH7 SH8 VSS rppd w=0.5u l=90u b=5
 XRSH9 SH8 SH9 VSS rppd w=0.5u l=90u b=5
-XRSH10 SH9 SH10 VSS rppd w=0.5u l=90u b=5
-XRSH11 SH10 SH11 VSS rppd w=0.5u l=90u b=5
-XRSH12 SH11 VOCM VSS rppd w=0.5u l=90u b=5
+XRSH10 SH9 VOCM VSS rppd w=0.5u l=90u b=5
 XMFP FOLD VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1
 XMFN FOLD FOLD VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 XMSHS VOCM FOLD VSS VSS sg13_lv_nmos w=0.9u l=8u ng=1

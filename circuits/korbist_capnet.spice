@@ -132,7 +132,7 @@ XM6 OUT VPRO WD WD sg13_lv_pmos w=0.15u l=5u ng=1
 * current returns into the OTA output. Stage 2 drives that node with 2 uA and its CMFB takes the step
 * as common mode, so unlike VOCM it needs no folded sink.
 XMSH SREP VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1 $ as XMSHP
-XRSH1 SREP SH1 VSS rppd w=0.5u l=90u b=5 $ 12 core-resistor units, as XRSH1 to XRSH12
+XRSH1 SREP SH1 VSS rppd w=0.5u l=90u b=5 $ 10 core-resistor units, as XRSH1 to XRSH10
 XRSH2 SH1 SH2 VSS rppd w=0.5u l=90u b=5
 XRSH3 SH2 SH3 VSS rppd w=0.5u l=90u b=5
 XRSH4 SH3 SH4 VSS rppd w=0.5u l=90u b=5
@@ -141,9 +141,7 @@ XRSH6 SH5 SH6 VSS rppd w=0.5u l=90u b=5
 XRSH7 SH6 SH7 VSS rppd w=0.5u l=90u b=5
 XRSH8 SH7 SH8 VSS rppd w=0.5u l=90u b=5
 XRSH9 SH8 SH9 VSS rppd w=0.5u l=90u b=5
-XRSH10 SH9 SH10 VSS rppd w=0.5u l=90u b=5
-XRSH11 SH10 SH11 VSS rppd w=0.5u l=90u b=5
-XRSH12 SH11 OUT VSS rppd w=0.5u l=90u b=5
+XRSH10 SH9 OUT VSS rppd w=0.5u l=90u b=5
 XMREP VPRO VPRO SREP SREP sg13_lv_pmos w=0.75u l=5u ng=5 $ as XMREP, 5 element fingers
 XMREPS VPRO FOLD VSS VSS sg13_lv_nmos w=0.3u l=80u ng=1 $ as XMREPS
 
