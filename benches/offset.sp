@@ -11,10 +11,12 @@ korbist offset: chopped residual input offset with a balanced bridge
 VSUP VDD 0 pwl(0 0 10u {vdd})
 VSS VSS 0 0
 VEXC EXC 0 pwl(0 0 10u {vdd})
-RB1 EXC INP 5k
-RB2 INP 0 5k
-RB3 EXC INN 5k
-RB4 INN 0 5k
+RB1 EXC BRP 5k
+RB2 BRP 0 5k
+RB3 EXC BRN 5k
+RB4 BRN 0 5k
+VMP BRP INP 0
+VMN BRN INN 0
 
 * CONTROL PINS
 VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
@@ -31,7 +33,7 @@ CLP OUTP 0 2p
 CLN OUTN 0 2p
 
 .control
-save v(outp) v(outn) v(xdut.op) v(xdut.on)
+save v(outp) v(outn) v(xdut.op) v(xdut.on) v(inp) v(inn) i(vmp) i(vmn) v(xdut.sthi) v(xdut.stlo)
 tran 50n 0.82m 0 100n
 
 * Average over two whole chopping periods from a rising CLK edge, 0.4 ms after the reset, referred to
@@ -48,5 +50,26 @@ let vota = v(xdut.op) - v(xdut.on)
 meas tran vota_pp pp vota from=0.42m to=0.82m
 let ota_pp_mv = vota_pp * 1e3
 echo "ota_pp_mv = $&ota_pp_mv"
+
+* STIMULUS SWITCHES AT REST
+* Average current that each bridge output loses into the chip in the same window. Each input also
+* returns the n-well junction leakage of its TGs' PMOS to the bridge (some 80 nA at 125 C), alike on
+* both sides, so the difference of the two sides is taken as the off stimulus switches' share, and
+* through the bridge's 2.5 kOhm as the offset they make. The difference also holds what the chopped
+* charge on Cin leaves in the average, about 0.1 nA, which is all it reads at 27 C.
+meas tran ipin_p avg i(vmp) from=0.42m to=0.82m
+meas tran ipin_n avg i(vmn) from=0.42m to=0.82m
+let in_leak_na = abs(ipin_p) * 1e9
+if abs(ipin_n) > abs(ipin_p)
+  let in_leak_na = abs(ipin_n) * 1e9
+end
+let stim_leak_na = abs(ipin_p - ipin_n) * 1e9
+let stim_offset_uv = stim_leak_na * 2.5
+meas tran vrest avg v(xdut.sthi) from=0.42m to=0.82m
+let stim_rest_mv = vrest * 1e3
+echo "in_leak_na = $&in_leak_na"
+echo "stim_leak_na = $&stim_leak_na"
+echo "stim_offset_uv = $&stim_offset_uv"
+echo "stim_rest_mv = $&stim_rest_mv"
 .endc
 .end

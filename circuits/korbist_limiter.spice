@@ -4,7 +4,7 @@
 * 721 units of 6.7 Ohm from VDD to VSS. VS is 3 units and VH is 64 units, so 32 VS / VH is exactly 1.5.
 * The units are low in value because the stimulus taps drive 16 pF through the chopper, and a tap
 * resistance near 1.2 kOhm keeps that lag under 2% of the half period. The cost is about 0.25 mA, in test
-* mode only. With TEST low the ladder rests at VSS, so every tap is defined.
+* mode only.
 XMLAD LADTOP TESTB VDD VDD sg13_lv_pmos w=120u l=0.3u ng=12 $ about 40 Ohm, 7 units off the top segment; long for low leakage when hot
 XRTOP LADTOP STHI VSS rppd w=30u l=270.6u b=0 $ 352 units
 
@@ -81,7 +81,16 @@ XRT62 TH61 TH62 VSS rppd w=30u l=0.5u b=0
 XRT63 TH62 TH63 VSS rppd w=30u l=0.5u b=0
 XRT64 TH63 THHI VSS rppd w=30u l=0.5u b=0
 
-XRBOT THLO VSS VSS rppd w=30u l=159.8u b=0 $ 208 units
+XRBOT THLO LADBOT VSS rppd w=30u l=155.2u b=0 $ 202 units
+
+* LADDER REST LEVEL
+* With TEST low both ladder switches open and the ladder rests on a PMOS diode, 0.42 to 0.47 V above VSS
+* over the corners, so the off stimulus NMOS see a negative Vgs and carry picoamps from the bridge. At
+* VSS they carried some 150 nA each at 125 C, and their mismatch was 65 uV of input offset. The pull-up
+* sets the level when cold, where every switch leaks less than a picoamp.
+XMLADB LADBOT TEST VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ about 40 Ohm like XMLAD, 6 units off the bottom segment; minimum length leaks least when hot
+XMREST VSS VSS LADBOT VDD sg13_lv_pmos w=1u l=1u ng=1 $ diode; its level moves least over the corners of the diodes tried
+XMRPU LADBOT VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ about 16 nA, the same as the clock generator's ramp sources
 
 * THRESHOLD SELECT
 * LIM low compares DP - DN with +VH, LIM high with -VH. Only gates hang on REFP and REFN, so NMOS

@@ -286,18 +286,37 @@ checks are described in the layout notes.
   and 148 uV in two sample runs (scratch copy of the deck with the OTA and chopper nodes saved). Over the
   two periods of a swap cycle it averages out. Fix: the bench averages two whole periods from a rising
   CLK edge, 0.42 to 0.82 ms; the same four samples then read 4.1 to 28.9 uV at 125 C.
-- **Offset at 125 C from the stimulus TGs' leakage (row offset, open).** The sign-off run with the
-  bench averaging two periods read 0.3 to 2.7 uV at 27 C but 61.8 and 65.1 uV at 125 C (samples 6 and
-  7 of 10). A scratch copy of sample 7 with the chopper nodes saved: the OTA output stepped by 4.2 mV
-  between the two chopper phases in both load arrangements, and CP - CN read -64.5 uV in phase 1 and
-  +64.5 uV in phase 2, so INA and INB themselves sat 64.5 uV apart, and INP and INN as much: INP 441 uV
-  and INN 377 uV below the bridge's 0.6 V, some 176 and 151 nA through its 2.5 kOhm. With TEST low the
-  limiter's ladder rests at VSS, so each off stimulus NMOS (80u/0.13u) has 0.6 V across it, and at
-  125 C its leakage is of that order; its mismatch sets the difference. The same scratch run with STHI
-  and STLO held at 0.6 V read INA = INB to 1 uV. The fix is either a longer stimulus NMOS or a ladder
-  that rests near the input's common mode in normal mode. The first changes the drawn input chopper;
-  a floating ladder would load the input differentially through the leaking TGs, and a mid-rail rest
-  needs a source of low impedance. Neither is built yet.
+- **Offset at 125 C from the stimulus TGs' leakage (row offset).** The sign-off run with the bench
+  averaging two periods read 0.3 to 2.7 uV at 27 C but 61.8 and 65.1 uV at 125 C (samples 6 and 7 of
+  10). A scratch copy of sample 7 with the chopper nodes saved put INP 441 uV and INN 377 uV below the
+  bridge's 0.6 V, some 176 and 151 nA through its 2.5 kOhm. With TEST low the limiter's ladder rested at
+  VSS, so each off stimulus NMOS (80u/0.13u) had 0.6 V across it and 0 V on its gate, and the mismatch
+  of those currents set INP and INN 64.5 uV apart. The same scratch run with STHI and STLO held at 0.6 V
+  read INA = INB to 1 uV. A longer stimulus NMOS was not taken, because the input chopper is drawn and a
+  longer lv NMOS leaks more in this kit at 125 C. Fix: in normal mode the ladder now rests on a diode
+  about 420 mV above VSS (Limiter, ladder rest level), where each off stimulus NMOS carries tens of
+  picoamps. The bench now also prints the rest level (stim_rest_mv), the average current each bridge
+  output loses into the chip (in_leak_na) and the difference of the two sides (stim_leak_na, with
+  stim_offset_uv, the same through 2.5 kOhm). The ten samples at 125 C then read 0.007 to 0.75 uV
+  (worst sample 4; sample 7 0.27 uV), with stim_leak_na 0.125 to 0.161 nA, in_leak_na 80.7 nA and the
+  rest level 418.5 to 422.5 mV (`signoff sim signoff/korbist.toml offset --corner tt --at temp=125
+  -j 1`, ten samples as the row sets), and the ten at 27 C read 0.50 to 2.80 uV (worst sample 5), with
+  stim_leak_na 0.086 to 0.122 nA and the rest level 413.0 to 417.9 mV (`signoff sim signoff/korbist.toml
+  offset --corner tt --at temp=27 --samples 10 -j 1`). At 27 C the residue follows the OTA's own offset
+  (ota_pp_mv 74 mV in sample 5, 12 mV in sample 10 at 0.50 uV), not the input currents.
+- **Junction leakage at the inputs.** Each input returns some 80 nA to the bridge at 125 C (in_leak_na
+  above), which is the n-well junction leakage of the input TGs' PMOS, about 20 nA for each 160u
+  device on the input node (scratch DC deck of one device at VDD/2, tt, 125 C). It is alike on both
+  sides in simulation, because the models give junction leakage no mismatch. On silicon a 10% mismatch
+  of it would be 20 uV of offset at 125 C, so it belongs in the datasheet's offset budget.
+- **Input TG width against Rs Cin.** The bridge's 2.5 kOhm and Cin (66.25 units, 36.4 pF at ss_cold
+  with wcs capacitors) make 91 ns, and the isolation and chopper TGs in series at 0.784 kOhm each (row
+  tg_ron, ss_cold) raise that to 148 ns, so settling to 16 bits takes 1.6 us of the 100 us half period.
+  Settling alone would allow TGs of several kOhm. The width is set by the own row tg_ron (at most
+  1 kOhm at VDD/2 at ss_cold), which leaves room for about a fifth less width, and the drawn chopper was
+  not changed. What the TGs' edge spikes leave in the offset is not separated from the other terms. It
+  is inside the 27 C offset above (at most 2.80 uV with the OTA's residue), where the input currents
+  account for 0.3 uV or less.
 - **Crossed corners (make crossings, open).** The first run of runs/crossings.txt found three
   failures, none mended yet. At ff, 125 C, 1.08 V with the resistors and capacitors at wcs the channel
   read 28.17 V/V and 12.5 % at power-up, and the highpass bench 15.9 Hz and 4.2 % droop, so the
@@ -505,3 +524,29 @@ checks are described in the layout notes.
   double edge since (223.8, 180.5, 196.5 and 209.0 kHz), and the testmode bench at ss_cold ran all four
   windows (174.9, 168.4, 174.8 and 168.3 kHz, `signoff sim signoff/korbist.toml testmode --corner
   ss_cold`).
+- **Ladder rest level.** With TEST low the ladder rested at VSS, and the off stimulus NMOS leaked from
+  the bridge into it (Benches, offset at 125 C). The ladder now ends in an NMOS switch (XMLADB, on in
+  test mode) instead of VSS, a PMOS diode (XMREST) holds it up when both switches are open, and a 16 nA
+  source from VBP (XMRPU) defines the level when cold, where every leakage is below a picoamp. Scratch
+  DC decks of single devices set the choice:
+
+  | Off stimulus NMOS at 0.6 V, tap at | 0 V | 0.2 V | 0.3 V | 0.4 V |
+  |---|---|---|---|---|
+  | tt, 125 C | 127 nA | 0.69 nA | 0.035 nA | -0.018 nA |
+  | ff, 125 C, 1.32 V | 524 nA | 3.2 nA | 0.22 nA | -0.023 nA |
+
+  Of the diodes tried from 10 to 400 nA over ss at -40 C to ff at 125 C, an lv NMOS of 0.5u/5u spanned
+  0.05 to 0.43 V, an hv NMOS of 1u/1u 0.32 to 0.73 V, and an lv PMOS of 1u/1u with its source on the
+  ladder 0.29 to 0.57 V, so the PMOS was taken. The open bottom switch leaks at Vgs = 0, about 1.1 nA/um
+  at tt and 4.5 nA/um at ff at 125 C, and 16u of it stays below what the top switch lets in (70 and
+  210 nA), so the level cannot sink to VSS. An hv NMOS switch would leak a hundredth as much but needs
+  about eight times the width at 1.08 V (462 against 46 Ohm for 16u at ss_cold). The lv switch is 40 Ohm
+  at tt (46 to 60 Ohm over the corners, as XMLAD), so XRBOT gave up 6 units. The same limiter with the
+  input chopper and bias block, in normal mode (scratch DC deck), rests at 473 mV (ss, -40 C), 416 mV
+  (tt, 27 C), 421 mV (tt, 125 C), 429 mV (ss, 125 C), 420 mV (ff, 125 C) and 423 mV (ff, -40 C). In test
+  mode the same deck gave VS and VH within 0.3% of the old ladder and the taps within 2 mV, with 32 VS /
+  VH still 1.5 (1.4999 at 125 C in both). The testmode bench at tt read 252.27, 252.25, 252.58 and
+  252.25 kHz in the four windows (252.2 kHz before), and 242.1 to 242.5 kHz at 1.08 V (`signoff sim
+  signoff/korbist.toml testmode --corner tt -j 1`, stopped after those two of its four supply points);
+  the channel bench at tt read 11.86 uW (11.83 before) and 32.72 V/V (`signoff sim signoff/korbist.toml
+  channel --corner tt -j 1`).
