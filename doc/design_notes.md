@@ -303,7 +303,10 @@ checks are described in the layout notes.
   -j 1`, ten samples as the row sets), and the ten at 27 C read 0.50 to 2.80 uV (worst sample 5), with
   stim_leak_na 0.086 to 0.122 nA and the rest level 413.0 to 417.9 mV (`signoff sim signoff/korbist.toml
   offset --corner tt --at temp=27 --samples 10 -j 1`). At 27 C the residue follows the OTA's own offset
-  (ota_pp_mv 74 mV in sample 5, 12 mV in sample 10 at 0.50 uV), not the input currents.
+  (ota_pp_mv 74 mV in sample 5, 12 mV in sample 10 at 0.50 uV), not the input currents. Two samples
+  at ff_hot, outside the row, read 0.75 and 2.06 uV at 125 C with stim_leak_na 0.22 and 0.29 nA, in_leak_na
+  95.3 nA and the rest level 418 and 423 mV (`signoff sim signoff/korbist.toml offset --corner ff_hot
+  --samples 2 -j 1`, which also ran 27 C: 0.23 and 0.71 uV, rest level 390 and 392 mV).
 - **Junction leakage at the inputs.** Each input returns some 80 nA to the bridge at 125 C (in_leak_na
   above), which is the n-well junction leakage of the input TGs' PMOS, about 20 nA for each 160u
   device on the input node (scratch DC deck of one device at VDD/2, tt, 125 C). It is alike on both
