@@ -309,9 +309,10 @@ checks are described in the layout notes.
   --samples 2 -j 1`, which also ran 27 C: 0.23 and 0.71 uV, rest level 390 and 392 mV).
 - **Junction leakage at the inputs.** Each input returns some 80 nA to the bridge at 125 C (in_leak_na
   above), which is the n-well junction leakage of the input TGs' PMOS, about 20 nA for each 160u
-  device with both junctions on the node (scratch DC deck of one device at VDD/2, tt, 125 C). It is alike on both
-  sides in simulation, because the models give junction leakage no mismatch. On silicon a 10% mismatch
-  of it would be 20 uV of offset at 125 C, so it belongs in the datasheet's offset budget.
+  device with both junctions on the node (scratch DC deck of one device at VDD/2, tt, 125 C). It is
+  alike on both sides in simulation, because the models give junction leakage no mismatch. On silicon
+  a 10% mismatch of it would be 20 uV of offset at 125 C, so it belongs in the datasheet's offset
+  budget.
 - **Input TG width against Rs Cin.** The bridge's 2.5 kOhm and Cin (66.25 units, 36.4 pF at ss_cold
   with wcs capacitors) make 91 ns, and the isolation and chopper TGs in series at 0.784 kOhm each (row
   tg_ron, ss_cold) raise that to 148 ns, so settling to 16 bits takes 1.6 us of the 100 us half period.
