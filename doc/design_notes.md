@@ -272,6 +272,41 @@ checks are described in the layout notes.
   1 TOhm on each inner node moves them by a few percent at most, less than the first rejection of
   rshunt 1e12 above assumed. Fix: rshunt = 1e12 Ohm as well, which the noise and loop benches
   already used.
+- **Stops at CLK breakpoints with the present options (rows gain, core_gain, cmrr and gain_slow_ramp,
+  open, not mended).** We took the channel run at ss_cold apart, using scratch copies of the netlist that
+  `signoff sim signoff/korbist.toml channel --corner ss_cold` writes, run with ngspice directly. The
+  run stops on the CLK breakpoint at 0.62 ms itself. The last accepted point is 620.000 us, reached by a
+  28.6 ns step after 100 ns steps. Every attempt after it fails, down to 1.25e-19 s, while CLK is still
+  at 0 V and no saved node of the channel moves (copy with every node saved from 0.61 ms). Raising itl4
+  to 13 or to 40 does not change the trajectory up to that point, and both runs stop there. With 200,
+  the first accepted step is 41.8 ps, a length that only the truncation-error estimate of a converged
+  attempt gives (the first attempt after a breakpoint is 1 ns here). So Newton needs between 40 and 200
+  iterations for the first step after a breakpoint, from a quiet state. As ngspice's transient loop
+  reads, a failed attempt is not rolled back to the last accepted solution, and the next, smaller
+  attempt starts from the failed iterate, so once one attempt fails the step is cut all the way down.
+- **The node in the message is not the cause.** "Trouble with node" names the first node in ngspice's
+  order that is not set by a source, and any node that has not converged can produce it. With the XDUT
+  line moved ahead of the bridge the message names xdut.xbias.vbn. With the bridge's series sources
+  removed (the signal in the lower arms, the same 0.6 V +- 5 mV behind 2.5 kOhm at each pin) it names
+  inp. With itl4 = 500 and the same pauses (see the pause note below) both decks stopped at
+  220.003 us. This fits the earlier stops that named vdd, bp or inp.
+- **Other observations at the breakpoint and the edge.** At 620 us every node is inside the rails
+  except two floating stack nodes of the load-swap divider, xldiv.net9 at -104 mV and xlb.net1 at
+  -89 mV. In the run with itl4 = 200, the phase-2 turn-off at 620 us lifts CP and CN by 21 mV, both
+  virtual grounds by 20 mV in common mode, and INA and INB by 22 mV. The chopper gate nets overshoot the
+  rails by up to 21 mV, and the supply current peaks at 0.92 mA. Each TG's PMOS is twice as wide as
+  its NMOS, so its turn-off leaves a net positive charge. The stage-1 load swap, the sink swap and the
+  phase-2 turn-off all switch within 1.5 ns of each other.
+- **Pause and resume give no evidence.** A `stop when` pause before 620 us let the stopping run through.
+  Resuming after a CLK edge also stopped decks that had no stop before, including one that kept only
+  the clock generator (ideal bias sources, with no core, capnet or limiter). A deck of a few inverters,
+  NAND gates and a flip-flop resumed cleanly. So we drew no conclusion from any ablation that used a pause:
+  input-chopper gates held, either TG half held, sink swap or load swap held, NMOS widened to 160u, or
+  parts of the clock generator removed.
+- **Next.** The cause has to be found from runs with no pauses. One way is to measure the first step
+  after a breakpoint (itl4 found by bisection, as above) with one block at a time made ideal, where the
+  model allows it. The clock generator's standard cells, the load-swap flip-flop with its nodes below
+  VSS, and the three switching events that coincide at each CLK edge are the first candidates.
 - **Slow-ramp run at ss_cold still stops (row gain_slow_ramp, open).** With those options the
   channel_slow bench at ss_cold stops at 6.875 ms, when the power-on ramp's inverter starts to switch at
   a 0.742 V supply. Scratch copies with trap integration, the default solver, chgtol 1e-14 or 1e-16 C,
