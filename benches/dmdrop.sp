@@ -1,4 +1,4 @@
-korbist dmdrop: static DM drop of the gate-current mismatch at the OTA output, both arrangements
+korbist dmdrop: static DM drop of the gate-current mismatch at the OTA output, over every arrangement
 .include ../circuits/korbist_bias.spice
 .include ../circuits/korbist_ota.spice
 .include ../circuits/korbist_capnet.spice
@@ -30,8 +30,8 @@ CLN ON 0 1p
 * OPERATING POINT
 * The DM drop settles over 3 Rps Cf, seconds at 125 C and far longer when cold, and Newton does not
 * converge through the pseudo-resistor chains (noise bench). So the inductors hold the state that a
-* reset leaves, their DM current is what the chains would have to carry, and the drop is that current
-* times the chains' resistance, read at 10 mHz, where Cf and the inductors are far above it.
+* reset leaves, and their DM current, averaged over the arrangements, is what the chains would have to
+* carry.
 LRP VGP ON 1e15
 LRN VGN OP 1e15
 .option rshunt=1e13
@@ -45,9 +45,18 @@ LRN VGN OP 1e15
 .nodeset v(xcap.xrsp.mid)={vdd/3} v(xcap.xrsn.mid)={vdd/3}
 .nodeset v(xcap.xprp.vpro)={vdd/3-0.25} v(xcap.xprn.vpro)={vdd/3-0.25}
 
-* CHAIN RESISTANCE PROBE
-IDP 0 VGP dc 0 ac 0.5
-IDN 0 VGN dc 0 ac -0.5
+* CHAIN I-V PROBE
+* A chain and an open reset switch as in korbist_capnet, on the same bias block, with their
+* virtual-ground end at the virtual grounds' level of the operating point and the output end swept
+* against it. The drop is read from this I-V at the DM current, because the chain is not linear.
+XPRB VDD VSS PVG POUT VPR VBP FOLD korbist_prchain
+XRSB VDD VSS PVGR POUT PVGS VSS korbist_rstsw
+VPVG PVGS 0 {vdd/3}
+VPMEAS PVG PVGS 0
+VPMEASR PVGR PVGS 0
+EPOUT POUT PSWEEP PVGS 0 1
+VPSWEEP PSWEEP 0 0
+.nodeset v(xprb.vpro)={vdd/3-0.25}
 
 .control
 save all
@@ -80,10 +89,21 @@ let vos_max_uv = max(max(abs(op1.vd_1), abs(op2.vd_2)), max(abs(op3.vd_3), abs(v
 echo "idm_pa = $&idm_pa"
 echo "vos_max_uv = $&vos_max_uv"
 
-ac lin 1 10m 10m
-let zfb = abs(v(op) - v(on))
-let rps_gohm = zfb / 1e9
-let dm_drop_mv = abs(op4.idm_pa * 1e-12 * zfb) * 1e3
+* DROP FROM THE CHAIN'S I-V
+* Each chain carries half the DM current, out of one virtual ground and into the other. The probe reads
+* the current from the output end towards the virtual ground, so chain P sits where it reads -idm/2.
+let vgcm = (v(vgp) + v(vgn)) / 2
+alter vpvg dc = $&vgcm
+let target_p = -idm_pa / 2 * 1e-12
+let target_n = idm_pa / 2 * 1e-12
+dc vpsweep -0.3 0.3 0.005
+let i_probe = i(vpmeas) + i(vpmeasr)
+meas dc v_p find v(psweep) when i_probe=$&op4.target_p
+meas dc v_n find v(psweep) when i_probe=$&op4.target_n
+meas dc i_up find i_probe at=0.005
+meas dc i_down find i_probe at=-0.005
+let rps_gohm = 0.01 / (i_up - i_down) * 1e-9
+let dm_drop_mv = abs(v_p - v_n) * 1e3
 echo "rps_gohm = $&rps_gohm"
 echo "dm_drop_mv = $&dm_drop_mv"
 
