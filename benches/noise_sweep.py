@@ -28,7 +28,7 @@ def resized_copy(width_um):
     target = WORK / f"w{width_um}"
     if target.exists():
         shutil.rmtree(target)
-    for folder in ("circuits", "benches", "signoff", "build/layout"):
+    for folder in ("circuits", "benches", "signoff", "build/layout", "build/merged"):
         shutil.copytree(ROOT / folder, target / folder)
     ota = target / "circuits" / "korbist_ota.spice"
     text, count = PAIR.subn(

@@ -101,6 +101,49 @@ cut.
   term as an upper bound (Cin + Cf only): 17.2 nV/rtHz at ff_hot for the 1600 um2 pair, which raises
   67.4 to 69.6 nV/rtHz in quadrature.
 
+- **Static DM drop of the gate-current mismatch (row dm_drop, open).** After the load swap the two
+  arrangements' average still left up to 2.3 pA of DM current at ff_hot, 219 mV across the chains
+  (dmdrop bench, ten samples, sign-off run named in the README before this work). Scratch copies of
+  sample 1 of that run with the nets of the pair, of the cascodes and of stage 2 exchanged between the
+  two sides split the current into 1.33 pA from the cascodes, whose Vsg sets the pair's drain voltage
+  and with it the drain-overlap tunnelling, 0.5 pA from the pair's own devices and 0.39 pA from the
+  rest. The load swap did not reach the cascodes, because they stayed on their sides.
+  Attempt 1 (kept): each cascode sits on its own load and trades sides with it, through PMOS switches at
+  the pair's drains. With 4u/0.13u switches the drop at ss_cold moved the static benches into the
+  latched state (noise 5892 nV/rtHz, phase margin 32 degrees), so they are 16u/0.13u, 1.5 mV below the
+  pair's drain at ss_cold. dmdrop at ff_hot over ten samples: 0.66 to 59.3 mV, with up to 0.78 pA left,
+  against 9.1 to 219.5 mV before (`signoff sim signoff/korbist.toml dmdrop --corner ff_hot --samples
+  10`, old chains). Noise, phase margin and the channel at tt did not move (58.3 to 70.2 nV/rtHz,
+  82.1 to 87.2 degrees, 32.72 V/V). The same exchange on sample 5 put 0.38 pA of what is left on stage
+  2, whose offset sets the stage-1 output voltages and, through the loads' output resistance, a split
+  of the tail that stays on its side; taking stage 2 into the swap as well (scratch copies, ten samples)
+  left up to 0.65 pA, no better.
+  Attempt 2 (built in the working tree, not kept): the whole OTA trades sides every 16 chopping periods,
+  inputs and outputs together, which keeps the loop's sign and reverses every asymmetry inside it (2u/
+  0.13u NMOS switches in series with the pair's gates, TGs at the outputs, a CLK/32 counter with a 25 us
+  RC delay in the clock generator, and eight arrangements in the dmdrop bench). Exchanging the OTA's
+  input and output nets in the dmdrop deck had predicted at most 0.38 pA over the ten samples. Built, it
+  read -11.0 to +4.9 pA: each gate switch tunnels 85 pA at ff_hot (ige of the on switch at Vgs 0.94 V),
+  and their mismatch, 9.8 pA that reverses with the orientation and 4.9 pA that does not, swamps what
+  the swap removes. A thick-oxide switch does not turn on at ss_cold, and a thin one small enough to
+  tunnel a few pA would put more than 20 nV/rtHz of thermal noise in series with the pair. This is
+  review finding R22, measured; the swap was taken out.
+  Attempt 3 (kept): a lower chain resistance, since the drop is the current times it and the corner
+  only needs 35 GOhm at ff_hot with Cf at bcs. The replica step went from 12 to 10 core-resistor units,
+  which puts each chain at 49 to 57 GOhm at all four corners (prchain), where the split chains read 113
+  to 188. The corner rose from 1.45 to 2.37 Hz and the droop from 0.093 to 0.105 % at ff_hot, and the
+  crossed corners read at most 3.43 Hz and 0.27 % (ff, 125 C, 1.08 V). dmdrop at ff_hot, read from a
+  probe chain's I-V at the averaged current: 3.4 to 69.2 mV, four samples over 50 mV, with up to
+  0.90 pA left (`signoff sim signoff/korbist.toml dmdrop --corner ff_hot --samples 10`). The row stays
+  open. What is left is the pair's own mismatch and stage 2's, and reaching them needs switches on the
+  virtual grounds (attempt 2) or a larger Cf and Cin, the plan's first way, which the schedule of this
+  step did not allow.
+- **dmdrop's operating point at ss_cold.** Four arrangements at ss_cold still come from ngspice's
+  transient fallback in three of the ten samples, and two fail outright, with rshunt 1e12 or 1e13,
+  itl1 500, gmin 1e-14 and nodesets on the replica copies and the chain nodes (scratch copy of sample
+  3). The chains at -40 C, and the rppd strings that Newton overshoots (OSDI vmax warnings), are the
+  likely cause. Not mended; the row is not measured at ss_cold (signoff/pending, dmdrop_op).
+
 ## Layout
 
 Failures met while drawing the choppers (layout/korbist_core.tcl); the floor plan and the own rule
