@@ -150,29 +150,28 @@ choppers extracted from their layouts.
      - The pseudo-resistor chains follow the +-160 mV output swing at -40 C: gain 28.48 at ss_cold,
        droop 0.667 % at ff_hot in the first cut.
      - major
-     - Each element's gate following its own terminals through a floating bias: not built. With the
-       chains replaced by an ideal 100 GOhm, the OTA output held 0.3247 V flat over the half period
-       at ss_cold, against 0.345 falling to 0.311 V with the chains (scratch runs of the channel deck),
-       so the chains are the whole of the loss there. Cin of 66.25 units centres the gain between the
-       corners instead.
-     - gain and out_at_power_up: met at tt, ss_hot and ff_hot; at ss_cold 31.32 V/V and 1.41 % in
-       one sign-off run, while the run named in the README stops at 0.62 ms; droop 1.04 % at ff_hot,
-       *open* (signoff/pending)
+     - Each chain is split: the half at the virtual ground keeps its gates on VPR, the half at the
+       output takes them from a replica copy that follows that output. The droop that stayed came from
+       the off reset switch, which rectified the same swing; it is now two halves with their middle
+       held at the outputs' common mode.
+     - prchain at ff_hot: +2.62 and -1.99 pA at +-160 mV, 52 GOhm small-signal (the chain as it was:
+       7.8 and -0.35 pA, doc/pseudo_r_iv.png); highpass: droop 0.105 % and corner 2.37 Hz at ff_hot,
+       met; channel at ss_cold ran through at 31.27 V/V with the replica step at 12 units, while with
+       10 units it stops at 10.3 us (signoff/pending)
    * - R13
      - The stage-1 loads set how the tail splits, and the gate current follows the split: 2 to 3 pA
        of mismatch at ff_hot, 0.14 to 0.35 V at the output.
      - critical
      - Stage-1 loads swapped at CLK/2 in normal mode (make before break), held in test mode.
-     - own row dm_drop (dmdrop bench, ten samples): 4.6 mV at ss_cold, met; 219 mV at ff_hot, *open*:
-       the average of the two arrangements still carries up to 2.3 pA, the input devices' own
-       gate-current mismatch, which no swap reaches
+     - own row dm_drop (dmdrop bench, ten samples): 219 mV at ff_hot before this step; with the
+       cascodes swapped with the loads and the chains near 50 GOhm, 69.2 mV, *open* (R20 and R21 below)
    * - R14
      - In test mode the chopper holds, so the sinks' and pair's mismatch ramps the output by 16 to
        18 mV/ms at ff_hot and latches the channel some 3.5 ms after the mode edge.
      - minor
      - Sinks swapped on OSC edges in test mode.
-     - make target holding a window 2 ms after the mode edge: not built yet, listed in
-       signoff/pending
+     - ``make hold_window`` (runs/hold_window.txt): one window held 2 ms after its mode edge at
+       ff_hot
    * - R15
      - The budget counted the pair once and at 27 C.
      - critical
@@ -192,3 +191,60 @@ choppers extracted from their layouts.
      - The loop bench injects at the OTA outputs, so the virtual grounds carry the whole pair; Cc
        unchanged, because beta fell only from 1/34 to about 1/38; stage 2 at 2 uA per side.
      - phase_margin at every corner: 82.5 (tt) to 87.8 (ff_hot) degrees, crossover 319 to 437 kHz
+
+Review of the revised virtual-ground bias
+-----------------------------------------
+
+The sign-off run of the revised input stage met the noise row at every corner but read 1.04 % of droop
+at ff_hot and 219 mV of static DM drop, and one reader of the plan's next revision found five faults in
+its ways out of the gate-current mismatch (R18 to R22). The plan took the split chain and left three
+ways open; this step built the split chain, swapped each stage-1 cascode with its load, lowered the
+chains' resistance, and tried a slow swap of the whole OTA, which R22 ruled out. Figures are from
+single-bench runs of this tree (``signoff sim``, named in the design notes) unless the README's
+sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with this run's figure
+   * - R18
+     - A swap of the pair is a switched capacitor of about 40 MOhm across the virtual grounds, which
+       pumps a DC DM current.
+     - critical
+     - No pair swap is built, so nothing is pumped. A slow swap of the whole OTA every 16 periods, a
+       fixed 12 to 23 us after a clock edge, was built and measured (design notes, Input stage,
+       attempt 2) and taken out for R22.
+     - not built; dmdrop bench prints the averaged DM current of the four sink and load arrangements
+   * - R19
+     - A fast swap adds switched-capacitor noise that .noise can't see.
+     - major
+     - Moot without a pair swap. For the whole-OTA swap the gate switches alone would have added
+       thermal noise in series with the pair; its sampled noise term was not built.
+     - not built
+   * - R20
+     - A swap of the pair alone leaves the load-driven share as DC.
+     - critical
+     - The stage-1 loads keep their swap, and each cascode now trades sides with its own load, because
+       the cascode's Vsg sets the pair's drain voltage and the drain-overlap tunnelling follows it.
+     - dmdrop over ten samples at ff_hot: averaged DM current 0.78 pA at most against 2.3 pA with the
+       cascodes fixed (old chains); *open* at 69.2 mV with the present chains (row dm_drop)
+   * - R21
+     - Averaging the operating points of a bounded chain reads near zero on every die.
+     - major
+     - dmdrop averages the DM currents of the four arrangements and reads the drop from a probe
+       chain's I-V at that current.
+     - dmdrop at ff_hot: 3.4 to 69.2 mV over ten samples, *open*; at ss_cold two samples fail their
+       operating point (signoff/pending, dmdrop_op)
+   * - R22
+     - New thin-oxide gates on the virtual grounds or chain nodes tunnel picoamps there.
+     - major
+     - The split chain's replica copies load only the OTA outputs. The reset switch became two halves
+       with their middle held at the outputs' common mode. The gate switches of the whole-OTA swap
+       tunnelled 85 pA each at ff_hot and were taken out.
+     - prchain at ff_hot: the chain puts 0.28 pA on its virtual ground at zero volts and the open reset
+       switch -0.16 pA; dmdrop with the gate switches read -11.0 to +4.9 pA (design notes)
