@@ -90,7 +90,7 @@ signoff: rtl extracted
 mismatch: rtl extracted
 	mkdir -p runs
 	echo "# Written by make mismatch (signoff sim, testmode bench, tt, 1.2 V, 10 fixed-seed samples)." > runs/testmode_mismatch.txt
-	signoff sim $(CONFIG) testmode --corner tt --at vdd=1.2 --samples 10 | tee -a runs/testmode_mismatch.txt
+	signoff sim $(CONFIG) testmode --corner tt --at vdd=1.2 --samples 10 -j 3 --out build/mismatch | tee -a runs/testmode_mismatch.txt
 
 # NOISE SWEEP
 # Input-pair gate area against noise at ss_cold, tt and ff_hot; writes runs/noise_sweep.txt and

@@ -7,7 +7,9 @@ chopped at 5 kHz ahead of the input capacitors, amplified by a fully differentia
 demodulated after it and smoothed by an RC ripple filter, so the OTA's offset and 1/f noise are moved
 to 5 kHz. The input pair is large (1600 um2 per device) for the noise row; its gate current leaves
 the virtual grounds through thick-oxide sinks on a common-mode loop, which trade sides on every chopper
-edge, and the OTA's stage-1 loads trade sides every second chopping period.
+edge, and the OTA's stage-1 loads trade sides with their cascodes every second chopping period. Each
+virtual ground is biased by a split pseudo-resistor chain of about 50 GOhm, whose output half takes its
+gate bias from a replica that follows the OTA output, so the chain does not rectify the output swing.
 
 In test mode the input and output are isolated, the chopper holds one phase, and a Schmitt-trigger
 limiter closes a second loop through a small stimulus from a resistor ladder. The channel then runs
@@ -122,7 +124,7 @@ notes give the floor plan and the extracted loads.
 | Block | File |
 |---|---|
 | input chopper, isolation and stimulus TGs | circuits/korbist_chopper_in.spice |
-| Cin and Cf array, pseudo-resistors, reset switches, gate-current sinks and their CM loop | circuits/korbist_capnet.spice |
+| Cin and Cf array, split pseudo-resistor chains with their replica copies, reset switches, gate-current sinks and their CM loop | circuits/korbist_capnet.spice |
 | two-stage Miller OTA with CMFB, stage-1 load swap and test-mode slowdown | circuits/korbist_ota.spice |
 | output chopper, ripple filter, output isolation | circuits/korbist_chopper_out.spice |
 | Schmitt limiter, stimulus and threshold ladder | circuits/korbist_limiter.spice |
@@ -168,7 +170,10 @@ make test                     # pytest: measurement code and the window counter 
 `make extracted` extracts them and merges each device's parallel fingers into `build/merged/`,
 `make rules` measures LU.b and the wide-metal spacing on them, `make crossings` runs each block's
 shortest bench at the crossed corners of `crossings/korbist_crossings.toml` and writes
-`runs/crossings.txt` (run once for this design; its misses are listed in `signoff/pending`), `make picture` redraws
+`runs/crossings.txt` (its misses are listed in `signoff/pending`), `make hold_window` holds one test-mode
+window 2 ms after its mode edge at ff_hot and writes `runs/hold_window.txt`, `make pseudo_r_iv` redraws
+`doc/pseudo_r_iv.png` (one pseudo-resistor chain's current against its voltage, as split and as it was,
+at the four corners), `make picture` redraws
 `doc/korbist_core_layout.png`, and `make noise_sweep` writes `runs/noise_sweep.txt` and
 `doc/noise_area.png` (input-pair area against noise at ss_cold, tt and ff_hot). CI runs `.ci/run`,
 which installs the Python packages of `requirements.txt` into a venv, runs `make test` and then
