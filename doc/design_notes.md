@@ -643,11 +643,12 @@ checks are described in the layout notes.
   is not the main cause; the OTA's margin at unity feedback in test mode is the likely one. This belongs
   to the redesigned OTA and capacitor network.
 
-- **Mismatch against the count band.** Over ten fixed-seed mismatch samples at tt and 1.2 V (make
-  mismatch, 2026-12-25) every window oscillated, from 170.8 to 226.6 kHz. The lowest would count 8 or 9
-  in a 1024-cycle window at 20 MHz, against the band 9 to 13 that the system bench uses; at that clock a
-  count is only 11 edges, so the band's integer edges sit inside +-25 %. The datasheet's band and clock
-  are not set yet.
+- **Mismatch against the count band.** Over ten fixed-seed mismatch samples at tt and 1.2 V every
+  window oscillated, from 206.3 to 259.9 kHz (sigma 14 to 15 kHz over the windows), against 249.3 kHz
+  without mismatch, so the lowest sample sits at 0.83 of typical (make mismatch of this design,
+  runs/testmode_mismatch.txt). The first cut's samples read 170.8 to 226.6 kHz. The datasheet's band
+  and tester clock are not set yet; at 20 MHz and a 1024-cycle window a count is only 11 edges, so the
+  product window must be longer (at least 200 edges of a good channel).
 
 ## Limiter
 
