@@ -40,7 +40,7 @@ First review
        oscillation.
      - major
      - The reset of R1 leaves one times the offset.
-     - ``make mismatch``, testmode over ten fixed-seed samples at tt: all 10 samples oscillate in all four windows, 170.8 to 226.6 kHz (sigma 13.9 kHz over the windows); the lowest, 170.8 kHz, would count 8 or 9 against the band's 9 at a 20 MHz tester clock; ``make mismatch`` of 2026-12-25, schematic, ``runs/testmode_mismatch.txt``
+     - ``make mismatch``, testmode over ten fixed-seed samples at tt and 1.2 V: all 10 samples oscillate in all four windows, 206.3 to 259.9 kHz (sigma 14 to 15 kHz), against 249.3 kHz without mismatch; ``runs/testmode_mismatch.txt`` of this design, schematic
    * - R4
      - Stimulus lag and limiter delay take 3 to 25% of the half period and move with the MOS corner.
      - major
