@@ -367,6 +367,68 @@ checks are described in the layout notes.
   after a breakpoint (itl4 found by bisection, as above) with one block at a time made ideal, where the
   model allows it. The clock generator's standard cells, the load-swap flip-flop with its nodes below
   VSS, and the three switching events that coincide at each CLK edge are the first candidates.
+- **Stops near breakpoints: the attempt that never converges (rows gain, core_gain, cmrr and
+  gain_slow_ramp, open, not mended).** We used scratch copies of the netlist that `signoff sim
+  signoff/korbist.toml channel --corner ss_cold -j 1` writes, run with `ngspice -b`, with the control
+  block cut down to one saved node, the tran line (stop time changed only) and `rusage all`. With this tree that command
+  runs the bench through (gain 31.25 V/V, 7.19 uW). The netlist it wrote before the ladder rest level
+  (Limiter) was merged stops at 10.298 us, in 12 s for a 10.5 us run, and served as the reproduction.
+  That stop is not on the breakpoint. At 10.298 us RSTLATER crosses its buffer's threshold, and about
+  20 ns later the A switches of the input chopper close in reset, which lifts CP and CN and, through
+  Cin, both virtual grounds by about 0.39 V within 50 ns.
+- **itl4 has a floor of 100.** ngspice raises any itl4 below 100 to 100 before each Newton loop, so
+  the runs above with itl4 = 13 and 40 ran with 100, and the first step after a breakpoint needed
+  more than 100 iterations, not more than 40. itl4 = 10 and 100 give the same run to the iteration (8644).
+- **The failed attempt poisons the retries.** On the reproduction, itl4 = 120 to 300 run through, while
+  400 and 1000 stop at the same 10.298 us after the same 669 accepted points. With 1000 the last time
+  point takes 13013 iterations, 13 attempts that each used all 1001, so the first attempt does not
+  converge at all. After the stop every MOS device reads NaN for vds and vgs (`show all : vds vgs vsb
+  ide` after the tran, itl4 100, 400 and 1000). ngspice does not restore the last accepted solution
+  after a failed attempt, and the OSDI models (every MOS device and resistor here) are evaluated at the
+  failed iterate, not at a prediction, so once that iterate is no longer finite every shorter attempt
+  fails as well, down to 1.25e-19 s. The kit's devices give finite currents at +-1e4 V (DC operating
+  points of one device of each kind), so the NaN comes from a diverging Newton sequence, not from a
+  single evaluation.
+- **Measure.** A run whose totals do not change between itl4 = 100 and 1000 had no attempt that needed
+  100 iterations. A run that stops with itl4 = 1000 had an attempt that never converges, which is the
+  kind that ends runs. The rows below are at ss_cold. "Main" is this tree, "pre-merge" the
+  reproduction, "GT load" the reproduction with 50 fF from GT to VSS.
+
+| Netlist and change | Span | itl4 = 100 | itl4 = 1000 |
+|---|---|---|---|
+| main | 1.4 ms | through (bench run) | stops at 10.303 us |
+| pre-merge, GT load | 150 us | stops at 10.298 us | stops at 10.298 us |
+| main, resistors as linear R at their ss_cold values | 40 us | through, 8598 iterations | stops at 11.116 us |
+| main, no cshunt | 150 us | through, 16596 | stops at 61.2 us |
+| main, no rshunt | 150 us | through, 16573 | same run |
+| pre-merge, no rshunt | 150 us | through, 16683 | stops at 10.300 us |
+| main, largest step 20 ns | 150 us | through, 28816 | stops at 10.314 us |
+| main, reltol 1e-3 | 150 us | through, 10318 | through, 10291 |
+| main, chain elements as linear 8.3 GOhm | 1.4 ms | through, 76889 | through, 76874 |
+| pre-merge, chain elements linear | 1.4 ms | same as 1000 at 150 us (16424) | through, 78134 |
+| GT load, chain elements linear | 150 us | through, 16602 | through, 16656 |
+| main, input chopper at a tenth of its width | 1.4 ms | same as 1000 at 150 us (16393) | through, 76139 |
+| pre-merge and GT load, chopper at a tenth | 150 us | through, 16414 and 16275 | through, 16680 and 16275 |
+| main, 20 fF from each chain well (WA, WM, WD) to VSS | 1.4 ms | same as 1000 at 150 us (16487) | stops at 1.32 ms |
+| GT load, same well loads | 150 us | stops at 10.298 us | stops at 10.298 us |
+
+- **Reading.** The resistors' r3_cmc model is not the cause: the kit sets sw_et = 0, so each thermal
+  node is held by 1 MS, and linear resistors still leave an attempt that never converges. cshunt,
+  rshunt, reltol, a shorter largest step and a load on GT (which dips to -235 mV during bias start-up,
+  since the model has no well junction there) each move the stop without removing it. Only two changes
+  removed the non-converging attempt from every netlist we tried: linear pseudo-resistor elements, and
+  an input chopper of a tenth the width, whose higher on-resistance spreads the step on the virtual
+  grounds over several time steps. We read this as a fast step that the input chopper puts on the
+  virtual grounds landing on the chain's subthreshold elements, whose inner nodes carry about 1 fF and
+  no linear path to anything, in a model without voltage limiting. At CLK edges the OTA outputs swing
+  across the chain's output half in the same way, but that part is not shown by a run yet. Neither
+  change is a mend: the chain is what sets the high-pass corner and the chopper width is set by the
+  row tg_ron. The well loads (the well-to-substrate capacitance the schematic leaves out) helped in two
+  netlists and not in the third, and moved the main netlist's stop to a CLK edge at 1.32 ms.
+- **Next.** A deck of one chain with a 0.4 V step in 50 ns on VG and on OUT, run with itl4 = 1000, should
+  show which inner node diverges. A physical element there, such as the chain wells' junctions to the
+  substrate (with their leakage printed at ff_hot, as for any path on a picoamp node), or a reset
+  sequence that closes the A switches with CP and CN already near the inputs, are the candidates.
 - **Slow-ramp run at ss_cold still stops (row gain_slow_ramp, open).** With those options the
   channel_slow bench at ss_cold stops at 6.875 ms, when the power-on ramp's inverter starts to switch at
   a 0.742 V supply. Scratch copies with trap integration, the default solver, chgtol 1e-14 or 1e-16 C,
