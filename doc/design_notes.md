@@ -533,6 +533,17 @@ checks are described in the layout notes.
   that the reset avoids. The noise bench read 79.1 nV/rtHz at ff, 125 C, 1.08 V, inside the row by
   0.9, and every test-mode window oscillated at all three crossed corners (198 to 312 kHz). make
   crossings exits non-zero while any row misses at a crossed corner.
+- **Crossed corners after the chain and reset-switch repairs (open).** Single benches at the crossed
+  corners on this design (`signoff sim crossings/korbist_crossings.toml highpass prchain channel
+  --corner ff_hot_lo,ss_cold_hi,ff_cold`): the highpass bench reads 2.05 to 3.43 Hz and 0.045 to
+  0.27 % droop, and each chain 49 to 57 GOhm, so the corner and droop misses above are mended; they
+  came from the reset switches and the unsplit chains (Bias), not from the bias at low supply. The
+  channel still reads 28.08 V/V and 13.1 % at power-up at ff, 125 C, 1.08 V, with the virtual grounds
+  53 mV below VOCM, and the highpass bench's step gain there is 28.4 against an AC gain of 32.0. The
+  OTA outputs sit some 55 mV below VOCM there (the CMFB's gain is low, Input stage), which leaves
+  stage 2's self-cascoded NMOS too little drain voltage; the loop bench read 63 dB of open-loop gain
+  there in the first run. Not mended; a CMFB with more gain brought back the common-mode ringing
+  before. ss, -40 C, 1.32 V reads 32.76 V/V and ff, -40 C 31.34 V/V.
 - **Window verdicts from an index vector.** A system run that stopped at 20 us still printed
   phases_passed = 1. Cause: ngspice's `vector(4)` holds 0, 1, 2 and 3, not zeros, and the verdicts of
   windows that never closed kept those values, so windows 3 and 4 read as passed. The test-mode bench
