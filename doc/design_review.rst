@@ -171,7 +171,8 @@ choppers extracted from their layouts.
      - minor
      - Sinks swapped on OSC edges in test mode.
      - ``make hold_window`` (runs/hold_window.txt): one window held 2 ms after its mode edge at
-       ff_hot
+       ff_hot reads 260.5 kHz at its start and 260.5 kHz 2 ms later, with 1.18 mV of mean OTA output
+       difference against (r - 1) VH, about 53 mV
    * - R15
      - The budget counted the pair once and at 27 C.
      - critical

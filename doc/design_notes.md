@@ -723,6 +723,12 @@ checks are described in the layout notes.
   and tester clock are not set yet; at 20 MHz and a 1024-cycle window a count is only 11 edges, so the
   product window must be longer (at least 200 edges of a good channel).
 
+- **Test-mode window held 2 ms (review R14).** make hold_window held the window PHASE 0, HALF 0 from
+  its mode edge to 2.07 ms at ff_hot: 260.5 kHz at the start and 260.5 kHz 2 ms later, and the OTA
+  outputs 1.18 mV apart on average over the last 30 us (runs/hold_window.txt). The sinks' swap on OSC
+  edges keeps the drift far below (r - 1) VH, so the datasheet can allow at least 2 ms from the mode
+  edge to the end of a count window. The run took about 85 minutes on one core.
+
 ## Limiter
 
 - **Limiter delay.** With 1 uA tails and 1 um loads the limiter took 44 to 46 ns at tt, over 2% of
