@@ -125,7 +125,7 @@ crossings: rtl extracted
 	exit $$status
 
 # HELD TEST-MODE WINDOW
-# One test-mode window held 2 ms after its mode edge at ff_hot (about an hour on one core), outside CI;
+# One test-mode window held 2 ms after its mode edge at ff_hot (about 90 minutes on one core), outside CI;
 # writes runs/hold_window.txt.
 hold_window: rtl extracted
 	mkdir -p runs

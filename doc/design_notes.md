@@ -727,7 +727,7 @@ checks are described in the layout notes.
   its mode edge to 2.07 ms at ff_hot: 260.5 kHz at the start and 260.5 kHz 2 ms later, and the OTA
   outputs 1.18 mV apart on average over the last 30 us (runs/hold_window.txt). The sinks' swap on OSC
   edges keeps the drift far below (r - 1) VH, so the datasheet can allow at least 2 ms from the mode
-  edge to the end of a count window. The run took about 85 minutes on one core.
+  edge to the end of a count window. The run took 89 minutes on one core, beside other runs.
 
 ## Limiter
 
