@@ -156,8 +156,8 @@ choppers extracted from their layouts.
        held at the outputs' common mode.
      - prchain at ff_hot: +2.62 and -1.99 pA at +-160 mV, 52 GOhm small-signal (the chain as it was:
        7.8 and -0.35 pA, doc/pseudo_r_iv.png); highpass: droop 0.105 % and corner 2.37 Hz at ff_hot,
-       met; channel at ss_cold ran through at 31.27 V/V with the replica step at 12 units, while with
-       10 units it stops at 10.3 us (signoff/pending)
+       met; gain at ss_cold 31.25 V/V and out_at_power_up 1.66 % there, met (clean-clone run named in the
+       README)
    * - R13
      - The stage-1 loads set how the tail splits, and the gate current follows the split: 2 to 3 pA
        of mismatch at ff_hot, 0.14 to 0.35 V at the output.

@@ -31,74 +31,74 @@ two chopper phases, each with the NMOS and then the PMOS halves of the input TGs
 
 ## Results
 
-The figures below come from one `make signoff` of commit d469678, whose circuits, benches and
-configuration options are those of this tree (started 2026-12-25 18:33 UTC on 8 cores; `signoff run`
-of `signoff/korbist.toml` and then of `signoff/korbist_core.toml`); the clean-clone CI run below gave
-the same figures. In
-the models configuration the two choppers are simulated from their extracted layouts (Magic's netlist
-with the parallel fingers merged, `make extracted`), everything else from the schematics; the core's
-configuration simulates Magic's netlist of the choppers as it is and the OTA's schematic, which is not
-drawn yet.
+The figures below come from `.ci/run` on a clean clone of commit c627936 with shared/ beside it and an
+empty HOME, on 8 cores (started 2026-12-26 02:04 UTC): `make test` gave 32 passed, and `signoff run`
+of `signoff/korbist.toml` and then of `signoff/korbist_core.toml` ended SIGNOFF OPEN for both, with
+every failing item on the list in `signoff/pending`. The commits after c627936 change documents,
+pending rows and a row's description only. In the models configuration the two choppers are
+simulated from their extracted layouts (Magic's netlist with the parallel fingers merged, `make
+extracted`), everything else from the schematics; the core's configuration simulates Magic's netlist
+of the choppers as it is and the OTA's schematic, which is not drawn yet.
 
 | Row | Limit | Figure (worst, where) | Status |
 |---|---|---|---|
-| gain | 31.2 to 32.8 V/V | 32.72 tt, 32.35 ff_hot, 31.72 ss_hot; the ss_cold run stops at 0.62 ms | open |
-| offset | at most 50 uV | 65.0 uV (tt, 125 C, sample 7 of 10); 0.4 to 2.6 uV at 27 C | open |
-| power | at most 24 uW | 11.83 uW (tt) | met |
-| noise | at most 80 nV/rtHz | 58.3 tt, 54.1 ss_cold, 67.1 ff_hot, 69.9 ss_hot | met |
-| phase_margin | at least 55 deg | 82.5 (tt) to 87.8 | met |
-| startup_time | at most 100 us | 3.83 us (ss_cold) | met |
-| startup_current | at least 2 uA | 6.78 uA (ss_cold) | met |
-| hp_corner | at most 5 Hz | 2.54 Hz (ff_hot, 125 C) | met |
-| droop | at most 0.5 % | 1.04 % (ff_hot, 125 C); 0.03 to 0.26 % elsewhere | open |
-| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 185.4 (ss_hot) to 265.3 kHz; every window oscillates at every corner | met |
-| test_f_typ | at least 50 kHz | 252.2 kHz (tt) | met |
-| test_f_low, test_f_high | 50 kHz to 100 MHz | 202.0 to 299.0 kHz over all four windows (27 C, 1.08 to 1.32 V) | met |
-| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.801 / 1.185 | met |
-| function_typ | at most 2.5 % | 1.50 % (tt) | met |
+| gain | 31.2 to 32.8 V/V | 31.25 ss_cold, 31.59 ss_hot, 32.42 ff_hot, 32.66 tt | met |
+| offset | at most 50 uV | 2.14 uV (tt, 27 C, sample 5 of 10); 1.37 uV at 125 C (sample 4) | met |
+| power | at most 24 uW | 12.03 uW (tt) | met |
+| noise | at most 80 nV/rtHz | 58.3 tt, 54.2 ss_cold, 67.2 ff_hot, 70.2 ss_hot | met |
+| phase_margin | at least 55 deg | 84.3 (tt) to 90.2 (ff_hot) | met |
+| startup_time | at most 100 us | 4.00 us (ss_cold) | met |
+| startup_current | at least 2 uA | 6.87 uA (ss_cold) | met |
+| hp_corner | at most 5 Hz | 2.37 Hz (ff_hot, 125 C) | met |
+| droop | at most 0.5 % | 0.105 % (ff_hot, 125 C) | met |
+| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 178.7 (ss_hot) to 260.5 kHz; every window oscillates at every corner | met |
+| test_f_typ | at least 50 kHz | 249.3 kHz (tt) | met |
+| test_f_low, test_f_high | 50 kHz to 100 MHz | 200.3 to 295.2 kHz over all four windows (27 C, 1.08 to 1.32 V) | met |
+| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.803 / 1.184 | met |
+| function_typ | at most 2.5 % | 1.33 % (tt) | met |
 | obist_typ | at least 2 | 2 (counts 13 and 12, band 10 to 16) | met |
-| cmrr (stretch) | at least 90 dB | 76.1 dB (sample 4 of 4); samples 1 and 3 stop at 0.62 ms | missed, stretch |
-| fault_coverage (stretch) | at least 90 % | 100 % of a fixed subset of 7 of 405 faults | met, stretch |
-| out_at_power_up (own) | at most 2.5 % | 2.32 % tt, 1.03 % ff_hot, 0.76 % ss_hot; ss_cold run stops | open |
-| vg_cm_after_reset (own) | -20 to 20 mV | -1.4 mV tt, 4.8 ff_hot, 3.5 ss_hot; ss_cold run stops | open |
-| dm_drop (own) | at most 50 mV | 4.6 mV ss_cold, 219 mV ff_hot (ten samples each) | open |
-| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 6.36 ms (ss_cold) | open |
+| cmrr (stretch) | at least 90 dB | 63.1 to 79.2 dB (samples 1 to 3); sample 4 stops at 0.62 ms | missed, stretch |
+| fault_coverage (stretch) | at least 90 % | 100 % of a fixed subset of 7 faults | met, stretch |
+| out_at_power_up (own) | at most 2.5 % | 2.15 % tt, 1.66 % ss_cold, 1.22 % ff_hot, 1.18 % ss_hot | met |
+| vg_cm_after_reset (own) | -20 to 20 mV | 9.5 mV ss_cold, -1.6 to 5.1 mV elsewhere | met |
+| dm_drop (own) | at most 50 mV | 69.2 mV (ff_hot, sample 7 of 10); at ss_cold 0.1 to 8.1 mV, two samples without a figure | open |
+| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 7.31 ms (ss_cold) | open |
 | tg_ron (own) | at most 1 kOhm | 0.784 kOhm (ss_cold) | met |
-| core_gain (core configuration) | 31.2 to 32.8 V/V | 32.72 tt, 32.35 ff_hot, 31.72 ss_hot; the ss_cold run stops at 0.92 ms | open |
+| prchain_r (own, stretch) | at least 32 GOhm | 48.8 (ss_cold) to 56.8 GOhm (tt) | met, stretch |
+| core_gain (core configuration) | 31.2 to 32.8 V/V | 31.25 ss_cold to 32.66 tt, OTA on its schematic | open (OTA not drawn) |
 | model_gain, rtl_*, flow_* | | not built yet | open |
+
+The dmdrop bench also prints the output ripple at full scale that the static drop and 34 times the
+OTA offset leave after the ripple filter, an upper bound right after a reset: 34.8 to 98.4 mV peak to
+peak at ff_hot and up to 95.1 mV at ss_cold over the ten samples.
 
 The core's configuration also gave no kit DRC error and an LVS match for both choppers (the OTA is
 not drawn), and its planted layout fault (a demodulator gate on the wrong phase bus) failed LVS as
-it should.
+it should; the models configuration's planted fault (the Miller capacitors on the wrong stage-2 gate)
+failed phase_margin as it should.
 
-In the sign-off run before this one, which differed only in the node shunt to ground (100 TOhm where
-this one has 1 TOhm) and was stopped once its offset and testmode runs had ended, the channel at
-ss_cold ran through and read 31.32 V/V, 1.41 % at power-up and 11.1 mV of virtual-ground common mode,
-while two offset runs and the testmode run at ss_cold stopped instead; the design notes (Benches)
-give every option that was tried.
+Outside CI, on this design: `make mismatch` ran the test mode over ten fixed-seed samples at tt and
+1.2 V, and every window of every sample oscillated (206.3 to 259.9 kHz, runs/testmode_mismatch.txt);
+`make hold_window` held one window 2 ms after its mode edge at ff_hot, where it still read 260.5 kHz
+(runs/hold_window.txt); `make noise_sweep` rewrote runs/noise_sweep.txt (54 to 67 nV/rtHz from 1200
+to 2400 um2 per device).
 
-Time of each bench in that run, summed over its runs (each run one ngspice on one core, the runs
-sharing the 8 cores, so these are wall-clock times):
+Time of each bench in that run, from each run's deck and log (each run one ngspice on one core, the
+runs sharing the 8 cores with one more ngspice run outside CI during the first half):
 
 | Bench | Runs | Sum | Longest run |
 |---|---|---|---|
-| channel | 4 | 626 s | 185 s (tt) |
-| channel_slow | 1 | 87 s (stops) | |
-| offset | 20 | 2107 s | 114 s |
-| noise, loop, highpass, startup, tg, dmdrop | 37 | 85 s | 9 s |
-| testmode | 13 | 6026 s | 644 s (ff, 27 C, 1.32 V) |
-| system | 1 | 1183 s | 1183 s |
-| cmrr | 4 | 619 s | 237 s |
-| faults | 8 ngspice runs in parallel | 498 s wall | |
+| channel | 4 | 890 s | 246 s (ss_cold) |
+| channel_slow | 1 | 151 s (stops) | |
+| offset | 20 | 2597 s | 145 s |
+| noise, loop, highpass, startup, tg, prchain, dmdrop | 41 | 294 s | 138 s |
+| testmode | 13 | 6988 s | 827 s (ff, 27 C, 1.08 V) |
+| system | 1 | 1363 s | 1363 s |
+| cmrr | 4 | 905 s | 326 s |
 
-The system run and three testmode runs are over the 10 minutes allowed for one run (signoff/pending,
-run_time).
-
-`.ci/run` on a clean clone of commit 33d462c with shared/ beside it and an empty HOME, on 8 cores
-(started 2026-12-25 19:15 UTC), ended with SIGNOFF OPEN for both configurations and the same figures
-as above: `make test` gave 32 passed, `make signoff` took 2,484 s, and the whole of CI 41 min 42 s wall
-with 13,694 s of CPU, over the 30 minutes it aims at. The run pinned to 2 cores was not repeated for
-this design.
+The system run and several testmode runs are over the 10 minutes allowed for one run, and the whole
+CI took 48 min 3 s against the 30 minutes it aims at (signoff/pending, run_time). The run pinned to 2
+cores was not repeated for this design.
 
 ## Layout
 
