@@ -543,7 +543,12 @@ checks are described in the layout notes.
   OTA outputs sit some 55 mV below VOCM there (the CMFB's gain is low, Input stage), which leaves
   stage 2's self-cascoded NMOS too little drain voltage; the loop bench read 63 dB of open-loop gain
   there in the first run. Not mended; a CMFB with more gain brought back the common-mode ringing
-  before. ss, -40 C, 1.32 V reads 32.76 V/V and ff, -40 C 31.34 V/V.
+  before. ss, -40 C, 1.32 V reads 32.76 V/V and ff, -40 C 31.34 V/V. The whole of make crossings,
+  rerun on this design (runs/crossings.txt), also found the startup bench's slow ramp at ss, -40 C,
+  1.32 V stopping with "timestep too small, trouble with node vdd" at 5.88 ms, which it had run
+  through before; the loop bench there no longer finds the latched state (82.4 degrees), noise at
+  ff, 125 C, 1.08 V reads 79.5 nV/rtHz, and every test-mode window oscillates at all three crossed
+  corners (193.8 to 307.5 kHz).
 - **Window verdicts from an index vector.** A system run that stopped at 20 us still printed
   phases_passed = 1. Cause: ngspice's `vector(4)` holds 0, 1, 2 and 3, not zeros, and the verdicts of
   windows that never closed kept those values, so windows 3 and 4 read as passed. The test-mode bench
