@@ -41,22 +41,32 @@ LRN VGN OP 1e15
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(fold)=0.3 v(vpr)={vdd/3-0.25}
 .nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
 .nodeset v(xcap.xprp.wa)={vdd/3} v(xcap.xprp.wb)={vdd/3} v(xcap.xprp.wm)={vdd/3} v(xcap.xprp.wc)={vdd/3} v(xcap.xprp.wd)={vdd/3}
+.nodeset v(xcap.xprp2.wa)={vdd/3} v(xcap.xprp2.wb)={vdd/3} v(xcap.xprp2.wm)={vdd/3} v(xcap.xprp2.wc)={vdd/3} v(xcap.xprp2.wd)={vdd/3}
+.nodeset v(xcap.xprp3.wa)={vdd/3} v(xcap.xprp3.wb)={vdd/3} v(xcap.xprp3.wm)={vdd/3} v(xcap.xprp3.wc)={vdd/3} v(xcap.xprp3.wd)={vdd/3}
 .nodeset v(xcap.xprn.wa)={vdd/3} v(xcap.xprn.wb)={vdd/3} v(xcap.xprn.wm)={vdd/3} v(xcap.xprn.wc)={vdd/3} v(xcap.xprn.wd)={vdd/3}
+.nodeset v(xcap.xprn2.wa)={vdd/3} v(xcap.xprn2.wb)={vdd/3} v(xcap.xprn2.wm)={vdd/3} v(xcap.xprn2.wc)={vdd/3} v(xcap.xprn2.wd)={vdd/3}
+.nodeset v(xcap.xprn3.wa)={vdd/3} v(xcap.xprn3.wb)={vdd/3} v(xcap.xprn3.wm)={vdd/3} v(xcap.xprn3.wc)={vdd/3} v(xcap.xprn3.wd)={vdd/3}
 .nodeset v(xcap.xrsp.mid)={vdd/3} v(xcap.xrsn.mid)={vdd/3}
 .nodeset v(xcap.xprp.vpro)={vdd/3-0.25} v(xcap.xprn.vpro)={vdd/3-0.25}
+.nodeset v(xcap.xprp2.vpro)={vdd/3-0.25} v(xcap.xprn2.vpro)={vdd/3-0.25}
+.nodeset v(xcap.xprp3.vpro)={vdd/3-0.25} v(xcap.xprn3.vpro)={vdd/3-0.25}
 
 * CHAIN I-V PROBE
-* A chain and an open reset switch as in korbist_capnet, on the same bias block, with their
+* Three chains and an open reset switch as in korbist_capnet, on the same bias block, with their
 * virtual-ground end at the virtual grounds' level of the operating point and the output end swept
 * against it. The drop is read from this I-V at the DM current, because the chain is not linear.
 XPRB VDD VSS PVG POUT VPR VBP FOLD korbist_prchain
+XPRB2 VDD VSS PVG2 POUT VPR VBP FOLD korbist_prchain
+XPRB3 VDD VSS PVG3 POUT VPR VBP FOLD korbist_prchain
 XRSB VDD VSS PVGR POUT PVGS VSS korbist_rstsw
 VPVG PVGS 0 {vdd/3}
 VPMEAS PVG PVGS 0
+VPMEAS2 PVG2 PVGS 0
+VPMEAS3 PVG3 PVGS 0
 VPMEASR PVGR PVGS 0
 EPOUT POUT PSWEEP PVGS 0 1
 VPSWEEP PSWEEP 0 0
-.nodeset v(xprb.vpro)={vdd/3-0.25}
+.nodeset v(xprb.vpro)={vdd/3-0.25} v(xprb2.vpro)={vdd/3-0.25} v(xprb3.vpro)={vdd/3-0.25}
 
 .control
 save all
@@ -90,14 +100,14 @@ echo "idm_pa = $&idm_pa"
 echo "vos_max_uv = $&vos_max_uv"
 
 * DROP FROM THE CHAIN'S I-V
-* Each chain carries half the DM current, out of one virtual ground and into the other. The probe reads
-* the current from the output end towards the virtual ground, so chain P sits where it reads -idm/2.
+* Each side's chains carry half the DM current, out of one virtual ground and into the other. The probe
+* reads the current from the output end towards the virtual ground, so side P sits where it reads -idm/2.
 let vgcm = (v(vgp) + v(vgn)) / 2
 alter vpvg dc = $&vgcm
 let target_p = -idm_pa / 2 * 1e-12
 let target_n = idm_pa / 2 * 1e-12
 dc vpsweep -0.3 0.3 0.005
-let i_probe = i(vpmeas) + i(vpmeasr)
+let i_probe = i(vpmeas) + i(vpmeas2) + i(vpmeas3) + i(vpmeasr)
 meas dc v_p find v(psweep) when i_probe=$&op4.target_p
 meas dc v_n find v(psweep) when i_probe=$&op4.target_n
 meas dc i_up find i_probe at=0.005
