@@ -2,11 +2,12 @@
 * Top plates (PLUS) sit on the virtual grounds, so each bottom plate and its substrate load hangs on a
 * driven node (CP, CN or an OTA output).
 
-* INPUT CAPACITORS, 198.75 UNITS PER SIDE
-* Three times the first revision's 66.25 against 2 units. With Cf at 3 pF three chains in parallel keep
-* the high-pass corner, and the static DM drop of the pair's gate-current mismatch, which is that current
-* times the chains' resistance, falls to a third (design notes, Input stage). The three-quarter unit keeps
-* the ratio that centred the gain between its corners.
+* INPUT CAPACITORS, 199.25 UNITS PER SIDE
+* About three times the first revision's 66.25 against 2 units. With Cf at 3 pF three chains in parallel
+* keep the high-pass corner, and the static DM drop of the pair's gate-current mismatch, which is that
+* current times the chains' resistance, falls to a third (design notes, Input stage). With 198.75 units
+* the channel read 32.57 at tt and about 31.29 at ss_cold, since the bridge's Rs Cin settling term grew
+* threefold; the extra half unit lifts both by 0.25 %.
 XCINP1 VGP CP korbist_cu8
 XCINP2 VGP CP korbist_cu8
 XCINP3 VGP CP korbist_cu8
@@ -37,7 +38,8 @@ XCINP27 VGP CP cap_cmim w=18.26u l=18.26u
 XCINP28 VGP CP cap_cmim w=18.26u l=18.26u
 XCINP29 VGP CP cap_cmim w=18.26u l=18.26u
 XCINP30 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP31 VGP CP cap_cmim w=15.81u l=15.81u $ three-quarter unit
+XCINP31 VGP CP cap_cmim w=18.26u l=18.26u
+XCINP32 VGP CP cap_cmim w=9.13u l=9.13u $ quarter unit
 XCINN1 VGN CN korbist_cu8
 XCINN2 VGN CN korbist_cu8
 XCINN3 VGN CN korbist_cu8
@@ -68,7 +70,8 @@ XCINN27 VGN CN cap_cmim w=18.26u l=18.26u
 XCINN28 VGN CN cap_cmim w=18.26u l=18.26u
 XCINN29 VGN CN cap_cmim w=18.26u l=18.26u
 XCINN30 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN31 VGN CN cap_cmim w=15.81u l=15.81u $ three-quarter unit
+XCINN31 VGN CN cap_cmim w=18.26u l=18.26u
+XCINN32 VGN CN cap_cmim w=9.13u l=9.13u $ quarter unit
 
 * FEEDBACK CAPACITORS, 6 UNITS PER SIDE
 XCFP1 VGP OUTN cap_cmim w=18.26u l=18.26u

@@ -138,6 +138,15 @@ cut.
   open. What is left is the pair's own mismatch and stage 2's, and reaching them needs switches on the
   virtual grounds (attempt 2) or a larger Cf and Cin, the plan's first way, which the schedule of this
   step did not allow.
+  Attempt 4 (kept): a larger Cf and Cin, the plan's first way. The drop is the DM current times the
+  chains' resistance, and the corner needs R Cf, so with Cf raised n times and n chains in parallel per
+  side the corner stays and the drop falls about n times. With Cf 4 units, Cin 132.5 units and two
+  chains per side the bench read 0.22 to 48.1 mV at ff_hot (side resistance 36 to 49 GOhm), too close
+  to the row. With Cf 6 units (3 pF), Cin 198.75 units and three chains per side it read 0.48 to
+  28.9 mV (23.7 to 33.4 GOhm per side, up to 1.07 pA averaged DM current), with the corner at 2.18 Hz
+  and the droop at 0.089 % at ff_hot (`signoff sim signoff/korbist.toml dmdrop --corner ff_hot
+  --samples 10` and `highpass --corner ff_hot`). The cost is area, some 0.14 mm2 of cmim for the two
+  arrays, a bridge load three times as large, and three times the Rs Cin settling term.
 - **dmdrop's operating point at ss_cold.** Four arrangements at ss_cold still come from ngspice's
   transient fallback in three of the ten samples, and two fail outright, with rshunt 1e12 or 1e13,
   itl1 500, gmin 1e-14 and nodesets on the replica copies and the chain nodes (scratch copy of sample
