@@ -138,11 +138,42 @@ cut.
   open. What is left is the pair's own mismatch and stage 2's, and reaching them needs switches on the
   virtual grounds (attempt 2) or a larger Cf and Cin, the plan's first way, which the schedule of this
   step did not allow.
-- **dmdrop's operating point at ss_cold.** Four arrangements at ss_cold still come from ngspice's
-  transient fallback in three of the ten samples, and two fail outright, with rshunt 1e12 or 1e13,
-  itl1 500, gmin 1e-14 and nodesets on the replica copies and the chain nodes (scratch copy of sample
-  3). The chains at -40 C, and the rppd strings that Newton overshoots (OSDI vmax warnings), are the
-  likely cause. Not mended; the row is not measured at ss_cold (signoff/pending, dmdrop_op).
+- **dmdrop's operating point at ss_cold.** Each `op` of the bench started afresh from the nodesets,
+  and at ss_cold sample 3 the two load-swapped arrangements and the probe sweep, and sample 9 the
+  fourth arrangement, came only from ngspice's transient fallback. Sample 3's probe then read -7.7 pA
+  at zero drop and neither measure found its crossing (`signoff sim signoff/korbist.toml dmdrop
+  --corner ss_cold --samples 10 -j 2 --out build/dm_sc`, before this change). A second `op` with
+  nothing altered took the same gmin stepping, so ngspice does not reuse a solution between analyses.
+  Scratch copies of samples 3 and 9 reached every arrangement by Newton at 1.2 V and -40 C. Fix: the
+  bench is now two DC sweeps of one source (WALK), one for each load arrangement. Each starts at 1.2 V
+  with nodesets taken there, walks the supply to the corner's value, holds the first sink arrangement,
+  swaps the sinks and holds the second, and the second sweep then runs the probe. The loads are not
+  swapped within a sweep: halfway through the swap stage 1 has no differential gain and the outputs
+  railed (0.61 and 0.04 V in scratch sample 3), and Newton lost the path on the way back.
+  Scratch runs then showed that a single solution's DM current is not repeatable. With the arrangement
+  held and nothing else moving, 160 successive solutions of ff_hot sample 5 scattered over 0.61 pA
+  while every node stayed within 6 nV. Each inductor carries some 517 pA there, and reltol 1e-6 with
+  vntol 1e-12, abstol 1e-14, pivrel 1 or KLU did not reduce the scatter. The old figure at ff_hot was
+  one such solution for each arrangement, and the same samples read 0.60 (sample 5) and -1.24 pA
+  (sample 7) in place of 1.06 and -1.07 pA when reached through the walk. Each arrangement is now held
+  for 41 solutions and its current averaged. The average moved by at most 0.03 pA when the Newton path
+  was changed (reltol 1e-5 on ff_hot samples 1 and 5), and the runs without mismatch read 0.044 pA at
+  tt and -0.030 pA at ss_hot, where the circuit is symmetric.
+  Results, with no transient fallback in any run (dynamic gmin stepping in ss_cold sample 7 and ff_hot
+  sample 9 only):
+
+  | Corner | Samples | dm_drop (mV) | Worst sample |
+  |---|---|---|---|
+  | ss_cold | 10 | 0.26 to 3.44 | 9 |
+  | ff_hot | 10 | 1.07 to 28.65 | 7 |
+  | tt | 10 | 0.95 to 5.86 | 9 |
+  | ss_hot | 10 | 0.17 to 3.66 | 8 |
+  | tt, ss_hot | none | 0.92, 0.64 | |
+
+  The commands were `signoff sim signoff/korbist.toml dmdrop --corner CORNER --samples 10 -j 2` for
+  ss_cold and ff_hot, `-j 1` without `--samples` for tt and ss_hot (the row's ten samples), and
+  `--samples 0 -j 1` for the runs without mismatch. At ff_hot the worst sample moved from 5 (28.90 mV in
+  the single-solution bench) to 7 (28.65 mV), and sample 1 from 14.75 to 25.15 mV.
 
 ## Layout
 
