@@ -553,14 +553,20 @@ checks are described in the layout notes.
   alike on both sides in simulation, because the models give junction leakage no mismatch. On silicon
   a 10% mismatch of it would be 20 uV of offset at 125 C, so it belongs in the datasheet's offset
   budget.
-- **Input TG width against Rs Cin.** The bridge's 2.5 kOhm and Cin (66.25 units, 36.4 pF at ss_cold
-  with wcs capacitors) make 91 ns, and the isolation and chopper TGs in series at 0.784 kOhm each (row
-  tg_ron, ss_cold) raise that to 148 ns, so settling to 16 bits takes 1.6 us of the 100 us half period.
-  Settling alone would allow TGs of several kOhm. The width is set by the own row tg_ron (at most
-  1 kOhm at VDD/2 at ss_cold), which leaves room for about a fifth less width, and the drawn chopper was
-  not changed. What the TGs' edge spikes leave in the offset is not separated from the other terms. It
-  is inside the 27 C offset above (at most 2.80 uV with the OTA's residue), where the input currents
-  account for 0.3 uV or less.
+- **Input TG width against Rs Cin.** With Cin at 199.25 units (about 109 pF per side at ss_cold with
+  wcs capacitors) the bridge's 2.5 kOhm makes 273 ns, and the isolation and chopper TGs in series at
+  0.784 kOhm each (row tg_ron, ss_cold) raise that to 444 ns. That is a gain loss of about
+  4 tau / T = 0.9 % at 5 kHz, of which the TGs make 0.34 %, the same at every corner within their
+  Ron spread. The gain at ss_cold has about 0.1 V/V (0.3 %) of margin, so TGs of half the width would
+  take it. The TGs are therefore sized for Rs Cin at their drawn width, and tg_ron (at most 1 kOhm)
+  would allow only a fifth less. With Cin at 66.25 units settling alone had allowed TGs of several
+  kOhm (91 and 148 ns). What the TGs' edge charge leaves in the offset through the bridge is the
+  difference of the two pins' average currents times 2.5 kOhm, which the offset bench prints as
+  stim_offset_uv. At 27 C the off stimulus switches carry almost nothing, so it is the edge charge alone:
+  0.04 to 0.28 uV over nine samples, against 0.15 to 2.54 uV of total offset (`signoff sim
+  signoff/korbist.toml offset -j 2`, Cin 199.25 units; sample 4 at 27 C stopped at 0.62 ms, Benches).
+  The rest is the OTA's residue and what the edges put into the loop directly, which the bench does not
+  separate.
 - **Crossed corners (make crossings, open).** The first run of runs/crossings.txt found three
   failures, none mended yet. At ff, 125 C, 1.08 V with the resistors and capacitors at wcs the channel
   read 28.17 V/V and 12.5 % at power-up, and the highpass bench 15.9 Hz and 4.2 % droop, so the
