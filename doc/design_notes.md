@@ -579,6 +579,17 @@ checks are described in the layout notes.
   that the reset avoids. The noise bench read 79.1 nV/rtHz at ff, 125 C, 1.08 V, inside the row by
   0.9, and every test-mode window oscillated at all three crossed corners (198 to 312 kHz). make
   crossings exits non-zero while any row misses at a crossed corner.
+- **Gain at ff, 125 C, 1.08 V (crossings, open).** The loop bench's operating point there (scratch copy
+  of the crossings run) puts the tail at 504 mV and both virtual grounds at 294 mV, 55 mV below VOCM,
+  so the pair has 96 mV across it and its cascode 78 mV, both below 4 UT at 125 C, and the open-loop
+  gain falls to 63 dB (101 dB at tt). The output common mode follows the CMFB's systematic error,
+  -50 mV at ff_hot and +59 mV at ss_cold, because the degenerated CMFB pairs have about 1 uS between
+  them. Two scratch variants of the CMFB diode (loop bench at the four corners and the three crossed
+  ones): the loads' exact geometry over three raised the common mode by 110 to 170 mV everywhere and
+  gave 88 dB at ff, 125 C, 1.08 V, which shows that the stage wants a higher input common mode there;
+  the same geometry over 2.4 left the spread of the error as it was (-62 to +47 mV). The spread is
+  therefore not the diode's own ratio. A higher VOCM at the low supply, or a CMFB with more gain, is
+  the way left; both change the OTA and the bias, and neither is built yet.
 - **Crossed corners after the chain and reset-switch repairs (open).** Single benches at the crossed
   corners on this design (`signoff sim crossings/korbist_crossings.toml highpass prchain channel
   --corner ff_hot_lo,ss_cold_hi,ff_cold`): the highpass bench reads 2.05 to 3.43 Hz and 0.045 to
