@@ -44,17 +44,20 @@ proc shift {dx dy} {
     if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
 }
 
-proc mos {inst kind cx cy w nf} {
+proc mos {inst kind cx cy w nf {l 0.13}} {
     global dev
     box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$kind $inst w $w l 0.13 nf $nf m 1 guard 1 conn_gates 1
+    # Long gates get strips 0.15 um short of the gate pads (M2.b); a lower via coverage shortens
+    # them. Narrow devices get no Via1 on their strips at all (see strap).
+    set cover [expr {$w < 0.7 ? 0 : $l > 0.13 ? 80 : 100}]
+    magic::gencell sg13g2::sg13_lv_$kind $inst w $w l $l nf $nf m 1 guard 1 conn_gates 1 viasrc $cover viadrn $cover
     lassign [instance list abutment $inst] x1 y1 x2 y2
     set hw [expr {($x2 - $x1) / 2.0}]
     set hh [expr {($y2 - $y1) / 2.0}]
     select cell $inst
     shift [expr {$cx - $hw}] [expr {$cy - $hh}]
     select clear
-    set dev($inst) [dict create cx $cx cy $cy w $w nf $nf hw $hw hh $hh kind $kind]
+    set dev($inst) [dict create cx $cx cy $cy w $w nf $nf hw $hw hh $hh kind $kind pitch [expr {$l + 0.38}]]
 
     # A lone bottom gate pad is under the Metal2 minimum area (M2.d)
     if {$nf == 1} {vwire metal2 $cx [expr {$cy - $w / 2.0 - 0.2}] [expr {$cy - $w / 2.0 - 0.9}]}
@@ -62,7 +65,7 @@ proc mos {inst kind cx cy w nf} {
 
 proc column_x {inst j} {
     global dev
-    dict with dev($inst) {return [expr {$cx + ($j - $nf / 2.0) * 0.51}]}
+    dict with dev($inst) {return [expr {$cx + ($j - $nf / 2.0) * $pitch}]}
 }
 
 # Via2 cuts on the source or drain strips (side 0: columns 0, 2, ...; side 1: columns 1, 3, ...) at
@@ -77,15 +80,16 @@ proc drop {inst side dy} {
     }
 }
 
-# Takes the joined gates up to a Metal3 bus at y
-proc gate {inst y} {
+# Takes the joined gates up to a Metal3 bus at y; sign picks the finger right or left of the centre
+proc gate {inst y {sign 1}} {
     global dev
     dict with dev($inst) {
         # on a finger's gate stub, not between two of them
-        set x [expr {$cx + ($nf % 2 ? 0.0 : 0.255)}]
+        set x [expr {$cx + ($nf % 2 ? 0.0 : $sign * $pitch / 2.0)}]
         vwire metal2 $x [expr {$cy + $w / 2.0 + 0.2}] $y
         via via2 $x $y
     }
+    return $x
 }
 
 # Ties the guard ring to a Metal1 rail at y, from the ring's left corner
@@ -99,11 +103,11 @@ proc tie {inst y} {
 }
 
 # rhigh segments in series, joined on Metal2 at alternate ends; the chain starts and ends at the bottom
-proc resistor_chain {prefix xs cy w l} {
+proc resistor_chain {prefix xs cy w l {model rhigh}} {
     set k 0
     foreach x $xs {
         box 0 0 0 0
-        magic::gencell sg13g2::rhigh $prefix$k w $w l $l m 1 bar 0 guard 1
+        magic::gencell sg13g2::$model $prefix$k w $w l $l m 1 bar 0 guard 1
         lassign [instance list abutment $prefix$k] x1 y1 x2 y2
         select cell $prefix$k
         shift [expr {$x - ($x2 - $x1) / 2.0}] [expr {$cy - ($y2 - $y1) / 2.0}]
@@ -129,30 +133,6 @@ proc capacitor {inst cx cy side} {
 }
 
 proc mirrored {values} {return [lmap value $values {expr {-$value}}]}
-
-# COMMON-CENTROID PAIR AND INTERDIGITATED PAIR
-# Ready for the OTA. A centroid row places A B B A (dummies D at both ends), an interdigitated row
-# places A B A B ...; each unit is one generated device, named PREFIX_A0, PREFIX_B0 and so on.
-proc unit_row {prefix kind pattern cx cy w nf pitch} {
-    set x [expr {$cx - ([llength $pattern] - 1) * $pitch / 2.0}]
-    set count [dict create A 0 B 0 D 0]
-    set placed {}
-    foreach letter $pattern {
-        set name ${prefix}_$letter[dict get $count $letter]
-        dict incr count $letter
-        mos $name $kind $x $cy $w $nf
-        lappend placed $name
-        set x [expr {$x + $pitch}]
-    }
-    return $placed
-}
-proc centroid_pair {prefix kind cx cy w nf pitch {units 2}} {
-    set half [lrepeat [expr {$units / 2}] A B]
-    return [unit_row $prefix $kind [concat D $half [lreverse $half] D] $cx $cy $w $nf $pitch]
-}
-proc interdigitated_pair {prefix kind cx cy w nf pitch {units 2}} {
-    return [unit_row $prefix $kind [concat D [lrepeat $units A B] D] $cx $cy $w $nf $pitch]
-}
 
 # KORBIST_CHOPPER_IN
 # Five TG rows, side A (INA) left of x = 0 and side B its mirror image, NMOS next to the axis. Each
@@ -396,5 +376,401 @@ select top cell
 expand
 save korbist_chopper_out
 gds write korbist_chopper_out.gds
+
+# KORBIST_OTA
+# Rows of devices from VDD down, each with a channel of Metal3 tracks below it, one track per net. A
+# terminal leaves its device on a Metal3 bar and drops on Metal4 to its track, and the tracks of one
+# net in different channels are joined by Metal5 risers beyond the ends of the rows. The P side is
+# drawn left of x = 0 and the N side mirrors it; the latch detector sits at the right-hand end.
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+load korbist_ota -quiet
+
+proc channel {name top nets} {
+    global tracks
+    set y $top
+    foreach net $nets {
+        set tracks($name,$net) $y
+        set y [expr {$y - 0.6}]
+    }
+    return [expr {$y + 0.6}]
+}
+
+# Metal patch around a lone via, up to the minimum area (M2.d to M4.d)
+proc patch {layer x y {w 0.4} {h 0.4}} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Metal4 from (x, y) to the net's track, with Via3 at both ends
+proc hook {name net x y} {
+    global tracks reach
+    set track $tracks($name,$net)
+    via via3 $x $y
+    vwire metal4 $x $y $track
+    via via3 $x $track
+    lappend reach($name,$net) $x
+}
+
+# Metal2 widened outwards from both strips of a narrow single-finger device, up to the minimum area
+# (M2.d); half is the strips' half length
+proc widen {inst half} {
+    foreach side {0 1} sign {-1 1} {
+        set x [expr {[column_x $inst $side] + $sign * 0.1}]
+        set y [dict get $::dev($inst) cy]
+        rect metal2 [expr {min($x, $x + $sign * 0.5)}] [expr {$y - $half}] [expr {max($x, $x + $sign * 0.5)}] [expr {$y + $half}]
+    }
+}
+
+# The strips of a device narrower than 0.7 um come too close to the gate pads' Via1 landings for any
+# Metal2 of their own (M2.b), so each gets one Via1 at its middle and Metal2 running outwards
+proc strap {inst} {
+    foreach side {0 1} sign {-1 1} {
+        set x [column_x $inst $side]
+        set y [dict get $::dev($inst) cy]
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal2 [expr {min($x - $sign * 0.15, $x + $sign * 0.65)}] [expr {$y - 0.1}] [expr {max($x - $sign * 0.15, $x + $sign * 0.65)}] [expr {$y + 0.1}]
+    }
+}
+
+# A source or drain terminal: Via2 on the strips of one side, a Metal3 bar out to x, and its hook
+proc terminal {name inst side dy net x} {
+    global dev
+    set nf [dict get $dev($inst) nf]
+    drop $inst $side $dy
+    set first [column_x $inst $side]
+    set last [column_x $inst [expr {$nf - ($nf + $side) % 2}]]
+    set y [expr {[dict get $dev($inst) cy] + $dy}]
+    hwire metal3 $y [expr {min($first, $x) - 0.15}] [expr {max($last, $x) + 0.15}] 0.2
+    hook $name $net $x $y
+}
+
+# Via1 and Via2 below a guard ring, bridged to it on Metal1 clear of the bottom gate pad (M1.b)
+proc body {name inst net x} {
+    global dev
+    set y [expr {[dict get $dev($inst) cy] - [dict get $dev($inst) hh] - 0.2}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via1 $x $y
+    via via2 $x $y
+    patch metal2 $x $y
+    patch metal3 $x $y
+    hook $name $net $x $y
+}
+
+# A device: {inst kind cx w nf l {net dx dy} {net dx dy} gate sign body}, with the terminals of side 0
+# and side 1. The body is "rail" for a ring tied to the row's rail, or the net of a terminal, joined
+# at that terminal's drop.
+proc row_half {devices} {
+    set hh 0
+    foreach spec $devices {set hh [expr {max($hh, [lindex $spec 3] / 2.0 + 0.59)}]}
+    return $hh
+}
+
+proc device_row {name top rail devices} {
+    set cy [expr {$top - [row_half $devices]}]
+    set pads [expr {$top + 0.5}]
+    foreach spec $devices {
+        lassign $spec inst kind cx w nf l first second gnet sign bnet
+        mos $inst $kind $cx $cy $w $nf $l
+        foreach side {0 1} term [list $first $second] {
+            lassign $term net dx dy
+            terminal $name $inst $side $dy $net [expr {$cx + $dx}]
+        }
+        set x [gate $inst $pads $sign]
+        patch metal3 $x $pads 0.5 0.3
+        hook $name $gnet $x $pads
+        if {$bnet eq "rail"} {
+            tie $inst $rail
+            continue
+        }
+        foreach term [list $first $second] {
+            lassign $term net dx
+            if {$net eq $bnet} {
+                body $name $inst $net [expr {$cx + $dx}]
+                break
+            }
+        }
+    }
+}
+
+# The N-side twin of a P-side device; the mirror image swaps the sides of an odd finger count
+proc twin {spec inst cx first second gnet bnet} {
+    lassign $spec - kind - w nf l p n - sign
+    set p [list $first [expr {-[lindex $p 1]}] [lindex $p 2]]
+    set n [list $second [expr {-[lindex $n 1]}] [lindex $n 2]]
+    if {$nf % 2} {lassign [list $n $p] p n}
+    return [list $inst $kind $cx $w $nf $l $p $n $gnet [expr {-$sign}] $bnet]
+}
+
+proc pairs {list} {
+    set rows {}
+    foreach {left right} $list {lappend rows $left [twin $left {*}$right]}
+    return $rows
+}
+
+# Via1 to Via4 at one point, for a Metal1 rail
+proc stack {x y} {
+    for {set k 1} {$k <= 4} {incr k} {via via$k $x $y}
+    patch metal2 $x $y
+    patch metal3 $x $y
+    patch metal4 $x $y 0.5 0.3
+}
+
+# Places one row and its channel below; returns the top of the next row
+proc build {name top rail nets devices} {
+    set bottom [expr {$top - 2.0 * [row_half $devices]}]
+    set last [channel $name [expr {$bottom - 2.0}] $nets]
+    device_row $name $top $rail $devices
+    return [expr {$last - 2.0}]
+}
+
+# ROW 1, VBP CURRENT SOURCES
+# Tail, stage-2 and CMFB sources and the latch detector, all in VDD wells
+set top 0.0
+set vdd_rails [list [expr {$top + 1.0}]]
+set row [pairs {
+    {XMT1 pmos -5 2 1 2 {VDD -0.7 0} {TAIL 0.7 0} VBP 1 rail} {XMT4 5 TSW TAIL VBP rail}
+    {XMT3 pmos -10 2 1 2 {TSW -0.7 0} {TAIL 0.7 0} VBP 1 rail} {XMT5 10 TSW TAIL VBP rail}
+    {XMT2 pmos -15 2 1 2 {TSW -0.7 0} {TAIL 0.7 0} VBP 1 rail} {XMT6 15 TSW TAIL VBP rail}
+    {XMPP1 pmos -20 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN1 20 VDD OUTN VBP rail}
+    {XMPP2 pmos -25 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN2 25 VDD OUTN VBP rail}
+    {XMPP3 pmos -30 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN3 30 VDD OUTN VBP rail}
+    {XMPP4 pmos -35 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN4 35 VDD OUTN VBP rail}
+    {XMTA1 pmos -40 1 1 2 {VDD -0.7 0} {SA1 0.7 0} VBP 1 rail} {XMTB1 40 VDD SB1 VBP rail}
+    {XMTA2 pmos -45 1 1 2 {VDD -0.7 0} {SA2 0.7 0} VBP 1 rail} {XMTB2 45 VDD SB2 VBP rail}
+}]
+lappend row {XMTS pmos 0 2 1 0.13 {VDD -0.6 0.25} {TSW 0.6 -0.25} TEST 1 rail}
+lappend row {XMLU1 pmos 50 2 1 2 {VDD -0.7 0} {LATN 0.7 0} VBP 1 rail}
+lappend row {XMLU2 pmos 55 0.75 1 2 {VDD -0.7 0} {LH 0.7 0} VBP 1 rail}
+# The 0.5u hold switch has room for its bars only side by side, 0.21 um apart (M3.b)
+lappend row {XMLH pmos 60 0.5 1 0.13 {LH -0.6 0} {LATN 0.6 0} LATCH 1 rail}
+set top [build C1 $top [lindex $vdd_rails 0] {VDD TSW TAIL VBP TEST OUTP OUTN SA1 SA2 SB1 SB2 LATN LH LATCH} $row]
+widen XMLU2 0.285
+strap XMLH
+
+# ROWS 2A AND 2B, INPUT PAIR
+# 5-finger units, A B B A over B A A B between dummies, so both devices share one centroid. The
+# dummies are shorted to VDD.
+proc pair_row {prefix pattern} {
+    set unit 46.5
+    set specs {}
+    set x [expr {-2.5 * $unit}]
+    set k 0
+    foreach letter $pattern {
+        set gnet [dict get {A INP B INN D VDD} $letter]
+        set drain [dict get {A DP B DN D VDD} $letter]
+        lassign [expr {$letter eq "D" ? {VDD rail} : {TAIL TAIL}}] source bnet
+        if {$x < 0} {
+            lappend specs [list ${prefix}_$letter$k pmos $x 10 5 8 [list $source -3 2.5] [list $drain 3 -2.5] $gnet 1 $bnet]
+        } else {
+            lappend specs [list ${prefix}_$letter$k pmos $x 10 5 8 [list $drain -3 -2.5] [list $source 3 2.5] $gnet -1 $bnet]
+        }
+        set x [expr {$x + $unit}]
+        incr k
+    }
+    return $specs
+}
+foreach {name pattern} {C2a {D A B B A D} C2b {D B A A B D}} {
+    lappend vdd_rails [expr {$top + 1.0}]
+    set top [build $name $top [lindex $vdd_rails end] {VDD TAIL DP DN INP INN} [pair_row XMI$name $pattern]]
+}
+
+# ROW 3, SWITCHES, CASCODES AND CMFB PAIRS
+# Wells on their own nets, 3 um apart (NW.b1). The 16u devices are two 8u fingers.
+set row [pairs {
+    {XMKA pmos -2.89 8 2 0.5 {SA -1.0 2} {LDA 1.1 -2} VKC 1 SA} {XMKB 2.89 SB LDB VKC SB}
+    {XMTAP pmos -8.30 8 2 0.13 {DP -0.8 2} {SA 0.9 -2} LSAN 1 DP} {XMTAN 8.30 DN SB LSAN DN}
+    {XMTBP pmos -13.34 8 2 0.13 {DP -0.8 2} {SB 0.9 -2} LSBN 1 DP} {XMTBN 13.34 DN SA LSBN DN}
+    {XMCA1 pmos -19.06 1 1 2 {SA1 -0.7 0} {VCF 0.7 0} OUTP 1 SA1} {XMCB1 19.06 SB1 VCF OUTN SB1}
+    {XMCA2 pmos -25.46 1 1 2 {SA2 -0.7 0} {CMS 0.7 0} VOCM 1 SA2} {XMCB2 25.46 SB2 CMS VOCM SB2}
+    {XMCP pmos -33.36 5 1 5 {ZP -0.7 0} {ZP 0.7 0} AP 1 ZP} {XMCN 33.36 ZN ZN AN ZN}
+}]
+set top [build C3 $top {} {DP DN SA SB LDA LDB VKC LSAN LSBN SA1 SA2 SB1 SB2 VCF CMS VOCM OUTP OUTN ZP ZN AP AN} $row]
+
+# ROW 4A, UPPER LOADS, LOAD SWAP AND STAGE 2
+# The upper loads are two 5.4u units each, interdigitated A B A B between dummies shorted to VSS
+proc load_row {prefix pattern pitch w l first second} {
+    set specs {}
+    set x [expr {-($pitch * ([llength $pattern] - 1)) / 2.0}]
+    set k 0
+    foreach letter $pattern {
+        set inner [dict get [list A [lindex $first 0] B [lindex $second 0] D VSS] $letter]
+        set outer [dict get [list A [lindex $first 1] B [lindex $second 1] D VSS] $letter]
+        set gnet [expr {$letter eq "D" ? "VSS" : "VCF"}]
+        lappend specs [list ${prefix}_$letter$k nmos $x $w 1 $l [list $inner -0.7 0] [list $outer 0.7 0] $gnet 1 rail]
+        set x [expr {$x + $pitch}]
+        incr k
+    }
+    return $specs
+}
+set row [load_row XMLT {D A B A B D} 6.9 5.4 4 {LA LDA} {LB LDB}]
+lappend row {*}[pairs {
+    {XMSAP nmos -22.215 1 1 0.13 {LDA -0.6 0.15} {AP 0.6 -0.15} LSA 1 rail} {XMSAN 22.215 LDB AN LSA rail}
+    {XMSBP nmos -25.245 1 1 0.13 {LDB -0.6 0.15} {AP 0.6 -0.15} LSB 1 rail} {XMSBN 25.245 LDA AN LSB rail}
+    {XMOPT nmos -30.78 6 4 1 {SP -2.0 1.5} {OUTP -0.6 -1.5} AP 1 rail} {XMONT 30.78 SN OUTN AN rail}
+    {XMOPB nmos -38.25 2 1 4 {VSS -0.7 0} {SP 0.7 0} AP 1 rail} {XMONB 38.25 VSS SN AN rail}
+}]
+set vss_rails [list [expr {$top - 2.0 * [row_half $row] - 1.0}]]
+set top [build C4a $top [lindex $vss_rails end] {VSS LA LB LDA LDB VCF LSA LSB AP AN OUTP OUTN SP SN} $row]
+
+# ROW 4B, LOWER LOADS, CMFB DIODES AND LATCH MIRROR
+set row [load_row XMLB {D A B A B D} 11 1.35 8 {VSS LA} {VSS LB}]
+lappend row {XMDCT nmos -36.4 4.67 1 4 {LC -0.7 0} {VCF 0.7 0} VCF 1 rail}
+lappend row {XMDCB nmos -45.3 1.1 1 8 {VSS -0.7 0} {LC 0.7 0} VCF 1 rail}
+lappend row {XMLS nmos -54.2 1 1 4 {VSS -0.7 0} {CMS 0.7 0} CMS 1 rail}
+lappend row {XMLM nmos -61.1 1 1 4 {VSS -0.7 0} {LATN 0.7 0} CMS 1 rail}
+lappend row {XMDTT nmos 42.97 5.25 4 4 {LT -6 1.5} {VCF -3 -1.5} VCF 1 rail}
+lappend row {XMDTB nmos 58.44 4.15 1 8 {ST -0.7 0} {LT 0.7 0} VCF 1 rail}
+lappend row {XMDTS nmos 65.405 1 1 0.13 {VSS -0.6 0.15} {ST 0.6 -0.15} TEST 1 rail}
+lappend vss_rails [expr {$top - 2.0 * [row_half $row] - 1.0}]
+set top [build C4b $top [lindex $vss_rails end] {VSS VCF LA LB LC LT ST TEST CMS LATN} $row]
+
+# ROW 5, RESISTORS, CAPACITORS AND INVERTERS
+# rhigh and rppd as straight segments in series. The bias divider's 1 MOhm units (b = 2 in the
+# schematic, three legs of 122u) are three 122.785 um segments each, the legs plus their bends.
+set rk 122.785
+set rd 122.665
+set rz 80.0
+set base [expr {$top - $rk - 1.98}]
+channel C5 [expr {$base - 2.0}] {VDD VSS VKC SA1 SA2 SB1 SB2 OUTP OUTN ZP ZN AP AN LATN LATCH LSA LSB LSAN LSBN}
+
+proc segments {from count} {
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {lappend xs [expr {$from + 2.5 * $k}]}
+    return $xs
+}
+proc chain {prefix xs length model} {
+    global base
+    return [resistor_chain $prefix $xs [expr {$base + $length / 2.0 + 0.99}] 0.5 $length $model]
+}
+# Hooks a chain end: Via2 on the end's Metal2 pad
+proc end_hook {net x y} {
+    via via2 $x $y
+    patch metal2 $x $y
+    patch metal3 $x $y
+    hook C5 $net $x $y
+}
+
+set low [expr {$base + 0.75}]
+chain XRKA [segments -21.25 15] $rk rhigh
+chain XRKB [segments 16.25 3] $rk rhigh
+set high [expr {$base + $rk + 1.98 - 0.75}]
+end_hook VDD -21.25 $low
+end_hook VKC 13.75 $high
+end_hook VKC 16.25 $low
+end_hook VSS 21.25 $high
+foreach {side prefix first second} {-1 XRDA SA1 SA2 1 XRDB SB1 SB2} {
+    set xs [lmap k {0 1 2 3 4 5} {expr {$side * (26.25 + 2.5 * $k)}}]
+    chain $prefix $xs $rd rhigh
+    end_hook $first [lindex $xs 0] $low
+    end_hook $second [lindex $xs end] $low
+}
+foreach {side prefix first second} {-1 XRZP OUTP ZP 1 XRZN OUTN ZN} {
+    set xs [list [expr {$side * 43.75}] [expr {$side * 46.25}]]
+    chain $prefix $xs $rz rppd
+    end_hook $first [lindex $xs 0] $low
+    end_hook $second [lindex $xs 1] $low
+}
+# substrate rail along the rings' bottom edges
+set resistor_rail [expr {$base - 0.2}]
+lappend vss_rails $resistor_rail
+
+# Cc and the latch's delay capacitor. The bottom plate leaves on Metal5 and the top plate on TopMetal1,
+# both downwards to Via4 beside the plate.
+proc mim {inst cx cy side top bottom} {
+    capacitor $inst $cx $cy $side
+    set half [expr {$side / 2.0 + 0.6}]
+    set edge [expr {$cy - $half}]
+    vwire metal5 [expr {$cx - 3}] [expr {$edge + 0.5}] [expr {$edge - 1.2}] 0.6
+    via via4 [expr {$cx - 3}] [expr {$edge - 1.0}]
+    patch metal3 [expr {$cx - 3}] [expr {$edge - 1.0}]
+    hook C5 $bottom [expr {$cx - 3}] [expr {$edge - 1.0}]
+    vwire metal6 [expr {$cx + 3}] $cy [expr {$edge - 3.6}] 2.0
+    via via5 [expr {$cx + 3}] [expr {$edge - 2.6}] 1.0
+    via via4 [expr {$cx + 3}] [expr {$edge - 2.6}]
+    patch metal3 [expr {$cx + 3}] [expr {$edge - 2.6}]
+    hook C5 $top [expr {$cx + 3}] [expr {$edge - 2.6}]
+}
+set ycap [expr {$base + 22}]
+mim XCCP -60 $ycap 10.5 ZP AP
+mim XCCN 60 $ycap 10.5 ZN AN
+mim XCLAT 82 $ycap 18.26 LATN VSS
+
+# Kit inverters; rails carried out to the right on Metal1 for their hooks
+proc inverter {inst x y out in} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell sg13g2_inv_1
+    identify $inst
+    rect metal1 [expr {$x + 1.44}] [expr {$y - 0.18}] [expr {$x + 2.4}] [expr {$y + 0.18}]
+    rect metal1 [expr {$x + 1.44}] [expr {$y + 3.6}] [expr {$x + 3.2}] [expr {$y + 3.96}]
+    foreach {net dx dy} [list $in 0.47 1.685 $out 0.97 2.9 VSS 2.1 0.0 VDD 2.9 3.78] {
+        set px [expr {$x + $dx}]
+        set py [expr {$y + $dy}]
+        via via1 $px $py
+        via via2 $px $py
+        patch metal2 $px $py
+        patch metal3 $px $py
+        hook C5 $net $px $py
+    }
+}
+inverter XILSA -72 [expr {$base + 1.5}] LSAN LSA
+inverter XILSB 70.56 [expr {$base + 1.5}] LSBN LSB
+inverter XILAT 95 [expr {$base + 1.5}] LATCH LATN
+
+# RISERS AND TRACKS
+# One Metal5 riser per net and side, 0.8 um apart, beyond the widest row; the supplies also take the
+# Metal1 rails there
+set risers_left {VDD VSS TAIL VCF VKC CMS LSAN LSBN OUTP SA1 SA2 DP INP LDA ZP AP LA LSA}
+set risers_right {VDD VSS TAIL VCF VKC CMS LSAN LSBN OUTN SB1 SB2 DN INN LDB ZN AN LB LSB TEST LATN LATCH}
+proc riser {net x rails} {
+    global tracks reach
+    set ys $rails
+    foreach key [array names tracks *,$net] {
+        set y $tracks($key)
+        via via3 $x $y
+        via via4 $x $y
+        patch metal4 $x $y 0.5 0.3
+        lappend reach($key) $x
+        lappend ys $y
+    }
+    foreach y $rails {stack $x $y}
+    vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+}
+set edge 142.0
+foreach {side nets} [list -1 $risers_left 1 $risers_right] {
+    set k 0
+    foreach net $nets {
+        set x [expr {$side * ($edge + 0.8 * $k)}]
+        set riser_x($net,$side) $x
+        set rails [expr {$net eq "VDD" ? $vdd_rails : $net eq "VSS" ? $vss_rails : {}}]
+        riser $net $x $rails
+        incr k
+    }
+}
+foreach y $vdd_rails {hwire metal1 $y $riser_x(VDD,-1) $riser_x(VDD,1) 0.4}
+foreach y [lrange $vss_rails 0 end-1] {hwire metal1 $y $riser_x(VSS,-1) $riser_x(VSS,1) 0.4}
+hwire metal1 $resistor_rail $riser_x(VSS,-1) $riser_x(VSS,1) 0.56
+
+foreach key [array names reach] {
+    set xs $reach($key)
+    hwire metal3 $tracks($key) [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] 0.2
+}
+
+# Ports
+foreach {net side} {VDD -1 VSS -1 INP -1 OUTP -1 LSA -1 INN 1 OUTN 1 LSB 1 TEST 1 LATCH 1} {
+    set key [lindex [array names tracks *,$net] 0]
+    pin $net metal5 $riser_x($net,$side) $tracks($key)
+}
+foreach {net name} {VBP C1 VOCM C3} {
+    set key $name,$net
+    pin $net metal3 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.1}] $tracks($key)
+}
+# TESTB has no device in this cell
+rect metal3 -150 2.0 -149 2.3
+pin TESTB metal3 -149.5 2.15
+
+select top cell
+expand
+save korbist_ota
+gds write korbist_ota.gds
 
 quit -noprompt

@@ -171,6 +171,38 @@ checks are described in the layout notes.
   fails to name the generated instances. `make layout` starts from an empty folder and fails when the
   log holds a Tcl error, because Magic itself exits 0.
 
+Failures met while drawing korbist_ota, each found with `make layout` and then
+`signoff run signoff/korbist_core.toml --only drc,lvs`:
+
+- **M2.b on long gates.** For l above 0.13 um the generator runs the source and drain strips to 0.15 um
+  of the gate pads' Metal2, which gave 384 M2.b errors on the first run. Devices with long gates are
+  now generated with 80 % via coverage on source and drain, which ends the strips 0.21 um or more
+  short of the pads.
+- **M2.d, M3.d and M4.d.** Lone via pads (gate landings, ring ties, risers, resistor ends, the
+  inverters' pins) were under the minimum area: 60, 135 and 113 errors. Each now gets a 0.4 um square
+  patch, or 0.5 by 0.3 um where the tracks are 0.6 um apart.
+- **V2.c1.** On the 1u minimum-length switches the strips are w/2 - 0.135 um long, shorter than on
+  long gates, and Via2 at 0.25 um from the middle lacked its end cap (10 errors). The cuts sit at
+  0.15 um.
+- **M1.b.** The Metal1 bridge from a ring-tie via stack to the ring came within 0.165 um of the bottom
+  gate pad (18 errors). It now ends 0.05 um inside the ring.
+- **XMLH, 0.5 um wide.** Its strips stand too close to the gate pads for any Metal2 on them (M2.b at
+  full via coverage, and still 8 M2.b errors at half coverage). It is generated without Via1 on its strips, and each
+  strip gets one Via1 with Metal2 running outwards; that Metal2 must also reach 0.15 um inwards, or the
+  via lacks its end cap (M2.c1 and V2.c1, two each).
+- **XMLU2, 0.75 um wide.** Its strips are under the Metal2 minimum area. They are widened outwards by
+  0.5 um.
+- **Inverter hooks.** The input and output hooks of each kit inverter were 0.3 um apart, and the
+  input's x lay 2.5 nm off the 5 nm grid (6 M3.b and M4.b, 3 M4.a). The output hook is moved up to
+  2.9 um and the input onto the grid.
+- **rhigh with b = 2.** signoff reads the bias divider's 1 MOhm units (l=122u b=2) as three legs of
+  l plus two bends, 368.36 um each, so each unit is three straight 122.785 um segments.
+- **LVS, ideal elements.** The schematic's four cparasitic wire loads (XCPAP, XCPAN, XCPOP, XCPON)
+  can't be drawn, and LVS stops on them. Against a copy of the schematic without them, in a scratch
+  configuration run with `--only lvs`, the cell matches (74 devices and 13 ports). The schematic is
+  unchanged, so the core's configuration keeps the OTA's `layout = ""` and `make extracted` leaves it
+  out.
+
 ## Bias
 
 - **Pseudo-resistor too low at 125 C.** A 0.3 um wide element's junction conducts like about 20 GOhm

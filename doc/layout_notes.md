@@ -10,7 +10,7 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 |---|---|---|---|
 | korbist_chopper_out | 54,867 um2 | no violation | 12 devices and 12 ports match |
 | korbist_chopper_in | 3,898 um2 | no violation | 40 devices and 22 ports match |
-| korbist_ota | not drawn | | |
+| korbist_ota | 79,136 um2 | no violation | 74 devices and 13 ports match without the four cparasitic wire loads, which can't be drawn |
 
 ## Floor plan
 
@@ -26,8 +26,20 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 - In korbist_chopper_out each Rf is six 122.5 um rhigh segments in series (LVS merges them), and Crf
   is four 57.74 um cmim plates in a row, top plates FP FN FN FP from the left, so both nets see two
   top and two bottom plates. FP and FN rise to the array on Metal4 between the middle plates.
-- `centroid_pair` and `interdigitated_pair` place a row of unit devices (A B B A, or A B A B, between
-  dummies) for the OTA's input pair and stage-1 loads once its netlist is final.
+- korbist_ota is drawn in rows from VDD down: the VBP current sources, the input pair in two rows, the
+  PMOS switches, cascodes and CMFB pairs, two NMOS rows, and the resistors, capacitors and kit
+  inverters at the bottom. Each row has a channel of Metal3 tracks below it, one per net; a terminal
+  leaves its device on a Metal3 bar and drops to its track on Metal4, and the tracks of one net in
+  different channels are joined by Metal5 risers beyond the ends of the rows.
+- The input pair is eight 5-finger units of 10 um by 8 um, A B B A over B A A B with a dummy at each
+  end of both rows, so XMIP and XMIN share one centroid. The stage-1 loads are 2 units each,
+  interdigitated A B A B between dummies, in the upper and lower row alike.
+- Devices on their own wells (pair, switches, cascodes, CMFB pairs, MOS capacitors) take their ring to
+  their source's drop; the others are tied to a VDD or VSS rail. The worst N+ point is 3.1 um from a
+  tie.
+- The bias divider's 1 MOhm units (b = 2) are three 122.785 um rhigh segments each, the CMFB
+  degeneration six of 122.665 um, and Rz two rppd segments of 80 um. The inverters are the kit's
+  sg13g2_inv_1, read from its GDS in read-only mode.
 
 ## Extracted wiring
 
