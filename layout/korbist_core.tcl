@@ -717,10 +717,9 @@ inverter XILSB 70.56 [expr {$base + 1.5}] LSBN LSB
 inverter XILAT 95 [expr {$base + 1.5}] LATCH LATN
 
 # RISERS AND TRACKS
-# One Metal5 riser per net and side, 0.8 um apart, beyond the widest row; the supplies also take the
-# Metal1 rails there
-set risers_left {VDD VSS TAIL VCF VKC CMS LSAN LSBN OUTP SA1 SA2 DP INP LDA ZP AP LA LSA}
-set risers_right {VDD VSS TAIL VCF VKC CMS LSAN LSBN OUTN SB1 SB2 DN INN LDB ZN AN LB LSB TEST LATN LATCH}
+# One Metal5 riser per net and side, 0.8 um apart, with twins at equal distances from the axis. Nets of
+# the input pair's channels rise beyond the pair's rows, and the rest closer in, beyond the other rows,
+# to keep their tracks short. The supplies also take the Metal1 rails there.
 proc riser {net x rails} {
     global tracks reach
     set ys $rails
@@ -735,8 +734,12 @@ proc riser {net x rails} {
     foreach y $rails {stack $x $y}
     vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
 }
-set edge 142.0
-foreach {side nets} [list -1 $risers_left 1 $risers_right] {
+foreach {edge side nets} {
+    142.0 -1 {VDD TAIL DP INP}
+    142.0 1 {VDD TAIL DN INN}
+    102.0 -1 {VSS VCF VKC CMS LSAN LSBN OUTP SA1 SA2 LDA ZP AP LA LSA}
+    102.0 1 {VSS VCF VKC CMS LSAN LSBN OUTN SB1 SB2 LDB ZN AN LB LSB TEST LATN LATCH}
+} {
     set k 0
     foreach net $nets {
         set x [expr {$side * ($edge + 0.8 * $k)}]
@@ -765,8 +768,8 @@ foreach {net name} {VBP C1 VOCM C3} {
     pin $net metal3 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.1}] $tracks($key)
 }
 # TESTB has no device in this cell
-rect metal3 -150 2.0 -149 2.3
-pin TESTB metal3 -149.5 2.15
+rect metal3 -147 2.0 -146 2.3
+pin TESTB metal3 -146.5 2.15
 
 select top cell
 expand

@@ -10,7 +10,7 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 |---|---|---|---|
 | korbist_chopper_out | 54,867 um2 | no violation | 12 devices and 12 ports match |
 | korbist_chopper_in | 3,898 um2 | no violation | 40 devices and 22 ports match |
-| korbist_ota | 79,136 um2 | no violation | 74 devices and 13 ports match without the four cparasitic wire loads, which can't be drawn |
+| korbist_ota | 73,480 um2 | no violation | 74 devices and 13 ports match without the four cparasitic wire loads, which can't be drawn |
 
 ## Floor plan
 
@@ -30,7 +30,8 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
   PMOS switches, cascodes and CMFB pairs, two NMOS rows, and the resistors, capacitors and kit
   inverters at the bottom. Each row has a channel of Metal3 tracks below it, one per net; a terminal
   leaves its device on a Metal3 bar and drops to its track on Metal4, and the tracks of one net in
-  different channels are joined by Metal5 risers beyond the ends of the rows.
+  different channels are joined by Metal5 risers beyond the ends of the rows: the nets of the input
+  pair's channels beyond the pair's rows, the others closer in.
 - The input pair is eight 5-finger units of 10 um by 8 um, A B B A over B A A B with a dummy at each
   end of both rows, so XMIP and XMIN share one centroid. The stage-1 loads are 2 units each,
   interdigitated A B A B between dummies, in the upper and lower row alike.
