@@ -575,11 +575,11 @@ foreach {name pattern} {C2a {D A B B A D} C2b {D B A A B D}} {
 }
 
 # ROW 3, SWITCHES, CASCODES AND CMFB PAIRS
-# Wells on their own nets, 3 um apart (NW.b1). The 16u devices are two 8u fingers.
+# Wells on their own nets, 3 um apart or more (NW.b1)
 set row [pairs {
-    {XMKA pmos -2.89 8 2 0.5 {SA -1.0 2} {LDA 1.1 -2} VKC 1 SA} {XMKB 2.89 SB LDB VKC SB}
-    {XMTAP pmos -8.30 8 2 0.13 {DP -0.8 2} {SA 0.9 -2} LSAN 1 DP} {XMTAN 8.30 DN SB LSAN DN}
-    {XMTBP pmos -13.34 8 2 0.13 {DP -0.8 2} {SB 0.9 -2} LSBN 1 DP} {XMTBN 13.34 DN SA LSBN DN}
+    {XMKA pmos -2.89 16 1 0.5 {SA -1.0 2} {LDA 1.0 -2} VKC 1 SA} {XMKB 2.89 SB LDB VKC SB}
+    {XMTAP pmos -8.30 16 1 0.13 {DP -0.6 2} {SA 0.6 -2} LSAN 1 DP} {XMTAN 8.30 DN SB LSAN DN}
+    {XMTBP pmos -13.34 16 1 0.13 {DP -0.6 2} {SB 0.6 -2} LSBN 1 DP} {XMTBN 13.34 DN SA LSBN DN}
     {XMCA1 pmos -19.06 1 1 2 {SA1 -0.7 0} {VCF 0.7 0} OUTP 1 SA1} {XMCB1 19.06 SB1 VCF OUTN SB1}
     {XMCA2 pmos -25.46 1 1 2 {SA2 -0.7 0} {CMS 0.7 0} VOCM 1 SA2} {XMCB2 25.46 SB2 CMS VOCM SB2}
     {XMCP pmos -33.36 5 1 5 {ZP -0.7 0} {ZP 0.7 0} AP 1 ZP} {XMCN 33.36 ZN ZN AN ZN}
@@ -587,40 +587,34 @@ set row [pairs {
 set top [build C3 $top {} {DP DN SA SB LDA LDB VKC LSAN LSBN SA1 SA2 SB1 SB2 VCF CMS VOCM OUTP OUTN ZP ZN AP AN} $row]
 
 # ROW 4A, UPPER LOADS, LOAD SWAP AND STAGE 2
-# The upper loads are two 5.4u units each, interdigitated A B A B between dummies shorted to VSS
-proc load_row {prefix pattern pitch w l first second} {
-    set specs {}
-    set x [expr {-($pitch * ([llength $pattern] - 1)) / 2.0}]
-    set k 0
-    foreach letter $pattern {
-        set inner [dict get [list A [lindex $first 0] B [lindex $second 0] D VSS] $letter]
-        set outer [dict get [list A [lindex $first 1] B [lindex $second 1] D VSS] $letter]
-        set gnet [expr {$letter eq "D" ? "VSS" : "VCF"}]
-        lappend specs [list ${prefix}_$letter$k nmos $x $w 1 $l [list $inner -0.7 0] [list $outer 0.7 0] $gnet 1 rail]
-        set x [expr {$x + $pitch}]
-        incr k
-    }
-    return $specs
-}
-set row [load_row XMLT {D A B A B D} 6.9 5.4 4 {LA LDA} {LB LDB}]
-lappend row {*}[pairs {
+# Every device keeps the schematic's finger count. The loads split into interdigitated units of half
+# the finger width moved the output common mode by -76 mV, and stage 2 in four fingers lost 2.7 dB
+# (design notes, Layout), so each load is one finger, mirrored about the axis between dummies shorted
+# to VSS.
+set row [pairs {
+    {XMLAT nmos -3.45 10.8 1 4 {LA -0.7 0} {LDA 0.7 0} VCF 1 rail} {XMLBT 3.45 LB LDB VCF rail}
+    {XMLTD0 nmos -10.35 10.8 1 4 {VSS -0.7 0} {VSS 0.7 0} VSS 1 rail} {XMLTD1 10.35 VSS VSS VSS rail}
     {XMSAP nmos -22.215 1 1 0.13 {LDA -0.6 0.15} {AP 0.6 -0.15} LSA 1 rail} {XMSAN 22.215 LDB AN LSA rail}
     {XMSBP nmos -25.245 1 1 0.13 {LDB -0.6 0.15} {AP 0.6 -0.15} LSB 1 rail} {XMSBN 25.245 LDA AN LSB rail}
-    {XMOPT nmos -30.78 6 4 1 {SP -2.0 1.5} {OUTP -0.6 -1.5} AP 1 rail} {XMONT 30.78 SN OUTN AN rail}
+    {XMOPT nmos -30.78 24 1 1 {SP -1.0 3} {OUTP 1.0 -3} AP 1 rail} {XMONT 30.78 SN OUTN AN rail}
     {XMOPB nmos -38.25 2 1 4 {VSS -0.7 0} {SP 0.7 0} AP 1 rail} {XMONB 38.25 VSS SN AN rail}
 }]
 set vss_rails [list [expr {$top - 2.0 * [row_half $row] - 1.0}]]
 set top [build C4a $top [lindex $vss_rails end] {VSS LA LB LDA LDB VCF LSA LSB AP AN OUTP OUTN SP SN} $row]
 
 # ROW 4B, LOWER LOADS, CMFB DIODES AND LATCH MIRROR
-set row [load_row XMLB {D A B A B D} 11 1.35 8 {VSS LA} {VSS LB}]
+# The test-mode diode faces the CMFB diode across the axis
+set row [pairs {
+    {XMLAB nmos -5.5 2.7 1 8 {VSS -0.7 0} {LA 0.7 0} VCF 1 rail} {XMLBB 5.5 VSS LB VCF rail}
+    {XMLBD0 nmos -16.5 2.7 1 8 {VSS -0.7 0} {VSS 0.7 0} VSS 1 rail} {XMLBD1 16.5 VSS VSS VSS rail}
+}]
 lappend row {XMDCT nmos -36.4 4.67 1 4 {LC -0.7 0} {VCF 0.7 0} VCF 1 rail}
 lappend row {XMDCB nmos -45.3 1.1 1 8 {VSS -0.7 0} {LC 0.7 0} VCF 1 rail}
 lappend row {XMLS nmos -54.2 1 1 4 {VSS -0.7 0} {CMS 0.7 0} CMS 1 rail}
 lappend row {XMLM nmos -61.1 1 1 4 {VSS -0.7 0} {LATN 0.7 0} CMS 1 rail}
-lappend row {XMDTT nmos 42.97 5.25 4 4 {LT -6 1.5} {VCF -3 -1.5} VCF 1 rail}
-lappend row {XMDTB nmos 58.44 4.15 1 8 {ST -0.7 0} {LT 0.7 0} VCF 1 rail}
-lappend row {XMDTS nmos 65.405 1 1 0.13 {VSS -0.6 0.15} {ST 0.6 -0.15} TEST 1 rail}
+lappend row {XMDTT nmos 36.4 21 1 4 {LT -0.7 3} {VCF 0.7 -3} VCF 1 rail}
+lappend row {XMDTB nmos 45.3 4.15 1 8 {ST -0.7 0} {LT 0.7 0} VCF 1 rail}
+lappend row {XMDTS nmos 52.0 1 1 0.13 {VSS -0.6 0.15} {ST 0.6 -0.15} TEST 1 rail}
 lappend vss_rails [expr {$top - 2.0 * [row_half $row] - 1.0}]
 set top [build C4b $top [lindex $vss_rails end] {VSS VCF LA LB LC LT ST TEST CMS LATN} $row]
 

@@ -195,6 +195,20 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
 - **Inverter hooks.** The input and output hooks of each kit inverter were 0.3 um apart, and the
   input's x lay 2.5 nm off the 5 nm grid (6 M3.b and M4.b, 3 M4.a). The output hook is moved up to
   2.9 um and the input onto the grid.
+- **Finger counts.** The first cut split the stage-1 loads into interdigitated units (two 5.4u units
+  for XMLAT and XMLBT, two 1.35u for XMLAB and XMLBB), stage 2's XMOPT and XMONT into four 6u fingers,
+  XMDTT into four 5.25u fingers, and the 16u cascodes and switches into two 8u fingers. LVS compares
+  only total width and length, so it matched. With that OTA extracted, `signoff sim
+  signoff/korbist.toml loop --corner tt -j 1` read the output common mode 76 mV below VOCM and 94.9 dB
+  of open-loop gain, against -1.2 mV and 100.7 dB on the schematic. Scratch copies of the bench's
+  schematic netlist, with ng changed one group at a time, gave -29 mV for the upper loads, -50 mV for
+  the lower loads, -76 mV for both, 2.7 dB less gain for stage 2 in four fingers, and +47 mV of
+  test-mode common mode for XMDTT in four fingers; the cascodes and switches changed nothing. Narrower
+  fingers shift the devices' threshold, and the weak CMFB turns the load-to-diode current error into
+  tens of mV. Every device now keeps the schematic's finger count, so the loads are one finger each,
+  mirrored about the axis between dummies, and are not interdigitated. Extracted, the loop bench then
+  reads -1.18 mV, 100.69 dB and a phase margin of 84.2 deg at tt, with the unity-gain frequency at
+  351 kHz against 413 kHz on the schematic.
 - **rhigh with b = 2.** signoff reads the bias divider's 1 MOhm units (l=122u b=2) as three legs of
   l plus two bends, 368.36 um each, so each unit is three straight 122.785 um segments.
 - **LVS, ideal elements.** The schematic's four cparasitic wire loads (XCPAP, XCPAN, XCPOP, XCPON)

@@ -10,7 +10,7 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 |---|---|---|---|
 | korbist_chopper_out | 54,867 um2 | no violation | 12 devices and 12 ports match |
 | korbist_chopper_in | 3,898 um2 | no violation | 40 devices and 22 ports match |
-| korbist_ota | 73,480 um2 | no violation | 74 devices and 13 ports match without the four cparasitic wire loads, which can't be drawn |
+| korbist_ota | 85,656 um2 | no violation | 74 devices and 13 ports match without the four cparasitic wire loads, which can't be drawn |
 
 ## Floor plan
 
@@ -32,9 +32,10 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
   leaves its device on a Metal3 bar and drops to its track on Metal4, and the tracks of one net in
   different channels are joined by Metal5 risers beyond the ends of the rows: the nets of the input
   pair's channels beyond the pair's rows, the others closer in.
-- The input pair is eight 5-finger units of 10 um by 8 um, A B B A over B A A B with a dummy at each
-  end of both rows, so XMIP and XMIN share one centroid. The stage-1 loads are 2 units each,
-  interdigitated A B A B between dummies, in the upper and lower row alike.
+- Every device keeps its schematic's finger count, because the finger width sets the threshold (design
+  notes, Layout). The input pair is eight 5-finger units of 10 um by 8 um, A B B A over B A A B with a
+  dummy at each end of both rows, so XMIP and XMIN share one centroid. The stage-1 loads are single
+  fingers, A and B mirrored about the axis between dummies, in the upper and lower row alike.
 - Devices on their own wells (pair, switches, cascodes, CMFB pairs, MOS capacitors) take their ring to
   their source's drop; the others are tied to a VDD or VSS rail. The worst N+ point is 3.1 um from a
   tie.
@@ -48,9 +49,15 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 |---|---|---|
 | INA, INB | 60 fF | 411 fF each |
 | FP, FN | 150 fF | 141 fF, 139 fF |
+| AP, AN | 10 fF | 94 fF, 97 fF |
+| OUTP, OUTN | 20 fF | 102 fF each |
+| INP, INN of korbist_ota | none | 365 fF, 351 fF |
 
 INA and INB join ten wide TGs, and their strips alone carry most of that capacitance. It loads the
-bridge's 2.5 kOhm, so its time constant stays near 1 ns.
+bridge's 2.5 kOhm, so its time constant stays near 1 ns. The OTA's figures come from the core's
+extraction of the drawn OTA (`signoff sim signoff/korbist_core.toml core_gain`, cells.spice of the
+run); most of them is the Metal3 tracks, which run beside the other nets of their channel 0.6 um
+apart. The OTA inputs' 0.36 pF is about 1 % of Cin.
 
 ## Own rule checks
 
