@@ -584,7 +584,7 @@ set row [pairs {
     {XMCA2 pmos -25.46 1 1 2 {SA2 -0.7 0} {CMS 0.7 0} VOCM 1 SA2} {XMCB2 25.46 SB2 CMS VOCM SB2}
     {XMCP pmos -33.36 5 1 5 {ZP -0.7 0} {ZP 0.7 0} AP 1 ZP} {XMCN 33.36 ZN ZN AN ZN}
 }]
-set top [build C3 $top {} {DP DN SA SB LDA LDB VKC LSAN LSBN SA1 SA2 SB1 SB2 VCF CMS VOCM OUTP OUTN ZP ZN AP AN} $row]
+set top [build C3 $top {} {DP DN SA SB LDA LDB SA1 SA2 SB1 SB2 LSAN LSBN VCF OUTP ZP VOCM AP VKC AN CMS ZN OUTN} $row]
 
 # ROW 4A, UPPER LOADS, LOAD SWAP AND STAGE 2
 # Every device keeps the schematic's finger count. The loads split into interdigitated units of half
@@ -594,13 +594,13 @@ set top [build C3 $top {} {DP DN SA SB LDA LDB VKC LSAN LSBN SA1 SA2 SB1 SB2 VCF
 set row [pairs {
     {XMLAT nmos -3.45 10.8 1 4 {LA -0.7 0} {LDA 0.7 0} VCF 1 rail} {XMLBT 3.45 LB LDB VCF rail}
     {XMLTD0 nmos -10.35 10.8 1 4 {VSS -0.7 0} {VSS 0.7 0} VSS 1 rail} {XMLTD1 10.35 VSS VSS VSS rail}
-    {XMSAP nmos -22.215 1 1 0.13 {LDA -0.6 0.15} {AP 0.6 -0.15} LSA 1 rail} {XMSAN 22.215 LDB AN LSA rail}
-    {XMSBP nmos -25.245 1 1 0.13 {LDB -0.6 0.15} {AP 0.6 -0.15} LSB 1 rail} {XMSBN 25.245 LDA AN LSB rail}
+    {XMSAP nmos -22.215 1 1 0.13 {LDA -0.6 0.15} {AP 1.2 -0.15} LSA 1 rail} {XMSAN 22.215 LDB AN LSA rail}
+    {XMSBP nmos -25.245 1 1 0.13 {LDB -0.6 0.15} {AP 1.2 -0.15} LSB 1 rail} {XMSBN 25.245 LDA AN LSB rail}
     {XMOPT nmos -30.78 24 1 1 {SP -1.0 3} {OUTP 1.0 -3} AP 1 rail} {XMONT 30.78 SN OUTN AN rail}
     {XMOPB nmos -38.25 2 1 4 {VSS -0.7 0} {SP 0.7 0} AP 1 rail} {XMONB 38.25 VSS SN AN rail}
 }]
 set vss_rails [list [expr {$top - 2.0 * [row_half $row] - 1.0}]]
-set top [build C4a $top [lindex $vss_rails end] {VSS LA LB LDA LDB VCF LSA LSB AP AN OUTP OUTN SP SN} $row]
+set top [build C4a $top [lindex $vss_rails end] {LSA LSB LDA LDB LA LB VCF OUTP SP AP VSS AN SN OUTN} $row]
 
 # ROW 4B, LOWER LOADS, CMFB DIODES AND LATCH MIRROR
 # The test-mode diode faces the CMFB diode across the axis
@@ -625,7 +625,7 @@ set rk 122.785
 set rd 122.665
 set rz 80.0
 set base [expr {$top - $rk - 1.98}]
-channel C5 [expr {$base - 2.0}] {VDD VSS VKC SA1 SA2 SB1 SB2 OUTP OUTN ZP ZN AP AN LATN LATCH LSA LSB LSAN LSBN}
+channel C5 [expr {$base - 2.0}] {LATN LATCH LSA LSB LSAN LSBN VDD SA2 SB2 VKC OUTP ZP SA1 AP VSS AN SB1 ZN OUTN}
 
 proc segments {from count} {
     set xs {}
@@ -711,9 +711,12 @@ inverter XILSB 70.56 [expr {$base + 1.5}] LSBN LSB
 inverter XILAT 95 [expr {$base + 1.5}] LATCH LATN
 
 # RISERS AND TRACKS
-# One Metal5 riser per net and side, 0.8 um apart, with twins at equal distances from the axis. Nets of
-# the input pair's channels rise beyond the pair's rows, and the rest closer in, beyond the other rows,
-# to keep their tracks short. The supplies also take the Metal1 rails there.
+# One Metal5 riser per net and side, with twins at equal distances from the axis. Nets of the input
+# pair's channels rise beyond the pair's rows, and most others closer in, beyond the other rows, 0.8 um
+# apart, the swap controls innermost and VSS between them and the bias nets. The compensation nets
+# rise at chosen gaps among the devices, clear of every drop in their channels: beside their
+# neighbours on the outer risers they picked up 100 fF each, 38 fF of it between AP and ZP, in
+# parallel with Cc. The supplies also take the Metal1 rails at their risers.
 proc riser {net x rails} {
     global tracks reach
     set ys $rails
@@ -728,11 +731,15 @@ proc riser {net x rails} {
     foreach y $rails {stack $x $y}
     vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
 }
+foreach {net x} {AP -45.0 ZP -48.0 OUTP -52.5 AN 45.0 ZN 48.0 OUTN 52.5} {
+    set riser_x($net,[expr {$x < 0 ? -1 : 1}]) $x
+    riser $net $x {}
+}
 foreach {edge side nets} {
     142.0 -1 {VDD TAIL DP INP}
     142.0 1 {VDD TAIL DN INN}
-    102.0 -1 {VSS VCF VKC CMS LSAN LSBN OUTP SA1 SA2 LDA ZP AP LA LSA}
-    102.0 1 {VSS VCF VKC CMS LSAN LSBN OUTN SB1 SB2 LDB ZN AN LB LSB TEST LATN LATCH}
+    102.0 -1 {LSA LSAN LSBN VSS VCF LA LDA SA1 SA2 CMS VKC}
+    102.0 1 {LSB LSAN LSBN VSS VCF LB LDB SB1 SB2 CMS VKC TEST LATN LATCH}
 } {
     set k 0
     foreach net $nets {

@@ -209,6 +209,15 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   mirrored about the axis between dummies, and are not interdigitated. Extracted, the loop bench then
   reads -1.18 mV, 100.69 dB and a phase margin of 84.2 deg at tt, with the unity-gain frequency at
   351 kHz against 413 kHz on the schematic.
+- **Coupling on the compensation nets.** With every net rising beyond the rows, the extracted loop
+  bench (`signoff sim signoff/korbist.toml loop --corner tt -j 1`) read a unity-gain frequency of
+  351 kHz against 413 kHz on the schematic. Scratch copies of that run's netlist, each with one net's
+  wiring capacitors taken out, gave 401 kHz without those of AP and AN and 389 kHz without those of ZP
+  and ZN: AP had 38 fF to ZP from the neighbouring riser, in parallel with Cc, and 12 fF to LSA, and
+  DP had 14 fF to LSBN from the neighbouring track. AP, ZP and OUTP and their twins now rise at gaps
+  among their devices, the swap controls' tracks and risers are kept away from the signal nets, and
+  VSS separates their risers from the bias nets'. AP now carries 64 fF, 16 fF of it to ZP in and
+  around XMCP and Cc, and the loop bench reads 371 kHz and a phase margin of 83.9 deg at tt.
 - **rhigh with b = 2.** signoff reads the bias divider's 1 MOhm units (l=122u b=2) as three legs of
   l plus two bends, 368.36 um each, so each unit is three straight 122.785 um segments.
 - **LVS, ideal elements.** The schematic's four cparasitic wire loads (XCPAP, XCPAN, XCPOP, XCPON)

@@ -49,15 +49,16 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 |---|---|---|
 | INA, INB | 60 fF | 411 fF each |
 | FP, FN | 150 fF | 141 fF, 139 fF |
-| AP, AN | 10 fF | 94 fF, 97 fF |
-| OUTP, OUTN | 20 fF | 102 fF each |
-| INP, INN of korbist_ota | none | 365 fF, 351 fF |
+| AP, AN | 10 fF | 64 fF, 65 fF |
+| OUTP, OUTN | 20 fF | 53 fF, 50 fF |
+| INP, INN of korbist_ota | none | 366 fF, 351 fF |
 
 INA and INB join ten wide TGs, and their strips alone carry most of that capacitance. It loads the
-bridge's 2.5 kOhm, so its time constant stays near 1 ns. The OTA's figures come from the core's
-extraction of the drawn OTA (`signoff sim signoff/korbist_core.toml core_gain`, cells.spice of the
-run); most of them is the Metal3 tracks, which run beside the other nets of their channel 0.6 um
-apart. The OTA inputs' 0.36 pF is about 1 % of Cin.
+bridge's 2.5 kOhm, so its time constant stays near 1 ns. The OTA's figures come from its extraction
+in `signoff sim signoff/korbist.toml loop --corner tt -j 1` (cells.spice of the run). Of each
+input's 0.36 pF, Magic puts 262 fF between it and TAIL as one capacitor, which we have not traced to
+its shapes. TAIL follows the inputs' common mode, so for the signal it loads each virtual ground by
+under 1 % of Cin.
 
 ## Own rule checks
 
