@@ -218,6 +218,22 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   among their devices, the swap controls' tracks and risers are kept away from the signal nets, and
   VSS separates their risers from the bias nets'. AP now carries 64 fF, 16 fF of it to ZP in and
   around XMCP and Cc, and the loop bench reads 371 kHz and a phase margin of 83.9 deg at tt.
+- **core_gain on the drawn OTA (open, not mended).** Each drawing was simulated with `signoff sim
+  signoff/korbist_core.toml core_gain --corner CORNER -j 1`, with the OTA's `layout = ""` row taken
+  out of the configuration in the working tree (31.2 to 32.8 V/V; 31.25 at ss_cold and 32.66 at tt
+  with the OTA on its schematic):
+
+  | Drawing | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|
+  | first cut, risers beyond the widest row | stops at 620 us | 31.262 | not run | not run |
+  | risers of the other nets moved in | 32.549 | 31.277 | not run | not run |
+  | schematic's finger counts | 32.629 | 31.213 | not run | not run |
+  | compensation risers among the devices (as committed) | 32.649 | stops at 620 us | 31.553 | 32.392 |
+
+  Both stops are "timestep too small" at the CLK breakpoint at 620 us, naming node bp: the stop under
+  Benches, which comes and goes with small changes of the netlist. The extracted OTA has no node that
+  only capacitors reach. The row can't be signed on the drawn OTA until that stop is mended, and at
+  ss_cold it read 0.013 V/V above its lower limit where it ran.
 - **rhigh with b = 2.** signoff reads the bias divider's 1 MOhm units (l=122u b=2) as three legs of
   l plus two bends, 368.36 um each, so each unit is three straight 122.785 um segments.
 - **LVS, ideal elements.** The schematic's four cparasitic wire loads (XCPAP, XCPAN, XCPOP, XCPON)

@@ -37,7 +37,7 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
   dummy at each end of both rows, so XMIP and XMIN share one centroid. The stage-1 loads are single
   fingers, A and B mirrored about the axis between dummies, in the upper and lower row alike.
 - Devices on their own wells (pair, switches, cascodes, CMFB pairs, MOS capacitors) take their ring to
-  their source's drop; the others are tied to a VDD or VSS rail. The worst N+ point is 3.1 um from a
+  their source's drop; the others are tied to a VDD or VSS rail. The worst N+ point is 2.6 um from a
   tie.
 - The bias divider's 1 MOhm units (b = 2) are three 122.785 um rhigh segments each, the CMFB
   degeneration six of 122.665 um, and Rz two rppd segments of 80 um. The inverters are the kit's
@@ -56,8 +56,8 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 INA and INB join ten wide TGs, and their strips alone carry most of that capacitance. It loads the
 bridge's 2.5 kOhm, so its time constant stays near 1 ns. The OTA's figures come from its extraction
 in `signoff sim signoff/korbist.toml loop --corner tt -j 1` (cells.spice of the run). Of each
-input's 0.36 pF, Magic puts 262 fF between it and TAIL as one capacitor, which we have not traced to
-its shapes. TAIL follows the inputs' common mode, so for the signal it loads each virtual ground by
+input's 0.36 pF, Magic puts 262 fF between it and the pair's NWell (TAIL) as one capacitor, which we
+have not traced to its shapes. TAIL follows the inputs' common mode, so for the signal it loads each virtual ground by
 under 1 % of Cin.
 
 ## Own rule checks
