@@ -232,8 +232,8 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
 
   Both stops are "timestep too small" at the CLK breakpoint at 620 us, naming node bp: the stop under
   Benches, which comes and goes with small changes of the netlist. The extracted OTA has no node that
-  only capacitors reach. The row can't be signed on the drawn OTA until that stop is mended, and at
-  ss_cold it read 0.013 V/V above its lower limit where it ran.
+  only capacitors reach. The row can't be signed on the drawn OTA until that stop is mended. Where the
+  ss_cold run went through, the third drawing read only 0.013 V/V above the lower limit.
 - **rhigh with b = 2.** signoff reads the bias divider's 1 MOhm units (l=122u b=2) as three legs of
   l plus two bends, 368.36 um each, so each unit is three straight 122.785 um segments.
 - **LVS, ideal elements.** The schematic's four cparasitic wire loads (XCPAP, XCPAN, XCPOP, XCPON)
