@@ -211,6 +211,77 @@ checks are described in the layout notes.
   fails to name the generated instances. `make layout` starts from an empty folder and fails when the
   log holds a Tcl error, because Magic itself exits 0.
 
+Failures met while drawing korbist_ota, each found with `make layout` and then
+`signoff run signoff/korbist_core.toml --only drc,lvs`:
+
+- **M2.b on long gates.** For l above 0.13 um the generator runs the source and drain strips to 0.15 um
+  of the gate pads' Metal2, which gave 384 M2.b errors on the first run. Devices with long gates are
+  now generated with 80 % via coverage on source and drain, which ends the strips 0.21 um or more
+  short of the pads.
+- **M2.d, M3.d and M4.d.** Lone via pads (gate landings, ring ties, risers, resistor ends, the
+  inverters' pins) were under the minimum area: 60, 135 and 113 errors. Each now gets a 0.4 um square
+  patch, or 0.5 by 0.3 um where the tracks are 0.6 um apart.
+- **V2.c1.** On the 1u minimum-length switches the strips are w/2 - 0.135 um long, shorter than on
+  long gates, and Via2 at 0.25 um from the middle lacked its end cap (10 errors). The cuts sit at
+  0.15 um.
+- **M1.b.** The Metal1 bridge from a ring-tie via stack to the ring came within 0.165 um of the bottom
+  gate pad (18 errors). It now ends 0.05 um inside the ring.
+- **XMLH, 0.5 um wide.** Its strips stand too close to the gate pads for any Metal2 on them (M2.b at
+  full via coverage, and still 8 M2.b errors at half coverage). It is generated without Via1 on its strips, and each
+  strip gets one Via1 with Metal2 running outwards; that Metal2 must also reach 0.15 um inwards, or the
+  via lacks its end cap (M2.c1 and V2.c1, two each).
+- **XMLU2, 0.75 um wide.** Its strips are under the Metal2 minimum area. They are widened outwards by
+  0.5 um.
+- **Inverter hooks.** The input and output hooks of each kit inverter were 0.3 um apart, and the
+  input's x lay 2.5 nm off the 5 nm grid (6 M3.b and M4.b, 3 M4.a). The output hook is moved up to
+  2.9 um and the input onto the grid.
+- **Finger counts.** The first cut split the stage-1 loads into interdigitated units (two 5.4u units
+  for XMLAT and XMLBT, two 1.35u for XMLAB and XMLBB), stage 2's XMOPT and XMONT into four 6u fingers,
+  XMDTT into four 5.25u fingers, and the 16u cascodes and switches into two 8u fingers. LVS compares
+  only total width and length, so it matched. With that OTA extracted, `signoff sim
+  signoff/korbist.toml loop --corner tt -j 1` read the output common mode 76 mV below VOCM and 94.9 dB
+  of open-loop gain, against -1.2 mV and 100.7 dB on the schematic. Scratch copies of the bench's
+  schematic netlist, with ng changed one group at a time, gave -29 mV for the upper loads, -50 mV for
+  the lower loads, -76 mV for both, 2.7 dB less gain for stage 2 in four fingers, and +47 mV of
+  test-mode common mode for XMDTT in four fingers; the cascodes and switches changed nothing. Narrower
+  fingers shift the devices' threshold, and the weak CMFB turns the load-to-diode current error into
+  tens of mV. Every device now keeps the schematic's finger count, so the loads are one finger each,
+  mirrored about the axis between dummies, and are not interdigitated. Extracted, the loop bench then
+  reads -1.18 mV, 100.69 dB and a phase margin of 84.2 deg at tt, with the unity-gain frequency at
+  351 kHz against 413 kHz on the schematic.
+- **Coupling on the compensation nets.** With every net rising beyond the rows, the extracted loop
+  bench (`signoff sim signoff/korbist.toml loop --corner tt -j 1`) read a unity-gain frequency of
+  351 kHz against 413 kHz on the schematic. Scratch copies of that run's netlist, each with one net's
+  wiring capacitors taken out, gave 401 kHz without those of AP and AN and 389 kHz without those of ZP
+  and ZN: AP had 38 fF to ZP from the neighbouring riser, in parallel with Cc, and 12 fF to LSA, and
+  DP had 14 fF to LSBN from the neighbouring track. AP, ZP and OUTP and their twins now rise at gaps
+  among their devices, the swap controls' tracks and risers are kept away from the signal nets, and
+  VSS separates their risers from the bias nets'. AP now carries 64 fF, 16 fF of it to ZP in and
+  around XMCP and Cc, and the loop bench reads 371 kHz and a phase margin of 83.9 deg at tt.
+- **core_gain on the drawn OTA (open, not mended).** Each drawing was simulated with `signoff sim
+  signoff/korbist_core.toml core_gain --corner CORNER -j 1`, with the OTA's `layout = ""` row taken
+  out of the configuration in the working tree (31.2 to 32.8 V/V; 31.25 at ss_cold and 32.66 at tt
+  with the OTA on its schematic):
+
+  | Drawing | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|
+  | first cut, risers beyond the widest row | stops at 620 us | 31.262 | not run | not run |
+  | risers of the other nets moved in | 32.549 | 31.277 | not run | not run |
+  | schematic's finger counts | 32.629 | 31.213 | not run | not run |
+  | compensation risers among the devices (as committed) | 32.649 | stops at 620 us | 31.553 | 32.392 |
+
+  Both stops are "timestep too small" at the CLK breakpoint at 620 us, naming node bp: the stop under
+  Benches, which comes and goes with small changes of the netlist. The extracted OTA has no node that
+  only capacitors reach. The row can't be signed on the drawn OTA until that stop is mended. Where the
+  ss_cold run went through, the third drawing read only 0.013 V/V above the lower limit.
+- **rhigh with b = 2.** signoff reads the bias divider's 1 MOhm units (l=122u b=2) as three legs of
+  l plus two bends, 368.36 um each, so each unit is three straight 122.785 um segments.
+- **LVS, ideal elements.** The schematic's four cparasitic wire loads (XCPAP, XCPAN, XCPOP, XCPON)
+  can't be drawn, and LVS stops on them. Against a copy of the schematic without them, in a scratch
+  configuration run with `--only lvs`, the cell matches (74 devices and 13 ports). The schematic is
+  unchanged, so the core's configuration keeps the OTA's `layout = ""` and `make extracted` leaves it
+  out.
+
 ## Bias
 
 - **Pseudo-resistor too low at 125 C.** A 0.3 um wide element's junction conducts like about 20 GOhm
