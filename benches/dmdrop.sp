@@ -49,32 +49,22 @@ LRN VGN OP 1e15
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(fold)=0.3 v(vpr)={vstart/3-0.25}
 .nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vstart/3+0.25}
 .nodeset v(xcap.xprp.wa)={vstart/3} v(xcap.xprp.wb)={vstart/3} v(xcap.xprp.wm)={vstart/3} v(xcap.xprp.wc)={vstart/3} v(xcap.xprp.wd)={vstart/3}
-.nodeset v(xcap.xprp2.wa)={vstart/3} v(xcap.xprp2.wb)={vstart/3} v(xcap.xprp2.wm)={vstart/3} v(xcap.xprp2.wc)={vstart/3} v(xcap.xprp2.wd)={vstart/3}
-.nodeset v(xcap.xprp3.wa)={vstart/3} v(xcap.xprp3.wb)={vstart/3} v(xcap.xprp3.wm)={vstart/3} v(xcap.xprp3.wc)={vstart/3} v(xcap.xprp3.wd)={vstart/3}
 .nodeset v(xcap.xprn.wa)={vstart/3} v(xcap.xprn.wb)={vstart/3} v(xcap.xprn.wm)={vstart/3} v(xcap.xprn.wc)={vstart/3} v(xcap.xprn.wd)={vstart/3}
-.nodeset v(xcap.xprn2.wa)={vstart/3} v(xcap.xprn2.wb)={vstart/3} v(xcap.xprn2.wm)={vstart/3} v(xcap.xprn2.wc)={vstart/3} v(xcap.xprn2.wd)={vstart/3}
-.nodeset v(xcap.xprn3.wa)={vstart/3} v(xcap.xprn3.wb)={vstart/3} v(xcap.xprn3.wm)={vstart/3} v(xcap.xprn3.wc)={vstart/3} v(xcap.xprn3.wd)={vstart/3}
 .nodeset v(xcap.xrsp.mid)={vstart/3} v(xcap.xrsn.mid)={vstart/3}
 .nodeset v(xcap.xprp.vpro)={vstart/3-0.25} v(xcap.xprn.vpro)={vstart/3-0.25}
-.nodeset v(xcap.xprp2.vpro)={vstart/3-0.25} v(xcap.xprn2.vpro)={vstart/3-0.25}
-.nodeset v(xcap.xprp3.vpro)={vstart/3-0.25} v(xcap.xprn3.vpro)={vstart/3-0.25}
 
 * CHAIN I-V PROBE
-* Three chains and an open reset switch as in korbist_capnet, on the same bias block, with their
+* A chain and an open reset switch as in korbist_capnet, on the same bias block, with their
 * virtual-ground end at the virtual grounds' common mode and the output end swept against it after the
 * last arrangement. The drop is read from this I-V at the DM current, because the chain is not linear.
 XPRB VDD VSS PVG POUT VPR VBP FOLD korbist_prchain
-XPRB2 VDD VSS PVG2 POUT VPR VBP FOLD korbist_prchain
-XPRB3 VDD VSS PVG3 POUT VPR VBP FOLD korbist_prchain
 XRSB VDD VSS PVGR POUT PVGS VSS korbist_rstsw
 BPVG PVGS 0 V = (v(vgp) + v(vgn)) / 2
 VPMEAS PVG PVGS 0
-VPMEAS2 PVG2 PVGS 0
-VPMEAS3 PVG3 PVGS 0
 VPMEASR PVGR PVGS 0
 EPOUT POUT PSWEEP PVGS 0 1
 BPSWEEP PSWEEP 0 V = pwl(v(walk), 0,0, 14,0, 15,-0.3, 18,0.3, 20,0.3)
-.nodeset v(xprb.vpro)={vstart/3-0.25} v(xprb2.vpro)={vstart/3-0.25} v(xprb3.vpro)={vstart/3-0.25}
+.nodeset v(xprb.vpro)={vstart/3-0.25}
 
 .control
 save all
@@ -104,12 +94,12 @@ echo "idm_pa = $&idm_pa"
 echo "vos_max_uv = $&vos_max_uv"
 
 * DROP FROM THE CHAIN'S I-V
-* Each side's chains carry half the DM current, out of one virtual ground and into the other. The probe
-* reads the current from the output end towards the virtual ground, so side P sits where it reads -idm/2.
+* Each chain carries half the DM current, out of one virtual ground and into the other. The probe reads
+* the current from the output end towards the virtual ground, so chain P sits where it reads -idm/2.
 * Only the last three units of WALK hold the sweep from -0.3 V to 0.3 V in 5 mV steps.
 let target_p = -idm_pa / 2 * 1e-12
 let target_n = idm_pa / 2 * 1e-12
-let i_probe = i(vpmeas) + i(vpmeas2) + i(vpmeas3) + i(vpmeasr)
+let i_probe = i(vpmeas) + i(vpmeasr)
 meas dc v_p find v(psweep) when i_probe=$&target_p from=15
 meas dc v_n find v(psweep) when i_probe=$&target_n from=15
 meas dc i_up find i_probe when v(psweep)=0.005 from=15

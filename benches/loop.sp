@@ -48,16 +48,10 @@ LRN VGN OUTP 1e12
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(fold)=0.3 v(vpr)={vdd/3-0.25}
 .nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
 .nodeset v(xcap.xprp.wa)={vdd/3} v(xcap.xprp.wb)={vdd/3} v(xcap.xprp.wm)={vdd/3} v(xcap.xprp.wc)={vdd/3} v(xcap.xprp.wd)={vdd/3}
-.nodeset v(xcap.xprp2.wa)={vdd/3} v(xcap.xprp2.wb)={vdd/3} v(xcap.xprp2.wm)={vdd/3} v(xcap.xprp2.wc)={vdd/3} v(xcap.xprp2.wd)={vdd/3}
-.nodeset v(xcap.xprp3.wa)={vdd/3} v(xcap.xprp3.wb)={vdd/3} v(xcap.xprp3.wm)={vdd/3} v(xcap.xprp3.wc)={vdd/3} v(xcap.xprp3.wd)={vdd/3}
 .nodeset v(xcap.xprn.wa)={vdd/3} v(xcap.xprn.wb)={vdd/3} v(xcap.xprn.wm)={vdd/3} v(xcap.xprn.wc)={vdd/3} v(xcap.xprn.wd)={vdd/3}
-.nodeset v(xcap.xprn2.wa)={vdd/3} v(xcap.xprn2.wb)={vdd/3} v(xcap.xprn2.wm)={vdd/3} v(xcap.xprn2.wc)={vdd/3} v(xcap.xprn2.wd)={vdd/3}
-.nodeset v(xcap.xprn3.wa)={vdd/3} v(xcap.xprn3.wb)={vdd/3} v(xcap.xprn3.wm)={vdd/3} v(xcap.xprn3.wc)={vdd/3} v(xcap.xprn3.wd)={vdd/3}
 .nodeset v(xcap.xrsp.mid)={vdd/3} v(xcap.xrsn.mid)={vdd/3}
 * Without the replica copies' nodeset the op at ss_cold came only from the transient fallback.
 .nodeset v(xcap.xprp.vpro)={vdd/3-0.25} v(xcap.xprn.vpro)={vdd/3-0.25}
-.nodeset v(xcap.xprp2.vpro)={vdd/3-0.25} v(xcap.xprn2.vpro)={vdd/3-0.25}
-.nodeset v(xcap.xprp3.vpro)={vdd/3-0.25} v(xcap.xprn3.vpro)={vdd/3-0.25}
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ PAIR = re.compile(r"^(XMI[PN] \S+ \S+ TAIL TAIL sg13_lv_pmos) w=\S+ l=\S+ ng=\S+
 FIGURE = re.compile(r"^noise \S+: (.*)$", re.M)
 Q = 1.602e-19
 F_NOISE = 5e3
-C_VG = 102.6e-12  # Cin + Cf; leaving out the gate capacitance overstates the sinks' term
+C_VG = 33.5e-12  # Cin + Cf; leaving out the gate capacitance overstates the sinks' term
 
 
 def resized_copy(width_um):

@@ -2,12 +2,9 @@
 * Top plates (PLUS) sit on the virtual grounds, so each bottom plate and its substrate load hangs on a
 * driven node (CP, CN or an OTA output).
 
-* INPUT CAPACITORS, 199.25 UNITS PER SIDE
-* About three times the first revision's 66.25 against 2 units. With Cf at 3 pF three chains in parallel
-* keep the high-pass corner, and the static DM drop of the pair's gate-current mismatch, which is that
-* current times the chains' resistance, falls to a third (design notes, Input stage). With 198.75 units
-* the channel read 32.57 at tt and about 31.29 at ss_cold, since the bridge's Rs Cin settling term grew
-* threefold; the extra half unit lifts both by 0.25 %.
+* INPUT CAPACITORS, 66.25 UNITS PER SIDE
+* 66.25 against 2 units centres the gain between its corners: with 66 the channel read 31.14 at ss_cold
+* and 32.58 at tt, a loss of 1.3 to 5.6 % against 33; the quarter unit lifts both by 0.38 %.
 XCINP1 VGP CP korbist_cu8
 XCINP2 VGP CP korbist_cu8
 XCINP3 VGP CP korbist_cu8
@@ -16,30 +13,9 @@ XCINP5 VGP CP korbist_cu8
 XCINP6 VGP CP korbist_cu8
 XCINP7 VGP CP korbist_cu8
 XCINP8 VGP CP korbist_cu8
-XCINP9 VGP CP korbist_cu8
-XCINP10 VGP CP korbist_cu8
-XCINP11 VGP CP korbist_cu8
-XCINP12 VGP CP korbist_cu8
-XCINP13 VGP CP korbist_cu8
-XCINP14 VGP CP korbist_cu8
-XCINP15 VGP CP korbist_cu8
-XCINP16 VGP CP korbist_cu8
-XCINP17 VGP CP korbist_cu8
-XCINP18 VGP CP korbist_cu8
-XCINP19 VGP CP korbist_cu8
-XCINP20 VGP CP korbist_cu8
-XCINP21 VGP CP korbist_cu8
-XCINP22 VGP CP korbist_cu8
-XCINP23 VGP CP korbist_cu8
-XCINP24 VGP CP korbist_cu8
-XCINP25 VGP CP cap_cmim w=18.26u l=18.26u $ 0.5 pF unit
-XCINP26 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP27 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP28 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP29 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP30 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP31 VGP CP cap_cmim w=18.26u l=18.26u
-XCINP32 VGP CP cap_cmim w=9.13u l=9.13u $ quarter unit
+XCINP9 VGP CP cap_cmim w=18.26u l=18.26u $ 0.5 pF unit
+XCINP10 VGP CP cap_cmim w=18.26u l=18.26u
+XCINP11 VGP CP cap_cmim w=9.13u l=9.13u $ quarter unit
 XCINN1 VGN CN korbist_cu8
 XCINN2 VGN CN korbist_cu8
 XCINN3 VGN CN korbist_cu8
@@ -48,54 +24,20 @@ XCINN5 VGN CN korbist_cu8
 XCINN6 VGN CN korbist_cu8
 XCINN7 VGN CN korbist_cu8
 XCINN8 VGN CN korbist_cu8
-XCINN9 VGN CN korbist_cu8
-XCINN10 VGN CN korbist_cu8
-XCINN11 VGN CN korbist_cu8
-XCINN12 VGN CN korbist_cu8
-XCINN13 VGN CN korbist_cu8
-XCINN14 VGN CN korbist_cu8
-XCINN15 VGN CN korbist_cu8
-XCINN16 VGN CN korbist_cu8
-XCINN17 VGN CN korbist_cu8
-XCINN18 VGN CN korbist_cu8
-XCINN19 VGN CN korbist_cu8
-XCINN20 VGN CN korbist_cu8
-XCINN21 VGN CN korbist_cu8
-XCINN22 VGN CN korbist_cu8
-XCINN23 VGN CN korbist_cu8
-XCINN24 VGN CN korbist_cu8
-XCINN25 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN26 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN27 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN28 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN29 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN30 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN31 VGN CN cap_cmim w=18.26u l=18.26u
-XCINN32 VGN CN cap_cmim w=9.13u l=9.13u $ quarter unit
+XCINN9 VGN CN cap_cmim w=18.26u l=18.26u
+XCINN10 VGN CN cap_cmim w=18.26u l=18.26u
+XCINN11 VGN CN cap_cmim w=9.13u l=9.13u $ quarter unit, as XCINP11
 
-* FEEDBACK CAPACITORS, 6 UNITS PER SIDE
+* FEEDBACK CAPACITORS, 2 UNITS PER SIDE
 XCFP1 VGP OUTN cap_cmim w=18.26u l=18.26u
 XCFP2 VGP OUTN cap_cmim w=18.26u l=18.26u
-XCFP3 VGP OUTN cap_cmim w=18.26u l=18.26u
-XCFP4 VGP OUTN cap_cmim w=18.26u l=18.26u
-XCFP5 VGP OUTN cap_cmim w=18.26u l=18.26u
-XCFP6 VGP OUTN cap_cmim w=18.26u l=18.26u
 XCFN1 VGN OUTP cap_cmim w=18.26u l=18.26u
 XCFN2 VGN OUTP cap_cmim w=18.26u l=18.26u
-XCFN3 VGN OUTP cap_cmim w=18.26u l=18.26u
-XCFN4 VGN OUTP cap_cmim w=18.26u l=18.26u
-XCFN5 VGN OUTP cap_cmim w=18.26u l=18.26u
-XCFN6 VGN OUTP cap_cmim w=18.26u l=18.26u
 
 * PSEUDO-RESISTORS
-* Three chains per side, each with its own replica copy, so that each chain keeps the I-V that the
-* prchain bench measures. Each ends on the output that its feedback capacitors face.
+* Each chain ends on the output that its feedback capacitors face.
 XPRP VDD VSS VGP OUTN VPR VBP FOLD korbist_prchain
-XPRP2 VDD VSS VGP OUTN VPR VBP FOLD korbist_prchain
-XPRP3 VDD VSS VGP OUTN VPR VBP FOLD korbist_prchain
 XPRN VDD VSS VGN OUTP VPR VBP FOLD korbist_prchain
-XPRN2 VDD VSS VGN OUTP VPR VBP FOLD korbist_prchain
-XPRN3 VDD VSS VGN OUTP VPR VBP FOLD korbist_prchain
 
 * RESET SWITCHES
 XRSP VDD VSS VGP OUTN OCM RST korbist_rstsw
@@ -145,8 +87,8 @@ XMSKD VSK VSK VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 * WIRE LOADS
 XCPCP CP VSS cparasitic c=100f
 XCPCN CN VSS cparasitic c=100f
-XCPVGP VGP VSS cparasitic c=200f $ across an array three times the first size
-XCPVGN VGN VSS cparasitic c=200f
+XCPVGP VGP VSS cparasitic c=100f
+XCPVGN VGN VSS cparasitic c=100f
 XCPOUTP OUTP VSS cparasitic c=50f
 XCPOUTN OUTN VSS cparasitic c=50f
 XCPVSK VSK VSS cparasitic c=20f

@@ -182,8 +182,7 @@ choppers extracted from their layouts.
    * - R16
      - Shot noise of the gate current and of the sinks, 32 to 50 nV/rtHz at ff_hot with Cin = 16 pF.
      - critical
-     - Cin = 33 pF (66.25 units), pair at the lowest Vsg its current allows; Cin is now 99.6 pF
-       (199.25 units) for the static DM drop (R20, R21).
+     - Cin = 33 pF (66.25 units), pair at the lowest Vsg its current allows.
      - noise row at ff_hot, 67.1 nV/rtHz; runs/noise_sweep.txt prints the sinks' term, which the
        reset-state operating point leaves out: at most 17.2 nV/rtHz at ff_hot, about 69.3 in place of
        67.1 in quadrature
@@ -201,8 +200,8 @@ The sign-off run of the revised input stage met the noise row at every corner bu
 at ff_hot and 219 mV of static DM drop, and one reader of the plan's next revision found five faults in
 its ways out of the gate-current mismatch (R18 to R22). The plan took the split chain and left three
 ways open; this step built the split chain, swapped each stage-1 cascode with its load, lowered the
-chains' resistance, tried a slow swap of the whole OTA, which R22 ruled out, and then took the plan's
-first way: Cf of 3 pF and Cin three times as large, with three chains in parallel per side. Figures are from
+chains' resistance, tried a slow swap of the whole OTA, which R22 ruled out, and tried the plan's first
+way, Cf of 3 pF and Cin three times as large, which cost the gain at ss_cold and was taken out. Figures are from
 single-bench runs of this tree (``signoff sim``, named in the design notes) unless the README's
 sign-off run is named.
 
@@ -235,14 +234,14 @@ sign-off run is named.
      - The stage-1 loads keep their swap, and each cascode now trades sides with its own load, because
        the cascode's Vsg sets the pair's drain voltage and the drain-overlap tunnelling follows it.
      - dmdrop over ten samples at ff_hot: averaged DM current 0.78 pA at most against 2.3 pA with the
-       cascodes fixed (old chains); row dm_drop met at 28.65 mV with Cf at 3 pF and three chains per
-       side
+       cascodes fixed (old chains); *open* at 73.4 mV with the present chains (row dm_drop), 28.65 mV
+       with Cf at 3 pF and three chains per side (not kept, design notes)
    * - R21
      - Averaging the operating points of a bounded chain reads near zero on every die.
      - major
      - dmdrop averages the DM currents of the four arrangements and reads the drop from a probe
        chain's I-V at that current.
-     - dmdrop over ten samples: 1.07 to 28.65 mV at ff_hot and 0.26 to 3.44 mV at ss_cold, every
+     - dmdrop over ten samples: 5.6 to 73.4 mV at ff_hot, *open*, and 0.23 to 5.2 mV at ss_cold, every
        operating point reached by Newton along a walked supply (design notes, Input stage)
    * - R22
      - New thin-oxide gates on the virtual grounds or chain nodes tunnel picoamps there.

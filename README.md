@@ -7,12 +7,9 @@ chopped at 5 kHz ahead of the input capacitors, amplified by a fully differentia
 demodulated after it and smoothed by an RC ripple filter, so the OTA's offset and 1/f noise are moved
 to 5 kHz. The input pair is large (1600 um2 per device) for the noise row; its gate current leaves
 the virtual grounds through thick-oxide sinks on a common-mode loop, which trade sides on every chopper
-edge, and the OTA's stage-1 loads trade sides with their cascodes every second chopping period. Cin is
-99.6 pF and Cf 3 pF per side. Each virtual ground is biased by three split pseudo-resistor chains of
-about 50 GOhm in parallel, whose output halves take their gate bias from replicas that follow the OTA
-output, so the chains do not rectify the output swing. The large Cf lets the chains' resistance, and
-with it the static drop of the pair's gate-current mismatch, fall to a third at the same high-pass
-corner.
+edge, and the OTA's stage-1 loads trade sides with their cascodes every second chopping period. Each
+virtual ground is biased by a split pseudo-resistor chain of about 50 GOhm, whose output half takes its
+gate bias from a replica that follows the OTA output, so the chain does not rectify the output swing.
 
 In test mode the input and output are isolated, the chopper holds one phase, and a Schmitt-trigger
 limiter closes a second loop through a small stimulus from a resistor ladder. The channel then runs

@@ -138,15 +138,28 @@ cut.
   open. What is left is the pair's own mismatch and stage 2's, and reaching them needs switches on the
   virtual grounds (attempt 2) or a larger Cf and Cin, the plan's first way, which the schedule of this
   step did not allow.
-  Attempt 4 (kept): a larger Cf and Cin, the plan's first way. The drop is the DM current times the
-  chains' resistance, and the corner needs R Cf, so with Cf raised n times and n chains in parallel per
-  side the corner stays and the drop falls about n times. With Cf 4 units, Cin 132.5 units and two
-  chains per side the bench read 0.22 to 48.1 mV at ff_hot (side resistance 36 to 49 GOhm), too close
-  to the row. With Cf 6 units (3 pF), Cin 198.75 units and three chains per side it read 0.48 to
-  28.9 mV (23.7 to 33.4 GOhm per side, up to 1.07 pA averaged DM current), with the corner at 2.18 Hz
-  and the droop at 0.089 % at ff_hot (`signoff sim signoff/korbist.toml dmdrop --corner ff_hot
-  --samples 10` and `highpass --corner ff_hot`). The cost is area, some 0.14 mm2 of cmim for the two
-  arrays, a bridge load three times as large, and three times the Rs Cin settling term.
+  Attempt 4 (built, not kept): a larger Cf and Cin, the plan's first way. The drop is the DM current
+  times the chains' resistance, and the corner needs R Cf, so with Cf raised n times and n chains in
+  parallel per side the corner stays and the drop falls about n times. With Cf 4 units, Cin 132.5 units
+  and two chains per side the bench read 0.22 to 48.1 mV at ff_hot (single solutions, side resistance
+  36 to 49 GOhm), too close to the row. With Cf 6 units (3 pF), Cin 198.75 units and three chains per
+  side it read 0.48 to 28.9 mV, and after the walked, averaged bench below 1.07 to 28.65 mV at ff_hot and
+  0.26 to 3.44 mV at ss_cold, so dm_drop was met. The corner read 1.93 to 2.20 Hz and the droop 0.09 to
+  0.16 % at 125 C, the noise 49.4 to 63.6 nV/rtHz and the phase margin 88 to 100 degrees, all met
+  (`signoff sim signoff/korbist.toml dmdrop --corner ff_hot --samples 10`, and highpass, noise and
+  loop without a corner). The channel at tt read 32.57 V/V with the old ratio and 32.65 with
+  199.25 units, and the test mode 233.8 to 269.4 kHz over ten samples (`make mismatch`). Two things
+  sank it. The Rs Cin settling term tripled, which costs about 0.6 % of gain at ss_cold against 0.3 % at
+  tt: the channel at ss_cold read 31.07 V/V with 198.75 units (a scratch copy with the kit's well
+  junctions on the OTA's wells, Benches), against 31.2, and the ratio can't centre a spread of 1.5 V/V
+  in the row's 1.6 with margin. And the channel at ss_cold, which ran through before, stopped at
+  10.3 us, when the input chopper's A switches close in the power-on reset and the larger Cin carries the
+  step onto the virtual grounds. The network went back to 66.25 against 2 units with one chain per side.
+  This way needs an OTA that settles faster at ss_cold (more stage-1 current, with the loads and the
+  CMFB diode scaled, or less Cc, whose share of MOS capacitance sets the test-mode spread), and the
+  stops mended first. The bench, walked and averaged, reads 5.6 to 73.4 mV at ff_hot and 0.23 to
+  5.2 mV at ss_cold with the network as it is (`signoff sim signoff/korbist.toml dmdrop --corner CORNER
+  --samples 10 -j 2`), so the row stays open at ff_hot.
 - **dmdrop's operating point at ss_cold.** Each `op` of the bench started afresh from the nodesets,
   and at ss_cold sample 3 the two load-swapped arrangements and the probe sweep, and sample 9 the
   fourth arrangement, came only from ngspice's transient fallback. Sample 3's probe then read -7.7 pA
@@ -168,8 +181,8 @@ cut.
   for 41 solutions and its current averaged. The average moved by at most 0.03 pA when the Newton path
   was changed (reltol 1e-5 on ff_hot samples 1 and 5), and the runs without mismatch read 0.044 pA at
   tt and -0.030 pA at ss_hot, where the circuit is symmetric.
-  Results, with no transient fallback in any run (dynamic gmin stepping in ss_cold sample 7 and ff_hot
-  sample 9 only):
+  Results with the capacitor network of attempt 4 (Cf 6 units, three chains per side), with no
+  transient fallback in any run (dynamic gmin stepping in ss_cold sample 7 and ff_hot sample 9 only):
 
   | Corner | Samples | dm_drop (mV) | Worst sample |
   |---|---|---|---|
@@ -624,20 +637,14 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   alike on both sides in simulation, because the models give junction leakage no mismatch. On silicon
   a 10% mismatch of it would be 20 uV of offset at 125 C, so it belongs in the datasheet's offset
   budget.
-- **Input TG width against Rs Cin.** With Cin at 199.25 units (about 109 pF per side at ss_cold with
-  wcs capacitors) the bridge's 2.5 kOhm makes 273 ns, and the isolation and chopper TGs in series at
-  0.784 kOhm each (row tg_ron, ss_cold) raise that to 444 ns. That is a gain loss of about
-  4 tau / T = 0.9 % at 5 kHz, of which the TGs make 0.34 %, the same at every corner within their
-  Ron spread. The gain at ss_cold has about 0.1 V/V (0.3 %) of margin, so TGs of half the width would
-  take it. The TGs are therefore sized for Rs Cin at their drawn width, and tg_ron (at most 1 kOhm)
-  would allow only a fifth less. With Cin at 66.25 units settling alone had allowed TGs of several
-  kOhm (91 and 148 ns). What the TGs' edge charge leaves in the offset through the bridge is the
-  difference of the two pins' average currents times 2.5 kOhm, which the offset bench prints as
-  stim_offset_uv. At 27 C the off stimulus switches carry almost nothing, so it is the edge charge alone:
-  0.04 to 0.28 uV over nine samples, against 0.15 to 2.54 uV of total offset (`signoff sim
-  signoff/korbist.toml offset -j 2`, Cin 199.25 units; sample 4 at 27 C stopped at 0.62 ms, Benches).
-  The rest is the OTA's residue and what the edges put into the loop directly, which the bench does not
-  separate.
+- **Input TG width against Rs Cin.** The bridge's 2.5 kOhm and Cin (66.25 units, 36.4 pF at ss_cold
+  with wcs capacitors) make 91 ns, and the isolation and chopper TGs in series at 0.784 kOhm each (row
+  tg_ron, ss_cold) raise that to 148 ns, so settling to 16 bits takes 1.6 us of the 100 us half period.
+  Settling alone would allow TGs of several kOhm. The width is set by the own row tg_ron (at most
+  1 kOhm at VDD/2 at ss_cold), which leaves room for about a fifth less width, and the drawn chopper was
+  not changed. What the TGs' edge spikes leave in the offset is not separated from the other terms. It
+  is inside the 27 C offset above (at most 2.80 uV with the OTA's residue), where the input currents
+  account for 0.3 uV or less.
 - **Crossed corners (make crossings, open).** The first run of runs/crossings.txt found three
   failures, none mended yet. At ff, 125 C, 1.08 V with the resistors and capacitors at wcs the channel
   read 28.17 V/V and 12.5 % at power-up, and the highpass bench 15.9 Hz and 4.2 % droop, so the
