@@ -478,6 +478,89 @@ checks are described in the layout notes.
   cshunt, or both, all stopped there within 2 us; the bias and clock generator alone on the same ramp
   (scratch deck, ss_cold) released at 7.3 ms without a stop. Not solved; the supply detector
   releasing the reset at 0.74 V, below any supply the channel works at, is the next thing to change.
+- **Stops after the capacitor network at three times its size (rows gain, gain_slow_ramp, cmrr,
+  crossings).** On the tree with Cin at 198.75 units and three chains per side, the channel run at
+  ss_cold (`signoff sim signoff/korbist.toml channel --corner ss_cold -j 1`), which ran through before,
+  stops at 10.327 us, where the A switches close in the power-on reset. channel_slow at ss_cold stops
+  at 5.719 ms (supply 0.618 V), where RSTLATE closes the A switches while the bias is not yet running
+  and the steps sit at their 1 us maximum. The startup bench at ss, -40 C, 1.32 V (`signoff sim
+  crossings/korbist_crossings.toml startup --corner ss_cold_hi --samples 0 -j 1`) stops at 6.013 ms
+  (0.794 V), and cmrr sample 4 at tt still stops at the CLK breakpoint at 0.62 ms (samples 1 to 3 read
+  67.9, 64.1 and 81.0 dB). Scratch copies of the channel run and of the startup bench's slow ramp
+  stop at the same instants with itl4 = 1000, with 13013 and 14014 iterations on the last time point,
+  and channel_slow with itl4 = 1000 stops at 5.719 ms with 13028, so each is an attempt that never
+  converges. The cmrr sample was not repeated with itl4 = 1000.
+- **The chain alone does not diverge.** A deck of one korbist_prchain with korbist_bias at ss_cold,
+  and one of three chains behind 99 pF from a 2.5 kOhm source with 11 pF on VG, took steps of -0.4 to
+  +0.4 V on VG and on OUT in 1 ns to 1 us, at 0.62 and 1.08 V, with the largest step 100 ns or 1 us.
+  All 52 runs went through with itl4 = 1000, in 394 to 2070 iterations for 50 us.
+- **The chain wells' junctions cannot be added as they are.** The kit's ddnwpsub, sized for the well
+  of one element pair (1.5u by 12u), leaks 110 pA at 125 C and 0.44 V (DC deck of one junction, dio_ff).
+  With one on each of WA, WM and WD, the prchain bench (scratch copies of its run at each corner) read
+  -108.3 pA at zero volts and 25000 GOhm at ff_hot, against 0.28 pA and 52.2 GOhm without, and -2.1 pA
+  and 1369 GOhm at tt. At tt and ss_cold most of that is ngspice's gmin across each of the four diodes
+  of a junction (1.76 pA at 0.44 V), not the kit's leakage. At 125 C, though, the kit's model puts
+  some 100 pA into the substrate from each floating chain well, forty times what a chain carries at
+  160 mV, which the schematic hides. That is a question for the chain's design and is not mended here.
+- **Ablations at each stop (scratch copies, itl4 = 1000).** Channel at ss_cold over 40 us: the chains
+  as linear 8.3 GOhm, the chain well junctions, the input pair at a tenth of its width, or junctions
+  on the OTA's wells each ran through (8579 to 8908 iterations, the same with itl4 = 100). Two halves
+  of the OTA set also ran through 40 us, and one of them stopped at 61.3 us of the full run, so passing
+  one event proves little. channel_slow to 6.0 ms: linear chains, chain well junctions and the pair's
+  well junction alone all stopped at 5.719 ms, while the pair at a tenth of its width (13259
+  iterations) or junctions on the wells of the OTA, the sink loop and the replicas (13333) ran
+  through. On the startup bench's slow ramp every one of these still stopped, between 6.01 and
+  6.06 ms.
+- **Startup stop at 0.79 V: stage 1 oscillates in reset.** From 0.765 V on, at ss and -40 C, LDA and
+  LDB swing together between 0.30 and 0.70 V with a period near 13 us, SA, DP, SB and DN follow by
+  0.18 V and the cascode gate VKC by 22 mV, while the outputs move 10 mV and the virtual grounds drift
+  slowly (scratch copy with every node saved), so it is a common-mode oscillation of stage 1. Each cycle
+  has a slow sag of some 19 mV/us, where the steps grow to 1.6 us, and a fall of 0.37 V in about 1.5 us.
+  The run stops on an attempt that spans such a fall. The loop was not identified and no mend was
+  tried. channel_slow at ss_cold reaches 0.79 V at 7.31 ms, where the last CI run stopped.
+- **Well junctions on the OTA, bias and sink loop (tried, not kept).** PSP has no junction from a PMOS
+  well to the substrate, so every well not on VDD (the pair's tail, SA, SB, DP, DN, ZP, ZN and the
+  CMFB sources, GT of the sink loop and SREP of each replica) has no capacitance or leakage to ground.
+  We gave each the kit's junction, sized from the well its devices need (the pair's 60u by 60u, down to
+  2.5u by 3.5u for one 1u/2u device), the chain wells left out as above. signoff refuses ddnwpsub in a
+  schematic, so the committed form would have been the kit's isolbox with its p-well on the well, which
+  gives the same current and charge (DC and transient deck of one of each at 125 C). At ff_hot the
+  replica copy's well took 99.7 pA from SREP against 112.7 nA there, and r_gohm read 51.99 GOhm
+  against 52.21 (prchain bench). Bench runs with the isolbox form, and scratch copies with ddnwpsub:
+
+| Run | Without | With the junctions |
+|---|---|---|
+| channel, ss_cold | stops at 10.327 us | 31.07 V/V, 2.205 %, 7.405 uW, 4.74 mV |
+| channel, tt | 32.573 V/V, 1.867 %, 12.37 uW, -5.47 mV | stops at 0.62 ms (ddnwpsub copy: 32.571 V/V) |
+| channel_slow, ss_cold | stops at 5.719 ms | stops at 6.517 ms |
+| startup, ss_cold_hi | stops at 6.013 ms | stops at 6.060 ms |
+| cmrr, tt, samples 1 to 3 | 67.89, 64.10, 80.97 dB | 67.90, 64.10, 81.01 dB |
+| cmrr, tt, sample 4 | stops at 0.62 ms | stops at 0.62 ms |
+| dmdrop, ff_hot, ten samples | 0.48 to 28.90 mV | 3.08 to 21.11 mV |
+| dmdrop, ss_cold, ten samples | samples 3 and 9 fail their operating point | samples 3, 8 and 9 fail |
+| testmode, ss_cold and 27 C at 1.08 to 1.32 V | 155.93 to 229.25 kHz | 155.92 to 229.11 kHz |
+
+- **Commands.** The bench runs were `signoff sim signoff/korbist.toml BENCH --corner CORNER -j 1`
+  (channel at ss_cold and tt, channel_slow and testmode at ss_cold, cmrr at tt, prchain at ff_hot, tt
+  and ss_cold, dmdrop at ff_hot and ss_cold with the ten samples of its row) and the crossings command
+  above for startup. The "without" column is this tree as committed.
+- **Reading.** With the junctions, a scratch copy of the channel run at ss_cold in the ddnwpsub form
+  with itl4 = 1000 gave the same figures as the bench run (78257 iterations), so on that netlist it had
+  no attempt that needs more than 100 iterations, and it misses the gain row (31.07 against 31.2). A
+  scratch copy without the junctions at reltol 1e-3 read the +10 mV level within 10 uV of that (2.204 %,
+  7.406 uW) before it stopped at 720 us, so the low gain belongs to the larger network, not to the
+  junctions. But the same junctions in isolbox form stop the channel run at tt, which runs through
+  without them, on the CLK breakpoint at 0.62 ms, and channel_slow moves on to the next edge, the
+  power-on ramp's inverters switching at 0.704 V after a stretch of 1 us steps. The two forms differ
+  only by the isolbox's inner diodes, which have no voltage across them, yet one passes the run at tt
+  and the other stops it, with itl4 = 1000 as well (scratch copies: the isolbox form stops at 0.62 ms,
+  the ddnwpsub form runs through with 71794 iterations against 71321 at itl4 = 100, so it too meets an
+  attempt beyond 100 iterations). The junctions move the stops and do not mend them. Every stop seen
+  here is a fast edge met by a long step in models without voltage limiting (neither PSP 103 nor r3_cmc
+  in the kit calls $limit), after which the diverged iterate poisons every retry. We found no element in
+  the circuit that removes that, and the junctions were not committed. The remaining candidates are a
+  simulator that restores the last accepted solution after a failed attempt, and a power-on sequence
+  that keeps the clock generator's edges away from the lowest supplies.
 - **Offset read across a load swap.** The offset bench averaged one chopping period from 0.5 ms, which
   straddles the CLK edge at 0.62 ms. The stage-1 loads swap on every second rising CLK edge, and the
   OTA's offset changes with them (virtual grounds 580 uV apart with one arrangement and -145 uV with the
