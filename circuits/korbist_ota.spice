@@ -126,4 +126,9 @@ XMDTT VCF VCF LT VSS sg13_lv_nmos w=21u l=4u ng=1
 XMDTB LT VCF ST VSS sg13_lv_nmos w=4.15u l=8u ng=1
 XMDTS ST TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
+* WIRE LOADS
+XCPAP AP VSS cparasitic c=10f
+XCPAN AN VSS cparasitic c=10f
+XCPOP OUTP VSS cparasitic c=20f
+XCPON OUTN VSS cparasitic c=20f
 .ends korbist_ota

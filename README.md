@@ -102,12 +102,19 @@ cores was not repeated for this design.
 
 ## Layout
 
-The input and output choppers are drawn by a Magic script of our own (`layout/korbist_core.tcl`,
-`make layout`) from the kit's device generators, with the TGs of each pair mirrored about the
-differential axis; the OTA is not drawn yet. `signoff/korbist_core.toml` (kind analog) checks the
-drawn cells with the kit's KLayout deck and with Magic and netgen, and runs the core_gain bench, the
-whole channel with both choppers as Magic extracts them. The models configuration simulates the same
+The OTA and the input and output choppers are drawn by a Magic script of our own
+(`layout/korbist_core.tcl`, `make layout`) from the kit's device generators, with the TGs of each pair
+mirrored about the differential axis. The OTA's input pair is eight 5-finger units in two rows, A B B A
+over B A A B with dummies, and its stage-1 loads are mirrored about the axis between dummies; the kit's
+inverters come from its standard-cell GDS. `signoff/korbist_core.toml` (kind analog) checks the drawn
+choppers with the kit's KLayout deck and with Magic and netgen, and runs the core_gain bench, the whole
+channel with both choppers as Magic extracts them. The models configuration simulates the same
 extraction with each device's parallel fingers merged (`make extracted`, `layout/merge_fingers.py`).
+The OTA is not in either configuration yet. Its schematic keeps four estimated wire loads, which LVS
+can't match, and with the OTA extracted in both configurations one offset sample at 27 C and core_gain
+at ss_cold stopped with "timestep too small" (signoff/pending). With the wire loads left out, a run of
+`signoff run signoff/korbist_core.toml --only drc,lvs` gave no DRC error and an LVS match for all
+three cells.
 `make rules` measures LU.b and the wide-metal spacing on the drawn GDS (`layout/rules.py`). The layout
 notes give the floor plan and the extracted loads.
 
@@ -115,9 +122,9 @@ notes give the floor plan and the extracted loads.
 |---|---|---|---|---|
 | korbist_chopper_in | 3,898 um2 | no violation | match | 2.94 um |
 | korbist_chopper_out | 54,867 um2 | no violation | match | 0.62 um |
-| korbist_ota | not drawn | | | |
+| korbist_ota | 85,656 um2 | no violation | match without its four wire loads (not in CI) | 2.55 um |
 
-![Drawn choppers](doc/korbist_core_layout.png)
+![Drawn core: OTA and both choppers](doc/korbist_core_layout.png)
 
 ## Blocks
 
@@ -130,10 +137,10 @@ notes give the floor plan and the extracted loads.
 | Schmitt limiter, stimulus and threshold ladder | circuits/korbist_limiter.spice |
 | beta-multiplier bias, start-up, VOCM, replica | circuits/korbist_bias.spice |
 | clock phases, test-mode holds, reset pulses, sink and load swap phases | circuits/korbist_clkgen.spice |
-| OTA and both choppers (the drawn core; the choppers are drawn, the OTA not yet) | circuits/korbist_core.spice |
+| OTA and both choppers (the drawn core) | circuits/korbist_core.spice |
 | whole channel | circuits/korbist_top.spice |
 | window counter | rtl/korbist_counter.sv |
-| drawn choppers (Magic script), finger merging of their extracted netlists, own checks of LU.b and wide-metal spacing | layout/ |
+| drawn core (Magic script), finger merging of its extracted netlists, own checks of LU.b and wide-metal spacing | layout/ |
 
 ## Ports
 
@@ -166,7 +173,7 @@ make test                     # pytest: measurement code and the window counter 
 `make BENCH CORNER=NAME` runs any bench of `signoff/korbist.toml` at one corner, `make signoff` runs
 `signoff run` on every configuration in `signoff/` (each log in `build/signoff-NAME.log`), and
 `make mismatch` runs the test mode over ten fixed-seed mismatch samples at typical and writes
-`runs/testmode_mismatch.txt`. `make layout` draws the choppers into `build/layout/` with Magic,
+`runs/testmode_mismatch.txt`. `make layout` draws the OTA and both choppers into `build/layout/` with Magic,
 `make extracted` extracts them and merges each device's parallel fingers into `build/merged/`,
 `make rules` measures LU.b and the wide-metal spacing on them, `make crossings` runs each block's
 shortest bench at the crossed corners of `crossings/korbist_crossings.toml` and writes

@@ -283,6 +283,16 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   | schematic's finger counts | 32.629 | 31.213 | not run | not run |
   | compensation risers among the devices (as committed) | 32.649 | stops at 620 us | 31.553 | 32.392 |
 
+- **The drawn OTA in the configurations (tried, not kept).** With the schematic's four wire loads taken
+  out, `signoff run signoff/korbist_core.toml --only drc,lvs` passed DRC and LVS for all three cells.
+  The OTA was then extracted in both configurations and `make signoff` run on this tree. The channel
+  read 31.234 V/V at ss_cold and 32.65 at tt, the loop bench 83.9 to 89.4 degrees and the cmrr bench
+  ran all four samples (67.1 to 81.8 dB), but offset sample 4 at tt and 27 C, which ran before, stopped
+  at the 0.62 ms CLK breakpoint, core_gain at ss_cold stopped there too, and the planted Miller fault,
+  a patch to the OTA's schematic, could no longer be judged because the models configuration no longer
+  simulates that schematic. The OTA went back out of both configurations with its wire loads, until
+  the stops are mended and the planted circuit fault sits in a cell simulated from its schematic.
+
   Both stops are "timestep too small" at the CLK breakpoint at 620 us, naming node bp: the stop under
   Benches, which comes and goes with small changes of the netlist. The extracted OTA has no node that
   only capacitors reach. The row can't be signed on the drawn OTA until that stop is mended. Where the
