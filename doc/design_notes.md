@@ -623,7 +623,8 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   67.9, 64.1 and 81.0 dB). Scratch copies of the channel run and of the startup bench's slow ramp
   stop at the same instants with itl4 = 1000, with 13013 and 14014 iterations on the last time point,
   and channel_slow with itl4 = 1000 stops at 5.719 ms with 13028, so each is an attempt that never
-  converges. The cmrr sample was not repeated with itl4 = 1000.
+  converges. The cmrr sample was not repeated with itl4 = 1000. The network has since gone back to
+  66.25 against 2 units (Input stage, attempt 4), where the channel run at ss_cold runs through again.
 - **The chain alone does not diverge.** A deck of one korbist_prchain with korbist_bias at ss_cold,
   and one of three chains behind 99 pF from a 2.5 kOhm source with 11 pF on VG, took steps of -0.4 to
   +0.4 V on VG and on OUT in 1 ns to 1 us, at 0.62 and 1.08 V, with the largest step 100 ns or 1 us.
