@@ -653,6 +653,14 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   has a slow sag of some 19 mV/us, where the steps grow to 1.6 us, and a fall of 0.37 V in about 1.5 us.
   The run stops on an attempt that spans such a fall. The loop was not identified and no mend was
   tried. channel_slow at ss_cold reaches 0.79 V at 7.31 ms, where the last CI run stopped.
+  A scratch copy of the crossed-corner run (66.25-unit network, 5.3 to 5.88 ms saved) shows how it
+  starts. At 0.74 V the pair is off (tail at VDD, 0.37 V of Vsg), the loads are off (VCF 0.10 V),
+  and the virtual grounds sit 77 mV below the outputs, so the reset switches, NMOS with their gates on
+  VDD, do not conduct at these levels. As the CMFB pulls the outputs down past the virtual grounds
+  (5.70 ms), the sink loop turns fully on (VSK from 0.05 to 0.63 V in 40 us), the virtual grounds fall,
+  the pair starts, and stage 1 relaxes from there. Below about 1 V at ss and -40 C neither the reset
+  nor the loops can hold, so a power-on reset that keeps the OTA's tail off until the supply clears
+  the switches' thresholds is the mend this points to; it is not built.
 - **Well junctions on the OTA, bias and sink loop (tried, not kept).** PSP has no junction from a PMOS
   well to the substrate, so every well not on VDD (the pair's tail, SA, SB, DP, DN, ZP, ZN and the
   CMFB sources, GT of the sink loop and SREP of each replica) has no capacitance or leakage to ground.
