@@ -747,6 +747,13 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   not changed. What the TGs' edge spikes leave in the offset is not separated from the other terms. It
   is inside the 27 C offset above (at most 2.80 uV with the OTA's residue), where the input currents
   account for 0.3 uV or less.
+  A later check split the 27 C figure by the source resistance, with scratch copies of the worst
+  sample's run (tt, 27 C, sample 5, 2.144 uV in the sign-off run) in which the four bridge resistors
+  were 2.5 kOhm and 10 kOhm instead of 5 kOhm: 2.065, 2.144 and 2.365 uV at 1.25, 2.5 and 5 kOhm per
+  pin, close to a line of 1.97 uV plus 0.080 uV per kOhm. So what the TGs' edges and the off stimulus
+  switches leave through the bridge is about 0.20 uV at 2.5 kOhm, and 1.94 uV does not depend on the
+  source: the OTA's residue and whatever edge charge lands on the Cin side, which this check can't
+  split.
 - **Crossed corners (make crossings, open).** The first run of runs/crossings.txt found three
   failures, none mended yet. At ff, 125 C, 1.08 V with the resistors and capacitors at wcs the channel
   read 28.17 V/V and 12.5 % at power-up, and the highpass bench 15.9 Hz and 4.2 % droop, so the
