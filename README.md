@@ -31,14 +31,16 @@ two chopper phases, each with the NMOS and then the PMOS halves of the input TGs
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit c627936 with shared/ beside it and an
-empty HOME, on 8 cores (started 2026-12-26 02:04 UTC): `make test` gave 32 passed, and `signoff run`
+The figures below come from `.ci/run` on a clean clone of commit 29ff8a5 with shared/ beside it and an
+empty HOME, on 8 cores (started 2026-12-26 06:33 UTC): `make test` gave 32 passed, and `signoff run`
 of `signoff/korbist.toml` and then of `signoff/korbist_core.toml` ended SIGNOFF OPEN for both, with
-every failing item on the list in `signoff/pending`. The commits after c627936 change documents,
-pending rows and a row's description only. In the models configuration the two choppers are
-simulated from their extracted layouts (Magic's netlist with the parallel fingers merged, `make
-extracted`), everything else from the schematics; the core's configuration simulates Magic's netlist
-of the choppers as it is and the OTA's schematic, which is not drawn yet.
+every failing item on the list in `signoff/pending`. The commits after 29ff8a5 change documents and
+pending rows only. In the models configuration the two choppers are simulated from their extracted
+layouts (Magic's netlist with the parallel fingers merged, `make extracted`), everything else from the
+schematics; the core's configuration simulates Magic's netlist of the choppers as it is and the OTA's
+schematic, since the drawn OTA is not in either configuration yet (Layout). Every figure that the
+earlier clean-clone run of c627936 also made came out the same, since the netlists of every bench but
+dmdrop are unchanged.
 
 | Row | Limit | Figure (worst, where) | Status |
 |---|---|---|---|
@@ -61,7 +63,7 @@ of the choppers as it is and the OTA's schematic, which is not drawn yet.
 | fault_coverage (stretch) | at least 90 % | 100 % of a fixed subset of 7 faults | met, stretch |
 | out_at_power_up (own) | at most 2.5 % | 2.15 % tt, 1.66 % ss_cold, 1.22 % ff_hot, 1.18 % ss_hot | met |
 | vg_cm_after_reset (own) | -20 to 20 mV | 9.5 mV ss_cold, -1.6 to 5.1 mV elsewhere | met |
-| dm_drop (own) | at most 50 mV | 69.2 mV (ff_hot, sample 7 of 10); at ss_cold 0.1 to 8.1 mV, two samples without a figure | open |
+| dm_drop (own) | at most 50 mV | 73.4 mV (ff_hot, sample 10 of 10, five samples over); 0.23 to 5.2 mV at ss_cold | open |
 | gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 7.31 ms (ss_cold) | open |
 | tg_ron (own) | at most 1 kOhm | 0.784 kOhm (ss_cold) | met |
 | prchain_r (own, stretch) | at least 32 GOhm | 48.8 (ss_cold) to 56.8 GOhm (tt) | met, stretch |
@@ -69,11 +71,11 @@ of the choppers as it is and the OTA's schematic, which is not drawn yet.
 | model_gain, rtl_*, flow_* | | not built yet | open |
 
 The dmdrop bench also prints the output ripple at full scale that the static drop and 34 times the
-OTA offset leave after the ripple filter, an upper bound right after a reset: 34.8 to 98.4 mV peak to
-peak at ff_hot and up to 95.1 mV at ss_cold over the ten samples.
+OTA offset leave after the ripple filter, an upper bound right after a reset: 25.5 to 106.2 mV peak to
+peak at ff_hot and 3.2 to 32.5 mV at ss_cold over the ten samples.
 
-The core's configuration also gave no kit DRC error and an LVS match for both choppers (the OTA is
-not drawn), and its planted layout fault (a demodulator gate on the wrong phase bus) failed LVS as
+The core's configuration also gave no kit DRC error and an LVS match for both choppers (the drawn OTA
+is not in it), and its planted layout fault (a demodulator gate on the wrong phase bus) failed LVS as
 it should; the models configuration's planted fault (the Miller capacitors on the wrong stage-2 gate)
 failed phase_margin as it should.
 
@@ -83,21 +85,22 @@ Outside CI, on this design: `make mismatch` ran the test mode over ten fixed-see
 (runs/hold_window.txt); `make noise_sweep` rewrote runs/noise_sweep.txt (54 to 67 nV/rtHz from 1200
 to 2400 um2 per device).
 
-Time of each bench in that run, from each run's deck and log (each run one ngspice on one core, the
-runs sharing the 8 cores with one more ngspice run outside CI during the first half):
+Time of each bench in that run, from the times its deck and its log were written (each run one ngspice
+on one core, the runs sharing the 8 cores with a few scratch ngspice runs outside CI, two of them for
+about five minutes):
 
 | Bench | Runs | Sum | Longest run |
 |---|---|---|---|
-| channel | 4 | 890 s | 246 s (ss_cold) |
-| channel_slow | 1 | 151 s (stops) | |
-| offset | 20 | 2597 s | 145 s |
-| noise, loop, highpass, startup, tg, prchain, dmdrop | 41 | 294 s | 138 s |
-| testmode | 13 | 6988 s | 827 s (ff, 27 C, 1.08 V) |
+| channel | 4 | 1232 s | 325 s (tt) |
+| channel_slow | 1 | 148 s (stops) | |
+| offset | 20 | 2900 s | 203 s |
+| noise, loop, highpass, startup, tg, prchain, dmdrop | 41 | 89 s | 8 s |
+| testmode | 13 | 6492 s | 704 s (ff, 27 C, 1.2 V) |
 | system | 1 | 1363 s | 1363 s |
-| cmrr | 4 | 905 s | 326 s |
+| cmrr | 4 | 804 s | 293 s |
 
 The system run and several testmode runs are over the 10 minutes allowed for one run, and the whole
-CI took 48 min 3 s against the 30 minutes it aims at (signoff/pending, run_time). The run pinned to 2
+CI took 52 min 33 s against the 30 minutes it aims at (signoff/pending, run_time). The run pinned to 2
 cores was not repeated for this design.
 
 ## Layout
