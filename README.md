@@ -177,8 +177,8 @@ make test                     # pytest: measurement code and the window counter 
 `signoff run` on every configuration in `signoff/` (each log in `build/signoff-NAME.log`), and
 `make mismatch` runs the test mode over ten fixed-seed mismatch samples at typical and writes
 `runs/testmode_mismatch.txt`. `make layout` draws the OTA and both choppers into `build/layout/` with Magic,
-`make extracted` extracts them and merges each device's parallel fingers into `build/merged/`,
-`make rules` measures LU.b and the wide-metal spacing on them, `make crossings` runs each block's
+`make extracted` extracts the choppers and merges each device's parallel fingers into `build/merged/`,
+`make rules` measures LU.b and the wide-metal spacing on all three cells, `make crossings` runs each block's
 shortest bench at the crossed corners of `crossings/korbist_crossings.toml` and writes
 `runs/crossings.txt` (its misses are listed in `signoff/pending`), `make hold_window` holds one test-mode
 window 2 ms after its mode edge at ff_hot and writes `runs/hold_window.txt`, `make pseudo_r_iv` redraws
