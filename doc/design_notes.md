@@ -660,7 +660,10 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   (5.70 ms), the sink loop turns fully on (VSK from 0.05 to 0.63 V in 40 us), the virtual grounds fall,
   the pair starts, and stage 1 relaxes from there. Below about 1 V at ss and -40 C neither the reset
   nor the loops can hold, so a power-on reset that keeps the OTA's tail off until the supply clears
-  the switches' thresholds is the mend this points to; it is not built.
+  the switches' thresholds is the mend this points to; it is not built. A scratch copy of the CI's
+  channel_slow run at ss_cold with the OTA's tail fed through an ideal switch that closes at 0.95 V (a
+  diagnostic stand-in, not a circuit) ran past 7.31 ms and stopped at 8.89 ms instead, just after the
+  switch closed, so any such gate must turn the tail on slowly, or the stop moves to its edge.
 - **Well junctions on the OTA, bias and sink loop (tried, not kept).** PSP has no junction from a PMOS
   well to the substrate, so every well not on VDD (the pair's tail, SA, SB, DP, DN, ZP, ZN and the
   CMFB sources, GT of the sink loop and SREP of each replica) has no capacitance or leakage to ground.
