@@ -22,7 +22,8 @@ KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 DRAWN := korbist_chopper_in korbist_chopper_out korbist_ota
-# korbist_ota is drawn but not extracted yet: the cparasitic wire loads in its schematic fail LVS.
+# korbist_ota is drawn but not extracted yet: its schematic keeps the cparasitic wire loads that LVS
+# can't match, and with it extracted two channel runs stop (signoff/pending).
 MATCHED := korbist_chopper_in korbist_chopper_out
 
 # Magic loads a stale .mag of the same name in place of a new cell, so the folder starts empty, and it

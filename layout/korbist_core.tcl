@@ -444,16 +444,21 @@ proc terminal {name inst side dy net x} {
     hook $name $net $x $y
 }
 
+# Via2 with its Metal2 and Metal3 patches, hooked to the net's track; Via1 below it when asked
+proc landing {name net x y {from_metal1 0}} {
+    if {$from_metal1} {via via1 $x $y}
+    via via2 $x $y
+    patch metal2 $x $y
+    patch metal3 $x $y
+    hook $name $net $x $y
+}
+
 # Via1 and Via2 below a guard ring, bridged to it on Metal1 clear of the bottom gate pad (M1.b)
 proc body {name inst net x} {
     global dev
     set y [expr {[dict get $dev($inst) cy] - [dict get $dev($inst) hh] - 0.2}]
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    via via1 $x $y
-    via via2 $x $y
-    patch metal2 $x $y
-    patch metal3 $x $y
-    hook $name $net $x $y
+    landing $name $net $x $y 1
 }
 
 # A device: {inst kind cx w nf l {net dx dy} {net dx dy} gate sign body}, with the terminals of side 0
@@ -637,12 +642,7 @@ proc chain {prefix xs length model} {
     return [resistor_chain $prefix $xs [expr {$base + $length / 2.0 + 0.99}] 0.5 $length $model]
 }
 # Hooks a chain end: Via2 on the end's Metal2 pad
-proc end_hook {net x y} {
-    via via2 $x $y
-    patch metal2 $x $y
-    patch metal3 $x $y
-    hook C5 $net $x $y
-}
+proc end_hook {net x y} {landing C5 $net $x $y}
 
 set low [expr {$base + 0.75}]
 chain XRKA [segments -21.25 15] $rk rhigh
@@ -697,13 +697,7 @@ proc inverter {inst x y out in} {
     rect metal1 [expr {$x + 1.44}] [expr {$y - 0.18}] [expr {$x + 2.4}] [expr {$y + 0.18}]
     rect metal1 [expr {$x + 1.44}] [expr {$y + 3.6}] [expr {$x + 3.2}] [expr {$y + 3.96}]
     foreach {net dx dy} [list $in 0.47 1.685 $out 0.97 2.9 VSS 2.1 0.0 VDD 2.9 3.78] {
-        set px [expr {$x + $dx}]
-        set py [expr {$y + $dy}]
-        via via1 $px $py
-        via via2 $px $py
-        patch metal2 $px $py
-        patch metal3 $px $py
-        hook C5 $net $px $py
+        landing C5 $net [expr {$x + $dx}] [expr {$y + $dy}] 1
     }
 }
 inverter XILSA -72 [expr {$base + 1.5}] LSAN LSA
