@@ -34,8 +34,10 @@ two chopper phases, each with the NMOS and then the PMOS halves of the input TGs
 The figures below come from `.ci/run` on a clean clone of commit 29ff8a5 with shared/ beside it and an
 empty HOME, on 8 cores (started 2026-12-26 06:33 UTC): `make test` gave 32 passed, and `signoff run`
 of `signoff/korbist.toml` and then of `signoff/korbist_core.toml` ended SIGNOFF OPEN for both, with
-every failing item on the list in `signoff/pending`. The commits after 29ff8a5 change documents and
-pending rows only. In the models configuration the two choppers are simulated from their extracted
+every failing item on the list in `signoff/pending`. A second clean-clone run, of c68f610 (started
+07:34 UTC, 54 min 50 s), gave the same verdicts and the same text for every row of the models
+configuration; the commits after 29ff8a5 change documents, pending rows, a Makefile comment and the
+layout script's code, whose GDS is unchanged (XOR of all three cells). In the models configuration the two choppers are simulated from their extracted
 layouts (Magic's netlist with the parallel fingers merged, `make extracted`), everything else from the
 schematics; the core's configuration simulates Magic's netlist of the choppers as it is and the OTA's
 schematic, since the drawn OTA is not in either configuration yet (Layout). Every figure that the
