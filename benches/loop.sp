@@ -1,15 +1,27 @@
-korbist loop: differential loop gain of the OTA in its capacitor network, normal and test mode
+korbist loop: differential loop gain of the OTA in the channel by double injection, normal and test mode
 .include ../circuits/korbist_bias.spice
+.include ../circuits/korbist_chopper_in.spice
 .include ../circuits/korbist_ota.spice
+.include ../circuits/korbist_chopper_out.spice
 .include ../circuits/korbist_capnet.spice
+.include ../circuits/korbist_limiter.spice
 .param vdd=1.2
 
-* SUPPLY AND CONTROL
-* Chopper and sinks static, loads in their first arrangement, no reset
+* SUPPLY AND BRIDGE
+* 5 kOhm arms, so each input sees 2.5 kOhm from VDD/2 through the input chopper.
 VSUP VDD 0 {vdd}
 VSS VSS 0 0
-VCP CP 0 {vdd/2}
-VCN CN 0 {vdd/2}
+VEXC EXC 0 {vdd}
+RB1 EXC INP 5k
+RB2 INP 0 5k
+RB3 EXC INN 5k
+RB4 INN 0 5k
+
+* CONTROLS
+* Chopper in phase 1, isolation on, sinks and loads in their first arrangement, no reset. Test mode
+* slows the OTA alone. The limiter stays off, because Newton found no operating point with the OTA and
+* the limiter both in test mode, so the bridge behind the isolation switches stands in for the ladder tap
+* behind the stimulus switches (2.5 against about 1.2 kOhm).
 VTEST TEST 0 0
 VTESTB TESTB 0 {vdd}
 VRST RST 0 0
@@ -19,30 +31,39 @@ VQB QB 0 0
 VLSA LSA 0 {vdd}
 VLSB LSB 0 0
 
-* BLOCKS
+* CHANNEL
 XBIAS VDD VSS VBP VOCM VPR FOLD korbist_bias
+XCHIN VDD VSS INP INN STHI STLO CP CN VDD VSS VSS VDD VSS VDD VDD VSS VDD VSS VSS VDD VSS VDD korbist_chopper_in
+XCAP VDD VSS CP CN VGP VGN OP ON VPR VBP FOLD RST RSTLO QA QB korbist_capnet
 XOTA VDD VSS VGP VGN OAP OAN VBP VOCM TEST TESTB LATCH LSA LSB korbist_ota
-XCAP VDD VSS CP CN VGP VGN OUTP OUTN VPR VBP FOLD RST RSTLO QA QB korbist_capnet
-CLP OUTP 0 1p
-CLN OUTN 0 1p
+XCHOUT VDD VSS OP ON DP DN OUTP OUTN VDD VSS VDD VSS korbist_chopper_out
+XLIM VDD VSS DP DN VSS VDD VBP STHI STLO LIM OSC korbist_limiter
+CLP OP 0 1p
+CLN ON 0 1p
+CDP OUTP 0 2p
+CDN OUTN 0 2p
 
 * LOOP BREAK
-* Series sources at the OTA outputs inject the signal, so the virtual grounds keep the input pair's
-* whole gate capacitance. The OTA's output impedance is well below its load's near crossover.
-VBRP OUTP OAP dc 0 ac 0.5
-VBRN OUTN OAN dc 0 ac -0.5
+* Each OTA output reaches its loads through a source that injects the voltage in one run and reads the
+* OTA's current in the other, where the current is injected into the load side. The OTA output
+* impedance is not small against its load near crossover (the nulling resistor is in series with Cc),
+* so the voltage injection alone reads too much margin.
+VBRP OP OAP dc 0 ac 0
+VBRN ON OAN dc 0 ac 0
+IINJP 0 OP dc 0 ac 0
+IINJN 0 ON dc 0 ac 0
 
 * OPERATING POINT
 * The reset's state: LRP and LRN join each virtual ground to its output at DC only, because Newton
 * does not converge through the pseudo-resistor chains (noise bench). The nodesets start Newton there.
-LRP VGP OUTN 1e12
-LRN VGN OUTP 1e12
+LRP VGP ON 1e12
+LRN VGN OP 1e12
 * 10 TOhm from every node regularises the floating wells of the pseudo-resistor chains, where Newton
 * failed at ss_cold without any shunt. With 1 TOhm Newton failed at ss_cold once the chains were split,
 * because the shunts pulled the inner nodes of the output halves, which conduct least there, some 15 mV
 * low. The nodesets start those nodes at the virtual grounds' level.
 .option rshunt=1e13
-.nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(outp)={vdd/3} v(outn)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
+.nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
 .nodeset v(xota.tail)={vdd/3+0.4} v(xota.dp)={vdd/2} v(xota.dn)={vdd/2}
 .nodeset v(xota.sa)={vdd/2} v(xota.sb)={vdd/2} v(xota.lda)=0.37 v(xota.ldb)=0.37
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(fold)=0.3 v(vpr)={vdd/3-0.25}
@@ -50,85 +71,58 @@ LRN VGN OUTP 1e12
 .nodeset v(xcap.xprp.wa)={vdd/3} v(xcap.xprp.wb)={vdd/3} v(xcap.xprp.wm)={vdd/3} v(xcap.xprp.wc)={vdd/3} v(xcap.xprp.wd)={vdd/3}
 .nodeset v(xcap.xprn.wa)={vdd/3} v(xcap.xprn.wb)={vdd/3} v(xcap.xprn.wm)={vdd/3} v(xcap.xprn.wc)={vdd/3} v(xcap.xprn.wd)={vdd/3}
 .nodeset v(xcap.xrsp.mid)={vdd/3} v(xcap.xrsn.mid)={vdd/3}
-* Without the replica copies' nodeset the op at ss_cold came only from the transient fallback.
 .nodeset v(xcap.xprp.vpro)={vdd/3-0.25} v(xcap.xprn.vpro)={vdd/3-0.25}
+.nodeset v(cp)={vdd/2} v(cn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+.nodeset v(dp)={vdd/3} v(dn)={vdd/3} v(outp)={vdd/3} v(outn)={vdd/3}
+* The limiter is off, and without these Newton failed at ss_cold on its floating nodes.
+.nodeset v(xlim.gain)={vdd} v(xlim.limraw)=0 v(lim)=0 v(xlim.limb)={vdd} v(osc)=0 v(xlim.oa)=0 v(xlim.ob)=0 v(xlim.kp)={vdd}
 
 .control
 set num_threads=1
-save all
+save v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) v(vocm) v(vdd) v(xota.tail) vbrp#branch vbrn#branch
 
-* OPERATING POINT
+* NORMAL MODE
 op
 let vsup = v(vdd)
 set supply = $&vsup
 let vtail_mv = (v(vdd) - v(xota.tail)) * 1e3
-let vout_cm_err_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
+let vout_cm_err_mv = ((v(op) + v(on)) / 2 - v(vocm)) * 1e3
 let vg_cm_mv = (v(vgp) + v(vgn)) / 2 * 1e3
-let out_cm_mv = (v(outp) + v(outn)) / 2 * 1e3
+let out_cm_mv = (v(op) + v(on)) / 2 * 1e3
 echo "vg_cm_mv = $&vg_cm_mv"
 echo "out_cm_mv = $&out_cm_mv"
 echo "vtail_mv = $&vtail_mv"
 echo "vout_cm_err_mv = $&vout_cm_err_mv"
 
-* NORMAL MODE
-ac dec 20 1 1e9
-let lg = -(v(oap) - v(oan)) / (v(outp) - v(outn))
-let lg_db = db(lg)
-let lg_ph = 180 / pi * cph(lg)
-let aol = (v(oap) - v(oan)) / (v(vgp) - v(vgn))
-let aol_db = db(aol[0])
-meas ac ugf_hz when lg_db=0 fall=1
-meas ac ph_ugf find lg_ph at=ugf_hz
-* The phase is taken into (-360, 0], so that a lead from a pole in the right half plane reads as a
-* negative margin and not as more than 180 degrees. At 1 Hz it leads by some 30 degrees, from the
-* high-pass corner of the pseudo-resistors and the DC inductors.
-let ph_rel = ph_ugf
-while ph_rel > 0
-  let ph_rel = ph_rel - 360
-end
-while ph_rel <= -360
-  let ph_rel = ph_rel + 360
-end
-let pm_deg = 180 + ph_rel
-* Feedback that is positive at 1 Hz has no margin at all.
-if abs(lg_ph[0]) > 90
-  let pm_deg = -180
-end
-let ugf_khz = ugf_hz / 1e3
-echo "aol_db = $&aol_db"
-echo "ugf_khz = $&ugf_khz"
-echo "pm_deg = $&pm_deg"
+* Voltage injection, then current injection; korbist.loopgain combines the two
+alter vbrp ac = 0.5
+alter vbrn ac = -0.5
+ac dec 40 1 1e9
+wrdata loop_normal_v.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
+alter vbrp ac = 0
+alter vbrn ac = 0
+alter iinjp ac = 0.5
+alter iinjn ac = -0.5
+ac dec 40 1 1e9
+wrdata loop_normal_i.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
+alter iinjp ac = 0
+alter iinjn ac = 0
 
 * TEST MODE
 alter vtest dc = $supply
 alter vtestb dc = 0
 op
-let vout_cm_test_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
+let vout_cm_test_mv = ((v(op) + v(on)) / 2 - v(vocm)) * 1e3
 echo "vout_cm_test_mv = $&vout_cm_test_mv"
-ac dec 20 1 1e9
-let aolt = (v(oap) - v(oan)) / (v(vgp) - v(vgn))
-let aol_test_db = db(aolt[0])
-echo "aol_test_db = $&aol_test_db"
-let lgt = -(v(oap) - v(oan)) / (v(outp) - v(outn))
-let lgt_db = db(lgt)
-let lgt_ph = 180 / pi * cph(lgt)
-meas ac ugf_test_hz when lgt_db=0 fall=1
-meas ac ph_test find lgt_ph at=ugf_test_hz
-let ph_rel = ph_test
-while ph_rel > 0
-  let ph_rel = ph_rel - 360
-end
-while ph_rel <= -360
-  let ph_rel = ph_rel + 360
-end
-let pm_test_deg = 180 + ph_rel
-if abs(lgt_ph[0]) > 90
-  let pm_test_deg = -180
-end
-let ugf_test_khz = ugf_test_hz / 1e3
-echo "ugf_test_khz = $&ugf_test_khz"
-echo "pm_test_deg = $&pm_test_deg"
-alter vtest dc = 0
-alter vtestb dc = $supply
+alter vbrp ac = 0.5
+alter vbrn ac = -0.5
+ac dec 40 1 1e9
+wrdata loop_test_v.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
+alter vbrp ac = 0
+alter vbrn ac = 0
+alter iinjp ac = 0.5
+alter iinjn ac = -0.5
+ac dec 40 1 1e9
+wrdata loop_test_i.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
 .endc
 .end

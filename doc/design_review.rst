@@ -191,7 +191,9 @@ choppers extracted from their layouts.
      - major
      - The loop bench injects at the OTA outputs, so the virtual grounds carry the whole pair; Cc
        unchanged, because beta fell only from 1/34 to about 1/38; stage 2 at 2 uA per side.
-     - phase_margin at every corner: 82.5 (tt) to 87.8 (ff_hot) degrees, crossover 319 to 437 kHz
+     - phase_margin at every corner, by double injection with the 5 kOhm bridge as source: 67.9 (tt)
+       to 75.5 (ss_cold) degrees, crossover 356 to 504 kHz (``signoff sim`` of the loop bench, OTA on
+       its schematic)
 
 Review of the revised virtual-ground bias
 -----------------------------------------
@@ -251,3 +253,22 @@ sign-off run is named.
        tunnelled 85 pA each at ff_hot and were taken out.
      - prchain at ff_hot: the chain puts 0.28 pA on its virtual ground at zero volts and the open reset
        switch -0.16 pA; dmdrop with the gate switches read -11.0 to +4.9 pA (design notes)
+
+Findings from later runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with this run's figure
+   * - R23
+     - Voltage injection at the OTA outputs read 84.3 degrees at tt, where the nulling resistor makes the
+       output impedance comparable to the load.
+     - major
+     - Double injection, bridge and next stage on the loop.
+     - loop bench and tests/test_loopgain.py (a known loop)

@@ -464,6 +464,25 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   the right half plane, and the margin took it as it came. Fix: the phase at the crossing is taken into
   (-360, 0] before 180 is added, so that case reads -51 degrees (loop bench at tt, this session), and
   feedback that is positive at 1 Hz reads -180. The fault-free figure is unchanged at 63.7 degrees.
+- **Voltage injection overstated the margin.** The bench took the loop gain as -v(oap)/v(outp) from
+  one series source at each OTA output, with CP and CN on ideal sources, and read 84.3 degrees at tt.
+  That ratio is the loop gain only where the OTA's output impedance is small against its load, and near
+  the 400 kHz crossover it is not, because the nulling resistor sits in series with Cc. Fix: Middlebrook's
+  double injection, a voltage run and a current run through the same break, combined in
+  `korbist/loopgain.py`, with CP and CN driven through the input chopper from the 5 kOhm bridge and the
+  OTA outputs loaded by the capacitor network, the output chopper, the ripple filter, the limiter and
+  1 pF. A known loop (`tests/cases/known_loop.sp`, driver impedance equal to the load's near crossover)
+  reads 48.8 degrees by double injection, as its element values give, and 84.7 degrees by the voltage
+  run alone. With CP and CN on ideal sources the new deck reads 56.5 degrees at 488 kHz at tt. As the
+  channel sees it, through the bridge, it reads 67.9 (tt), 75.5 (ss_cold), 68.3 (ff_hot) and 71.0
+  (ss_hot) degrees, crossover 356 to 504 kHz (`signoff sim` of the loop bench at the four corners,
+  OTA on its schematic, choppers extracted). The margin falls as the source impedance falls, so it is
+  stated with the bridge as source. The planted Miller fault reads -180 to -22 degrees.
+- **Test-mode operating point with the limiter on.** With the OTA and the limiter both in test mode
+  and CP and CN on the stimulus taps, Newton failed at tt and ngspice's transient fallback landed in the
+  latched state (outputs 0.87 V). Fix: the bench slows the OTA alone and keeps the limiter off, so the
+  bridge behind the isolation switches stands in for the ladder tap. With the limiter off its floating
+  nodes stopped Newton at ss_cold until they were given nodesets.
 
 ## Benches
 
