@@ -44,10 +44,13 @@ LRP VGP ON 1e15
 LRN VGN OP 1e15
 .option rshunt=1e13
 .nodeset v(vgp)={vstart/3} v(vgn)={vstart/3} v(op)={vstart/3} v(on)={vstart/3} v(vocm)={vstart/3} v(vbp)={vstart-0.48}
-.nodeset v(xota.tail)={vstart/3+0.4} v(xota.dp)={vstart/2} v(xota.dn)={vstart/2}
-.nodeset v(xota.sa)={vstart/2} v(xota.sb)={vstart/2} v(xota.lda)=0.37 v(xota.ldb)=0.37
+.nodeset v(xota.tail)={vstart/3+0.4} v(xota.dp)={vstart/6+0.38} v(xota.dn)={vstart/6+0.38}
+.nodeset v(xota.sa)={vstart/6+0.38} v(xota.sb)={vstart/6+0.38} v(xota.lda)=0.34 v(xota.ldb)=0.34 v(xota.ldas)=0.34 v(xota.ldbs)=0.34
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(fold)=0.3 v(vpr)={vstart/3-0.25}
-.nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vstart/3+0.25}
+* The latch detector has a second DC solution at its threshold, held there by its own hysteresis
+* switch; the reset and a supply ramp never reach it.
+.nodeset v(xota.latn)={vstart} v(xota.lh)={vstart} v(latch)=0
+.nodeset v(xota.ap)=0.34 v(xota.an)=0.34 v(xota.vcf)=0.31 v(xcap.gt)={vstart/3+0.25}
 .nodeset v(xcap.xprp.wa)={vstart/3} v(xcap.xprp.wb)={vstart/3} v(xcap.xprp.wm)={vstart/3} v(xcap.xprp.wc)={vstart/3} v(xcap.xprp.wd)={vstart/3}
 .nodeset v(xcap.xprn.wa)={vstart/3} v(xcap.xprn.wb)={vstart/3} v(xcap.xprn.wm)={vstart/3} v(xcap.xprn.wc)={vstart/3} v(xcap.xprn.wd)={vstart/3}
 .nodeset v(xcap.xrsp.mid)={vstart/3} v(xcap.xrsn.mid)={vstart/3}

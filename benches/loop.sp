@@ -1,4 +1,4 @@
-korbist loop: differential loop gain of the OTA in the channel by double injection, normal and test mode
+korbist loop: differential loop gain of the OTA in the channel by double injection
 .include ../circuits/korbist_bias.spice
 .include ../circuits/korbist_chopper_in.spice
 .include ../circuits/korbist_ota.spice
@@ -18,12 +18,7 @@ RB3 EXC INN 5k
 RB4 INN 0 5k
 
 * CONTROLS
-* Chopper in phase 1, isolation on, sinks and loads in their first arrangement, no reset. Test mode
-* slows the OTA alone. The limiter stays off, because Newton found no operating point with the OTA and
-* the limiter both in test mode, so the bridge behind the isolation switches stands in for the ladder tap
-* behind the stimulus switches (2.5 against about 1.2 kOhm).
-VTEST TEST 0 0
-VTESTB TESTB 0 {vdd}
+* Normal mode, chopper in phase 1, isolation on, sinks and loads in their first arrangement, no reset
 VRST RST 0 0
 VRSTLO RSTLO 0 0
 VQA QA 0 {vdd}
@@ -35,7 +30,7 @@ VLSB LSB 0 0
 XBIAS VDD VSS VBP VOCM VPR FOLD korbist_bias
 XCHIN VDD VSS INP INN STHI STLO CP CN VDD VSS VSS VDD VSS VDD VDD VSS VDD VSS VSS VDD VSS VDD korbist_chopper_in
 XCAP VDD VSS CP CN VGP VGN OP ON VPR VBP FOLD RST RSTLO QA QB korbist_capnet
-XOTA VDD VSS VGP VGN OAP OAN VBP VOCM TEST TESTB LATCH LSA LSB korbist_ota
+XOTA VDD VSS VGP VGN OAP OAN VBP VOCM VSS VDD LATCH LSA LSB korbist_ota
 XCHOUT VDD VSS OP ON DP DN OUTP OUTN VDD VSS VDD VSS korbist_chopper_out
 XLIM VDD VSS DP DN VSS VDD VBP STHI STLO LIM OSC korbist_limiter
 CLP OP 0 1p
@@ -64,10 +59,13 @@ LRN VGN OP 1e12
 * low. The nodesets start those nodes at the virtual grounds' level.
 .option rshunt=1e13
 .nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
-.nodeset v(xota.tail)={vdd/3+0.4} v(xota.dp)={vdd/2} v(xota.dn)={vdd/2}
-.nodeset v(xota.sa)={vdd/2} v(xota.sb)={vdd/2} v(xota.lda)=0.37 v(xota.ldb)=0.37
+.nodeset v(xota.tail)={vdd/3+0.4} v(xota.dp)={vdd/6+0.38} v(xota.dn)={vdd/6+0.38}
+.nodeset v(xota.sa)={vdd/6+0.38} v(xota.sb)={vdd/6+0.38} v(xota.lda)=0.34 v(xota.ldb)=0.34 v(xota.ldas)=0.34 v(xota.ldbs)=0.34
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(fold)=0.3 v(vpr)={vdd/3-0.25}
-.nodeset v(xota.ap)=0.37 v(xota.an)=0.37 v(xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
+* The latch detector has a second DC solution at its threshold, held there by its own hysteresis
+* switch; the reset and a supply ramp never reach it.
+.nodeset v(xota.latn)={vdd} v(xota.lh)={vdd} v(latch)=0
+.nodeset v(xota.ap)=0.34 v(xota.an)=0.34 v(xota.vcf)=0.31 v(xcap.gt)={vdd/3+0.25}
 .nodeset v(xcap.xprp.wa)={vdd/3} v(xcap.xprp.wb)={vdd/3} v(xcap.xprp.wm)={vdd/3} v(xcap.xprp.wc)={vdd/3} v(xcap.xprp.wd)={vdd/3}
 .nodeset v(xcap.xprn.wa)={vdd/3} v(xcap.xprn.wb)={vdd/3} v(xcap.xprn.wm)={vdd/3} v(xcap.xprn.wc)={vdd/3} v(xcap.xprn.wd)={vdd/3}
 .nodeset v(xcap.xrsp.mid)={vdd/3} v(xcap.xrsn.mid)={vdd/3}
@@ -81,10 +79,8 @@ LRN VGN OP 1e12
 set num_threads=1
 save v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) v(vocm) v(vdd) v(xota.tail) vbrp#branch vbrn#branch
 
-* NORMAL MODE
+* OPERATING POINT
 op
-let vsup = v(vdd)
-set supply = $&vsup
 let vtail_mv = (v(vdd) - v(xota.tail)) * 1e3
 let vout_cm_err_mv = ((v(op) + v(on)) / 2 - v(vocm)) * 1e3
 let vg_cm_mv = (v(vgp) + v(vgn)) / 2 * 1e3
@@ -94,35 +90,17 @@ echo "out_cm_mv = $&out_cm_mv"
 echo "vtail_mv = $&vtail_mv"
 echo "vout_cm_err_mv = $&vout_cm_err_mv"
 
+* LOOP GAIN
 * Voltage injection, then current injection; korbist.loopgain combines the two
 alter vbrp ac = 0.5
 alter vbrn ac = -0.5
 ac dec 40 1 1e9
-wrdata loop_normal_v.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
+wrdata loop_v.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
 alter vbrp ac = 0
 alter vbrn ac = 0
 alter iinjp ac = 0.5
 alter iinjn ac = -0.5
 ac dec 40 1 1e9
-wrdata loop_normal_i.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
-alter iinjp ac = 0
-alter iinjn ac = 0
-
-* TEST MODE
-alter vtest dc = $supply
-alter vtestb dc = 0
-op
-let vout_cm_test_mv = ((v(op) + v(on)) / 2 - v(vocm)) * 1e3
-echo "vout_cm_test_mv = $&vout_cm_test_mv"
-alter vbrp ac = 0.5
-alter vbrn ac = -0.5
-ac dec 40 1 1e9
-wrdata loop_test_v.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
-alter vbrp ac = 0
-alter vbrn ac = 0
-alter iinjp ac = 0.5
-alter iinjn ac = -0.5
-ac dec 40 1 1e9
-wrdata loop_test_i.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
+wrdata loop_i.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
 .endc
 .end

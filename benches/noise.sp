@@ -41,10 +41,14 @@ LRN VGN OP 1e12
 * low. The nodesets start those nodes at the virtual grounds' level.
 .option rshunt=1e13
 .nodeset v(vgp)={vdd/3} v(vgn)={vdd/3} v(op)={vdd/3} v(on)={vdd/3} v(vocm)={vdd/3} v(vbp)={vdd-0.48}
-.nodeset v(xcore.xota.tail)={vdd/3+0.4} v(xcore.xota.dp)={vdd/2} v(xcore.xota.dn)={vdd/2}
-.nodeset v(xcore.xota.sa)={vdd/2} v(xcore.xota.sb)={vdd/2} v(xcore.xota.lda)=0.37 v(xcore.xota.ldb)=0.37
+.nodeset v(xcore.xota.tail)={vdd/3+0.4} v(xcore.xota.dp)={vdd/6+0.38} v(xcore.xota.dn)={vdd/6+0.38}
+.nodeset v(xcore.xota.sa)={vdd/6+0.38} v(xcore.xota.sb)={vdd/6+0.38} v(xcore.xota.lda)=0.34 v(xcore.xota.ldb)=0.34 v(xcore.xota.ldas)=0.34 v(xcore.xota.ldbs)=0.34
 .nodeset v(xbias.vbn)=0.27 v(xbias.deg)=0.05 v(xbias.su)=0 v(fold)=0.3 v(vpr)={vdd/3-0.25}
-.nodeset v(xcore.xota.ap)=0.37 v(xcore.xota.an)=0.37 v(xcore.xota.vcf)=0.36 v(xcap.gt)={vdd/3+0.25}
+.nodeset v(xcore.xota.la)=0.08 v(xcore.xota.lb)=0.08 v(xcore.xota.las)=0.08 v(xcore.xota.lbs)=0.08 v(xcore.xota.lc)=0.08
+* The latch detector has a second DC solution at its threshold, held there by its own hysteresis
+* switch; the reset and a supply ramp never reach it.
+.nodeset v(xcore.xota.latn)={vdd} v(xcore.xota.lh)={vdd} v(latch)=0
+.nodeset v(xcore.xota.ap)=0.34 v(xcore.xota.an)=0.34 v(xcore.xota.vcf)=0.31 v(xcap.gt)={vdd/3+0.25}
 .nodeset v(xcap.xprp.wa)={vdd/3} v(xcap.xprp.wb)={vdd/3} v(xcap.xprp.wm)={vdd/3} v(xcap.xprp.wc)={vdd/3} v(xcap.xprp.wd)={vdd/3}
 .nodeset v(xcap.xprn.wa)={vdd/3} v(xcap.xprn.wb)={vdd/3} v(xcap.xprn.wm)={vdd/3} v(xcap.xprn.wc)={vdd/3} v(xcap.xprn.wd)={vdd/3}
 .nodeset v(xcap.xrsp.mid)={vdd/3} v(xcap.xrsn.mid)={vdd/3}

@@ -1,16 +1,24 @@
 .subckt korbist_ota VDD VSS INP INN OUTP OUTN VBP VOCM TEST TESTB LATCH LSA LSB
 
 * STAGE 1 TAIL, 3 UA
-* Test mode runs the stage on XMT1 alone, a sixth of the current, which slows the loop by about four with
-* the same Cc (gm falls less than the current in moderate inversion). The switch sits at VDD, so TEST low
-* gives it the whole supply as gate drive at every corner.
-XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT2 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT3 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT4 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT5 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT6 TAIL VBP TSW VDD sg13_lv_pmos w=2u l=2u ng=1
-XMTS TSW TEST VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* Twelve units of the CMFB tail's own size, so the common-mode balance rests on a count: 2u units against
+* 1u CMFB tails carried 5 % less per width and put the output common mode 40 mV low when hot. Test mode
+* runs the stage on XMT1 and XMT2 alone, a sixth of the current, which slows the loop by about four with
+* the same Cc. The other ten are switched at their drains: a switch at VDD took 1 to 4 % of their current,
+* and a switch on their gates sat near threshold at ss_cold, where Newton then failed.
+XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ 0.25 uA, as XMTA1
+XMT2 TAIL VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT3 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT4 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT5 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT6 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT7 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT8 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT9 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT10 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT11 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMT12 TSW VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMTS TAIL TEST TSW VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ 6 mV at 2.5 uA; leaks 9 nA into the test-mode tail at ff_hot
 
 * INPUT PAIR
 * 1600 um2 per device for the noise row. Wide and short, so the pair sits deep in weak inversion at the
@@ -35,11 +43,20 @@ XRK6 VKC VSS VSS rhigh w=0.5u l=122u b=2
 
 * STAGE 1 LOADS
 * Self-cascoded: the narrow lower device runs near triode under a wide upper one, which raises the output
-* resistance within the low drain voltage that AP leaves. The CMFB diode is built the same way.
-XMLAT LDA VCF LA VSS sg13_lv_nmos w=10.8u l=4u ng=1
-XMLAB LA VCF VSS VSS sg13_lv_nmos w=2.7u l=8u ng=1 $ 1.5 uA against 0.54 uA in the diode; 22 um2 for 1/f noise
-XMLBT LDB VCF LB VSS sg13_lv_nmos w=10.8u l=4u ng=1
-XMLBB LB VCF VSS VSS sg13_lv_nmos w=2.7u l=8u ng=1
+* resistance within the low drain voltage that AP leaves. Each load is six fingers of the CMFB diode's
+* finger, so the load takes exactly three times the diode's current at every corner. In test mode five
+* fingers leave at their drains and the sixth keeps the normal current density, so the diode still
+* matches; turned off at their gates, the five leaked 40 nA at ff_hot, a tenth of the test-mode current.
+XMLAT LDA VCF LA VSS sg13_lv_nmos w=5.4u l=4u ng=1 $ one finger
+XMLAB LA VCF VSS VSS sg13_lv_nmos w=1.35u l=8u ng=1 $ 54 um2 per load in all for 1/f noise
+XMLBT LDB VCF LB VSS sg13_lv_nmos w=5.4u l=4u ng=1
+XMLBB LB VCF VSS VSS sg13_lv_nmos w=1.35u l=8u ng=1
+XMLATS LDAS VCF LAS VSS sg13_lv_nmos w=27u l=4u ng=5 $ five fingers
+XMLABS LAS VCF VSS VSS sg13_lv_nmos w=6.75u l=8u ng=5
+XMLBTS LDBS VCF LBS VSS sg13_lv_nmos w=27u l=4u ng=5
+XMLBBS LBS VCF VSS VSS sg13_lv_nmos w=6.75u l=8u ng=5
+XMQA LDAS TESTB LDA VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ 2 mV at 2 uA; minimum length leaks least when hot
+XMQB LDBS TESTB LDB VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * LOAD SWAP
 * Each load with its cascode trades sides every second chopping period (LSA, LSB), because their
@@ -61,9 +78,9 @@ XILSB LSBN LSB VDD VSS sg13g2_inv_1
 * Twice the first cut's current, so that during a reset it charges both virtual grounds (some 35 pF each)
 * from zero at about 50 mV/us and the power-on reset stays near 15 us (design notes, Reset).
 XMOPT OUTP AP SP VSS sg13_lv_nmos w=24u l=1u ng=1 $ self-cascode, as the loads
-XMOPB SP AP VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ narrow, lifts AP for the load headroom
+XMOPB SP AP VSS VSS sg13_lv_nmos w=3u l=4u ng=1 $ narrow, lifts AP for the load headroom; 2u left SP too high at 1.08 V when hot
 XMONT OUTN AN SN VSS sg13_lv_nmos w=24u l=1u ng=1
-XMONB SN AN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+XMONB SN AN VSS VSS sg13_lv_nmos w=3u l=4u ng=1
 XMPP1 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMPP2 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMPP3 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
@@ -85,9 +102,11 @@ XMCP ZP AP ZP ZP sg13_lv_pmos w=5u l=5u ng=1
 XMCN ZN AN ZN ZN sg13_lv_pmos w=5u l=5u ng=1
 
 * CMFB
-* The pairs are degenerated to cut their gm by about eight. The common-mode loop has no 1/38 feedback
-* factor, so an undegenerated CMFB would cross over above the second pole, and the large stage-1
-* loads slow the pole at VCF (2 MOhm; with 1 MOhm the output common mode rang at 60 kHz after a step).
+* The pairs are degenerated to cut their gm by about sixteen. The common-mode loop has no 1/38 feedback
+* factor, so an undegenerated CMFB would cross over above the second pole, and the stage-1 loads slow
+* the pole at VCF. With 2 MOhm the loop kept 14 to 39 degrees with the present loads; the resistor's own
+* capacitance adds a lead near crossover. The output common mode then rests on the counts of tail units
+* and load fingers, not on the CMFB's gain.
 XMTA1 SA1 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ 0.25 uA
 XMTA2 SA2 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMTB1 SB1 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
@@ -96,10 +115,10 @@ XMCA1 VCF OUTP SA1 SA1 sg13_lv_pmos w=1u l=2u ng=1
 XMCA2 CMS VOCM SA2 SA2 sg13_lv_pmos w=1u l=2u ng=1
 XMCB1 VCF OUTN SB1 SB1 sg13_lv_pmos w=1u l=2u ng=1
 XMCB2 CMS VOCM SB2 SB2 sg13_lv_pmos w=1u l=2u ng=1
-XRDA SA1 SA2 VSS rhigh w=0.5u l=736u b=0 $ 2 MOhm
-XRDB SB1 SB2 VSS rhigh w=0.5u l=736u b=0
-XMDCT VCF VCF LC VSS sg13_lv_nmos w=4.67u l=4u ng=1
-XMDCB LC VCF VSS VSS sg13_lv_nmos w=1.1u l=8u ng=1 $ the loads' length; set for the output common mode at tt
+XRDA SA1 SA2 VSS rhigh w=0.5u l=1472u b=0 $ 4 MOhm
+XRDB SB1 SB2 VSS rhigh w=0.5u l=1472u b=0
+XMDCT VCF VCF LC VSS sg13_lv_nmos w=10.8u l=4u ng=2 $ two load fingers: 0.5 uA against 1.5 uA per load
+XMDCB LC VCF VSS VSS sg13_lv_nmos w=2.7u l=8u ng=2
 
 * LATCH DETECTOR
 * The VOCM sides of both CMFB pairs return through XMLS. With the outputs at their common mode they
@@ -117,14 +136,6 @@ XMLU2 LH VBP VDD VDD sg13_lv_pmos w=0.75u l=2u ng=1 $ three quarters of a unit
 XMLH LATN LATCH LH VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drops XMLU2 once LATCH rises: hysteresis, clean edges
 XCLAT LATN VSS cap_cmim w=18.26u l=18.26u $ 0.5 pF: 0.15 uA takes about 2 us to pull it through VDD/2
 XILAT LATCH LATN VDD VSS sg13g2_inv_1
-
-* TEST-MODE DIODE
-* The added diode follows the tail down to a sixth, so the CMFB keeps its normal share and the output
-* common mode stays within 30 mV of its normal-mode level. It is 4.5 units, not 5, because the loads run
-* at a lower current density there. The CMFB gain is low, so each unit moves the common mode by 0.1 V.
-XMDTT VCF VCF LT VSS sg13_lv_nmos w=21u l=4u ng=1
-XMDTB LT VCF ST VSS sg13_lv_nmos w=4.15u l=8u ng=1
-XMDTS ST TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * WIRE LOADS
 XCPAP AP VSS cparasitic c=10f

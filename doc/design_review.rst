@@ -272,3 +272,9 @@ Findings from later runs
      - major
      - Double injection, bridge and next stage on the loop.
      - loop bench and tests/test_loopgain.py (a known loop)
+   * - R24
+     - At 1.08 V and 125 C the gain fell to 30.4 (tt) and 28.3 V/V (ff): the CMFB's ratio errors put the
+       outputs 40 mV low, and both stages lost their headroom.
+     - major
+     - Unit-matched tail, loads and diode; wider stage-2 lower device.
+     - rows gain_low_supply_hot and core_gain_low_supply_hot

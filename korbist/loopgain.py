@@ -75,24 +75,22 @@ def margin(frequency, loop):
     return crossing, 180.0 + phase
 
 
-def figures(folder, mode):
-    """The printed figures of one mode from loop_MODE_v.txt and loop_MODE_i.txt."""
-    frequency, voltage_run = read_run(Path(folder) / f"loop_{mode}_v.txt")
-    frequency_i, current_run = read_run(Path(folder) / f"loop_{mode}_i.txt")
+def figures(folder):
+    """Unity-gain frequency, phase margin and open-loop gain from loop_v.txt and loop_i.txt."""
+    frequency, voltage_run = read_run(Path(folder) / "loop_v.txt")
+    frequency_i, current_run = read_run(Path(folder) / "loop_i.txt")
     if not np.array_equal(frequency, frequency_i):
-        raise MeasurementError(f"the {mode} runs have different frequencies")
+        raise MeasurementError("the voltage and current runs have different frequencies")
     loop = double_injection(voltage_ratio(voltage_run), current_ratio(current_run))
     crossing, phase_margin = margin(frequency, loop)
     return crossing, phase_margin, open_loop_gain_db(voltage_run)
 
 
 def main(folder):
-    suffix = {"normal": "", "test": "_test"}
-    for mode in ("normal", "test"):
-        crossing, phase_margin, gain_db = figures(folder, mode)
-        print(f"aol{suffix[mode]}_db = {gain_db:.3f}")
-        print(f"ugf{suffix[mode]}_khz = {crossing / 1e3:.2f}")
-        print(f"pm{suffix[mode]}_deg = {phase_margin:.2f}")
+    crossing, phase_margin, gain_db = figures(folder)
+    print(f"aol_db = {gain_db:.3f}")
+    print(f"ugf_khz = {crossing / 1e3:.2f}")
+    print(f"pm_deg = {phase_margin:.2f}")
 
 
 if __name__ == "__main__":

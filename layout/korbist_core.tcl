@@ -529,25 +529,30 @@ proc build {name top rail nets devices} {
 }
 
 # ROW 1, VBP CURRENT SOURCES
-# Tail, stage-2 and CMFB sources and the latch detector, all in VDD wells
+# Tail units, stage-2 and CMFB sources and the latch detector, all in VDD wells. The two tail units
+# that stay on in test mode are nearest the axis.
 set top 0.0
 set vdd_rails [list [expr {$top + 1.0}]]
-set row [pairs {
-    {XMT1 pmos -5 2 1 2 {VDD -0.7 0} {TAIL 0.7 0} VBP 1 rail} {XMT4 5 TSW TAIL VBP rail}
-    {XMT3 pmos -10 2 1 2 {TSW -0.7 0} {TAIL 0.7 0} VBP 1 rail} {XMT5 10 TSW TAIL VBP rail}
-    {XMT2 pmos -15 2 1 2 {TSW -0.7 0} {TAIL 0.7 0} VBP 1 rail} {XMT6 15 TSW TAIL VBP rail}
-    {XMPP1 pmos -20 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN1 20 VDD OUTN VBP rail}
-    {XMPP2 pmos -25 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN2 25 VDD OUTN VBP rail}
-    {XMPP3 pmos -30 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN3 30 VDD OUTN VBP rail}
-    {XMPP4 pmos -35 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN4 35 VDD OUTN VBP rail}
-    {XMTA1 pmos -40 1 1 2 {VDD -0.7 0} {SA1 0.7 0} VBP 1 rail} {XMTB1 40 VDD SB1 VBP rail}
-    {XMTA2 pmos -45 1 1 2 {VDD -0.7 0} {SA2 0.7 0} VBP 1 rail} {XMTB2 45 VDD SB2 VBP rail}
-}]
-lappend row {XMTS pmos 0 2 1 0.13 {VDD -0.6 0.25} {TSW 0.6 -0.25} TEST 1 rail}
-lappend row {XMLU1 pmos 50 2 1 2 {VDD -0.7 0} {LATN 0.7 0} VBP 1 rail}
-lappend row {XMLU2 pmos 55 0.75 1 2 {VDD -0.7 0} {LH 0.7 0} VBP 1 rail}
+# Six mirrored pairs of 1u tail units at a 5 um pitch; the first pair drains to TAIL, the rest to TSW
+set units {}
+for {set k 1} {$k <= 6} {incr k} {
+    set drain [expr {$k == 1 ? "TAIL" : "TSW"}]
+    lappend units [list XMT[expr {2 * $k - 1}] pmos [expr {-5 * $k}] 1 1 2 {VDD -0.7 0} [list $drain 0.7 0] VBP 1 rail]
+    lappend units [list XMT[expr {2 * $k}] [expr {5 * $k}] VDD $drain VBP rail]
+}
+set row [pairs [concat $units {
+    {XMPP1 pmos -35 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN1 35 VDD OUTN VBP rail}
+    {XMPP2 pmos -40 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN2 40 VDD OUTN VBP rail}
+    {XMPP3 pmos -45 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN3 45 VDD OUTN VBP rail}
+    {XMPP4 pmos -50 2 1 2 {VDD -0.7 0} {OUTP 0.7 0} VBP 1 rail} {XMPN4 50 VDD OUTN VBP rail}
+    {XMTA1 pmos -55 1 1 2 {VDD -0.7 0} {SA1 0.7 0} VBP 1 rail} {XMTB1 55 VDD SB1 VBP rail}
+    {XMTA2 pmos -60 1 1 2 {VDD -0.7 0} {SA2 0.7 0} VBP 1 rail} {XMTB2 60 VDD SB2 VBP rail}
+}]]
+lappend row {XMTS pmos 0 2 1 0.13 {TSW -0.6 0.25} {TAIL 0.6 -0.25} TEST 1 rail}
+lappend row {XMLU1 pmos 65 2 1 2 {VDD -0.7 0} {LATN 0.7 0} VBP 1 rail}
+lappend row {XMLU2 pmos 70 0.75 1 2 {VDD -0.7 0} {LH 0.7 0} VBP 1 rail}
 # The 0.5u hold switch has room for its bars only side by side, 0.21 um apart (M3.b)
-lappend row {XMLH pmos 60 0.5 1 0.13 {LH -0.6 0} {LATN 0.6 0} LATCH 1 rail}
+lappend row {XMLH pmos 75 0.5 1 0.13 {LH -0.6 0} {LATN 0.6 0} LATCH 1 rail}
 set top [build C1 $top [lindex $vdd_rails 0] {VDD TSW TAIL VBP TEST OUTP OUTN SA1 SA2 SB1 SB2 LATN LH LATCH} $row]
 widen XMLU2 0.285
 strap XMLH
@@ -592,36 +597,35 @@ set row [pairs {
 set top [build C3 $top {} {DP DN SA SB LDA LDB SA1 SA2 SB1 SB2 LSAN LSBN VCF OUTP ZP VOCM AP VKC AN CMS ZN OUTN} $row]
 
 # ROW 4A, UPPER LOADS, LOAD SWAP AND STAGE 2
-# Every device keeps the schematic's finger count. The loads split into interdigitated units of half
-# the finger width moved the output common mode by -76 mV, and stage 2 in four fingers lost 2.7 dB
-# (design notes, Layout), so each load is one finger, mirrored about the axis between dummies shorted
-# to VSS.
+# Every device keeps the schematic's finger count and finger width, because the finger width sets the
+# threshold (design notes, Layout). Each load's fixed finger sits next to the axis and its five switched
+# fingers beyond it, mirrored about the axis, with a dummy finger shorted to VSS at the outer end.
 set row [pairs {
-    {XMLAT nmos -3.45 10.8 1 4 {LA -0.7 0} {LDA 0.7 0} VCF 1 rail} {XMLBT 3.45 LB LDB VCF rail}
-    {XMLTD0 nmos -10.35 10.8 1 4 {VSS -0.7 0} {VSS 0.7 0} VSS 1 rail} {XMLTD1 10.35 VSS VSS VSS rail}
-    {XMSAP nmos -22.215 1 1 0.13 {LDA -0.6 0.15} {AP 1.2 -0.15} LSA 1 rail} {XMSAN 22.215 LDB AN LSA rail}
-    {XMSBP nmos -25.245 1 1 0.13 {LDB -0.6 0.15} {AP 1.2 -0.15} LSB 1 rail} {XMSBN 25.245 LDA AN LSB rail}
-    {XMOPT nmos -30.78 24 1 1 {SP -1.0 3} {OUTP 1.0 -3} AP 1 rail} {XMONT 30.78 SN OUTN AN rail}
-    {XMOPB nmos -38.25 2 1 4 {VSS -0.7 0} {SP 0.7 0} AP 1 rail} {XMONB 38.25 VSS SN AN rail}
+    {XMLAT nmos -3.45 5.4 1 4 {LA -0.7 0} {LDA 0.7 0} VCF 1 rail} {XMLBT 3.45 LB LDB VCF rail}
+    {XMLATS nmos -19.1 5.4 5 4 {LAS -2.19 1.0} {LDAS 2.19 -1.0} VCF 1 rail} {XMLBTS 19.1 LBS LDBS VCF rail}
+    {XMLTD0 nmos -34.75 5.4 1 4 {VSS -0.7 0} {VSS 0.7 0} VSS 1 rail} {XMLTD1 34.75 VSS VSS VSS rail}
+    {XMQA nmos -40.5 1 1 0.13 {LDAS -0.6 0.15} {LDA 0.6 -0.15} TESTB 1 rail} {XMQB 40.5 LDBS LDB TESTB rail}
+    {XMSAP nmos -43.53 1 1 0.13 {LDA -0.6 0.15} {AP 1.2 -0.15} LSA 1 rail} {XMSAN 43.53 LDB AN LSA rail}
+    {XMSBP nmos -46.56 1 1 0.13 {LDB -0.6 0.15} {AP 1.2 -0.15} LSB 1 rail} {XMSBN 46.56 LDA AN LSB rail}
+    {XMOPT nmos -52.1 24 1 1 {SP -1.0 3} {OUTP 1.0 -3} AP 1 rail} {XMONT 52.1 SN OUTN AN rail}
+    {XMOPB nmos -59.6 3 1 4 {VSS -0.7 0} {SP 0.7 0} AP 1 rail} {XMONB 59.6 VSS SN AN rail}
 }]
 set vss_rails [list [expr {$top - 2.0 * [row_half $row] - 1.0}]]
-set top [build C4a $top [lindex $vss_rails end] {LSA LSB LDA LDB LA LB VCF OUTP SP AP VSS AN SN OUTN} $row]
+set top [build C4a $top [lindex $vss_rails end] {LSA LSB LDA LDB LDAS LDBS LA LB LAS LBS VCF TESTB OUTP SP AP VSS AN SN OUTN} $row]
 
-# ROW 4B, LOWER LOADS, CMFB DIODES AND LATCH MIRROR
-# The test-mode diode faces the CMFB diode across the axis
+# ROW 4B, LOWER LOADS, CMFB DIODE AND LATCH MIRROR
+# The lower devices mirror the upper ones; the CMFB diode has two fingers of the loads' size
 set row [pairs {
-    {XMLAB nmos -5.5 2.7 1 8 {VSS -0.7 0} {LA 0.7 0} VCF 1 rail} {XMLBB 5.5 VSS LB VCF rail}
-    {XMLBD0 nmos -16.5 2.7 1 8 {VSS -0.7 0} {VSS 0.7 0} VSS 1 rail} {XMLBD1 16.5 VSS VSS VSS rail}
+    {XMLAB nmos -5.5 1.35 1 8 {VSS -0.7 0} {LA 0.7 0} VCF 1 rail} {XMLBB 5.5 VSS LB VCF rail}
+    {XMLABS nmos -33.0 1.35 5 8 {VSS -4.19 0.3} {LAS 4.19 -0.3} VCF 1 rail} {XMLBBS 33.0 VSS LBS VCF rail}
+    {XMLBD0 nmos -65.5 1.35 1 8 {VSS -0.7 0} {VSS 0.7 0} VSS 1 rail} {XMLBD1 65.5 VSS VSS VSS rail}
 }]
-lappend row {XMDCT nmos -36.4 4.67 1 4 {LC -0.7 0} {VCF 0.7 0} VCF 1 rail}
-lappend row {XMDCB nmos -45.3 1.1 1 8 {VSS -0.7 0} {LC 0.7 0} VCF 1 rail}
-lappend row {XMLS nmos -54.2 1 1 4 {VSS -0.7 0} {CMS 0.7 0} CMS 1 rail}
-lappend row {XMLM nmos -61.1 1 1 4 {VSS -0.7 0} {LATN 0.7 0} CMS 1 rail}
-lappend row {XMDTT nmos 36.4 21 1 4 {LT -0.7 3} {VCF 0.7 -3} VCF 1 rail}
-lappend row {XMDTB nmos 45.3 4.15 1 8 {ST -0.7 0} {LT 0.7 0} VCF 1 rail}
-lappend row {XMDTS nmos 52.0 1 1 0.13 {VSS -0.6 0.15} {ST 0.6 -0.15} TEST 1 rail}
+lappend row {XMDCB nmos -81.0 1.35 2 8 {VSS -4.19 0.3} {LC -1.0 -0.3} VCF 1 rail}
+lappend row {XMDCT nmos 76.0 5.4 2 4 {LC -2.19 1.0} {VCF -1.0 -1.0} VCF 1 rail}
+lappend row {XMLS nmos 86.0 1 1 4 {VSS -0.7 0} {CMS 0.7 0} CMS 1 rail}
+lappend row {XMLM nmos 93.0 1 1 4 {VSS -0.7 0} {LATN 0.7 0} CMS 1 rail}
 lappend vss_rails [expr {$top - 2.0 * [row_half $row] - 1.0}]
-set top [build C4b $top [lindex $vss_rails end] {VSS VCF LA LB LC LT ST TEST CMS LATN} $row]
+set top [build C4b $top [lindex $vss_rails end] {VSS VCF LA LB LAS LBS LC CMS LATN} $row]
 
 # ROW 5, RESISTORS, CAPACITORS AND INVERTERS
 # rhigh and rppd as straight segments in series. The bias divider's 1 MOhm units (b = 2 in the
@@ -653,13 +657,13 @@ end_hook VKC 13.75 $high
 end_hook VKC 16.25 $low
 end_hook VSS 21.25 $high
 foreach {side prefix first second} {-1 XRDA SA1 SA2 1 XRDB SB1 SB2} {
-    set xs [lmap k {0 1 2 3 4 5} {expr {$side * (26.25 + 2.5 * $k)}}]
+    set xs [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {expr {$side * (26.25 + 2.5 * $k)}}]
     chain $prefix $xs $rd rhigh
     end_hook $first [lindex $xs 0] $low
     end_hook $second [lindex $xs end] $low
 }
 foreach {side prefix first second} {-1 XRZP OUTP ZP 1 XRZN OUTN ZN} {
-    set xs [list [expr {$side * 43.75}] [expr {$side * 46.25}]]
+    set xs [list [expr {$side * 56.25}] [expr {$side * 58.75}]]
     chain $prefix $xs $rz rppd
     end_hook $first [lindex $xs 0] $low
     end_hook $second [lindex $xs 1] $low
@@ -685,9 +689,9 @@ proc mim {inst cx cy side top bottom} {
     hook C5 $top [expr {$cx + 3}] [expr {$edge - 2.6}]
 }
 set ycap [expr {$base + 22}]
-mim XCCP -60 $ycap 10.5 ZP AP
-mim XCCN 60 $ycap 10.5 ZN AN
-mim XCLAT 82 $ycap 18.26 LATN VSS
+mim XCCP -68 $ycap 10.5 ZP AP
+mim XCCN 68 $ycap 10.5 ZN AN
+mim XCLAT 90 $ycap 18.26 LATN VSS
 
 # Kit inverters; rails carried out to the right on Metal1 for their hooks
 proc inverter {inst x y out in} {
@@ -700,8 +704,8 @@ proc inverter {inst x y out in} {
         landing C5 $net [expr {$x + $dx}] [expr {$y + $dy}] 1
     }
 }
-inverter XILSA -72 [expr {$base + 1.5}] LSAN LSA
-inverter XILSB 70.56 [expr {$base + 1.5}] LSBN LSB
+inverter XILSA -76 [expr {$base + 1.5}] LSAN LSA
+inverter XILSB 74.56 [expr {$base + 1.5}] LSBN LSB
 inverter XILAT 95 [expr {$base + 1.5}] LATCH LATN
 
 # RISERS AND TRACKS
@@ -725,15 +729,15 @@ proc riser {net x rails} {
     foreach y $rails {stack $x $y}
     vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
 }
-foreach {net x} {AP -45.0 ZP -48.0 OUTP -52.5 AN 45.0 ZN 48.0 OUTN 52.5} {
+foreach {net x} {ZP -45.0 AP -49.1 OUTP -57.5 ZN 45.0 AN 49.1 OUTN 57.5} {
     set riser_x($net,[expr {$x < 0 ? -1 : 1}]) $x
     riser $net $x {}
 }
 foreach {edge side nets} {
     142.0 -1 {VDD TAIL DP INP}
     142.0 1 {VDD TAIL DN INN}
-    102.0 -1 {LSA LSAN LSBN VSS VCF LA LDA SA1 SA2 CMS VKC}
-    102.0 1 {LSB LSAN LSBN VSS VCF LB LDB SB1 SB2 CMS VKC TEST LATN LATCH}
+    102.0 -1 {LSA LSAN LSBN VSS VCF LA LAS LDA SA1 SA2 CMS VKC}
+    102.0 1 {LSB LSAN LSBN VSS VCF LB LBS LDB SB1 SB2 CMS VKC LATN LATCH}
 } {
     set k 0
     foreach net $nets {
@@ -754,17 +758,16 @@ foreach key [array names reach] {
 }
 
 # Ports
-foreach {net side} {VDD -1 VSS -1 INP -1 OUTP -1 LSA -1 INN 1 OUTN 1 LSB 1 TEST 1 LATCH 1} {
+foreach {net side} {VDD -1 VSS -1 INP -1 OUTP -1 LSA -1 INN 1 OUTN 1 LSB 1 LATCH 1} {
     set key [lindex [array names tracks *,$net] 0]
     pin $net metal5 $riser_x($net,$side) $tracks($key)
 }
-foreach {net name} {VBP C1 VOCM C3} {
+# TEST drives one gate here, so its track is lengthened to the minimum area (M3.d)
+hwire metal3 $tracks(C1,TEST) -1.0 1.0 0.2
+foreach {net name} {VBP C1 TEST C1 VOCM C3 TESTB C4a} {
     set key $name,$net
     pin $net metal3 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.1}] $tracks($key)
 }
-# TESTB has no device in this cell
-rect metal3 -147 2.0 -146 2.3
-pin TESTB metal3 -146.5 2.15
 
 select top cell
 expand

@@ -35,12 +35,12 @@ def known_runs(tmp_path_factory):
 
 
 def test_double_injection_reads_the_known_loop(known_runs):
-    frequency, voltage_run = loopgain.read_run(known_runs / "loop_normal_v.txt")
-    _, current_run = loopgain.read_run(known_runs / "loop_normal_i.txt")
+    frequency, voltage_run = loopgain.read_run(known_runs / "loop_v.txt")
+    _, current_run = loopgain.read_run(known_runs / "loop_i.txt")
     expected_crossing, expected_margin = loopgain.margin(frequency, known_loop_gain(frequency))
     assert 40 < expected_margin < 60
 
-    crossing, margin, _ = loopgain.figures(known_runs, "normal")
+    crossing, margin, _ = loopgain.figures(known_runs)
     assert margin == pytest.approx(expected_margin, abs=0.2)
     assert crossing == pytest.approx(expected_crossing, rel=0.005)
 
@@ -94,7 +94,7 @@ def test_garbled_runs_fail(known_runs, tmp_path):
     with pytest.raises(MeasurementError):
         loopgain.read_run(tmp_path / "missing.txt")
 
-    rows = np.loadtxt(known_runs / "loop_normal_v.txt")
+    rows = np.loadtxt(known_runs / "loop_v.txt")
     cases = {"columns": rows[:, :-3], "nan": np.where(rows == rows[5, 4], np.nan, rows), "order": rows[::-1],
              "axis": np.hstack([rows[:, :3], rows[:, 3:] * 1.0001])}
     for name, table in cases.items():
@@ -112,9 +112,9 @@ def test_garbled_runs_fail(known_runs, tmp_path):
 
 def test_runs_on_other_frequencies_fail(known_runs, tmp_path):
     for run in ("v", "i"):
-        rows = np.loadtxt(known_runs / f"loop_normal_{run}.txt")
+        rows = np.loadtxt(known_runs / f"loop_{run}.txt")
         if run == "i":
             rows = rows[:-1]
-        np.savetxt(tmp_path / f"loop_normal_{run}.txt", rows)
+        np.savetxt(tmp_path / f"loop_{run}.txt", rows)
     with pytest.raises(MeasurementError):
-        loopgain.figures(tmp_path, "normal")
+        loopgain.figures(tmp_path)

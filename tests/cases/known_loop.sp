@@ -36,12 +36,12 @@ op
 alter vbrp ac = 0.5
 alter vbrn ac = -0.5
 ac dec 40 1 1e9
-wrdata loop_normal_v.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
+wrdata loop_v.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
 alter vbrp ac = 0
 alter vbrn ac = 0
 alter iinjp ac = 0.5
 alter iinjn ac = -0.5
 ac dec 40 1 1e9
-wrdata loop_normal_i.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
+wrdata loop_i.txt v(op) v(on) v(oap) v(oan) v(vgp) v(vgn) i(vbrp) i(vbrn)
 .endc
 .end

@@ -2,12 +2,15 @@
 
 korbist is a chopper-stabilised, capacitively coupled instrumentation amplifier for a 5 kOhm
 Wheatstone bridge on IHP SG13G2. It amplifies a +-10 mV bridge signal by 32, set by the ratio of
-cmim capacitors, from a 1.08 to 1.32 V supply over -40 to 125 C on about 12 uW. The bridge signal is
+cmim capacitors, from a 1.08 to 1.32 V supply over -40 to 125 C, on about 12 uW at typical. The bridge signal is
 chopped at 5 kHz ahead of the input capacitors, amplified by a fully differential two-stage Miller OTA,
 demodulated after it and smoothed by an RC ripple filter, so the OTA's offset and 1/f noise are moved
 to 5 kHz. The input pair is large (1600 um2 per device) for the noise row; its gate current leaves
 the virtual grounds through thick-oxide sinks on a common-mode loop, which trade sides on every chopper
-edge, and the OTA's stage-1 loads trade sides with their cascodes every second chopping period. Each
+edge, and the OTA's stage-1 loads trade sides with their cascodes every second chopping period. The
+OTA's tail, its stage-1 loads and its CMFB diode are counts of equal units, so the output common mode
+stays within about 10 mV of its target at every corner and the stages keep their headroom at 1.08 V
+and 125 C. Each
 virtual ground is biased by a split pseudo-resistor chain of about 50 GOhm, whose output half takes its
 gate bias from a replica that follows the OTA output, so the chain does not rectify the output swing.
 

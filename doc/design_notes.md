@@ -101,7 +101,7 @@ cut.
   term as an upper bound (Cin + Cf only): 17.2 nV/rtHz at ff_hot for the 1600 um2 pair, which raises
   67.4 to 69.6 nV/rtHz in quadrature.
 
-- **Static DM drop of the gate-current mismatch (row dm_drop, open).** After the load swap the two
+- **Static DM drop of the gate-current mismatch (row dm_drop).** After the load swap the two
   arrangements' average still left up to 2.3 pA of DM current at ff_hot, 219 mV across the chains
   (dmdrop bench, ten samples, sign-off run named in the README before this work). Scratch copies of
   sample 1 of that run with the nets of the pair, of the cascodes and of stage 2 exchanged between the
@@ -196,6 +196,13 @@ cut.
   ss_cold and ff_hot, `-j 1` without `--samples` for tt and ss_hot (the row's ten samples), and
   `--samples 0 -j 1` for the runs without mismatch. At ff_hot the worst sample moved from 5 (28.90 mV in
   the single-solution bench) to 7 (28.65 mV), and sample 1 from 14.75 to 25.15 mV.
+- **dm_drop met with the unit-matched loads.** The OTA change for the gain at 1.08 V and 125 C (OTA)
+  gave each stage-1 load six fingers of 5.4u over 1.35u, 65 um2 of gate in all against 22 um2 of the
+  old lower device, and the test-mode diode left VCF. With the network back at 66.25 against 2 units
+  and one chain per side, `make signoff` on the working tree (started 17:55 UTC) read dm_drop 0.79 to
+  39.3 mV at ff_hot (sample 2) and 0.08 to 7.1 mV at ss_cold, every sample under 50 mV, where the
+  committed OTA read up to 73.4 mV. The output ripple that the same runs print reached 47.6 mV peak to
+  peak at ff_hot and 30.5 mV at ss_cold.
 
 ## Layout
 
@@ -456,6 +463,61 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   below about 1.03 V (scratch run, RST, RSTLO, LATCH and the outputs saved). The row gain_slow_ramp stays
   open.
 
+- **Gain at 1.08 V and 125 C (rows gain_low_supply_hot and core_gain_low_supply_hot).** The channel
+  read 30.4 V/V at tt and 28.2 at ff with bcs passives at 1.08 V and 125 C, because both stages ran out
+  of drain voltage there. The new rows read 30.42 and 28.34 V/V on the OTA as it was (`signoff sim
+  signoff/korbist.toml channel --corner tt,ff_hot --at vdd=1.08 --at temp=125`, worktree of the
+  previous commit with the rows added). A scratch DC bench (the OTA and bias alone, virtual grounds held at the
+  outputs' common mode, an ideal beta of 1/38, output stepped to +-320 mV) read the secant gain error as
+  5.0 % at tt and 12.1 % at ff there, 1.9 % at ss_hot and 0.04 % at tt. The cause was in two parts:
+  - The output common mode sat 41 to 51 mV below VOCM when hot and 28 mV above it at ss_cold, on the
+    same side as the headroom it took away. The CMFB's balance rested on ratios that moved with the
+    corner: the 2u tail units carried 1.89 times a 1u CMFB tail unit rather than 2, and the loads'
+    self-cascodes (10.8u over 2.7u) against the diode's (4.67u over 1.1u) gave a current ratio of 2.61
+    to 3.02 over the corners, while the degenerated CMFB turns each percent into some 7 mV. Fix: twelve
+    tail units of the CMFB tail's own 1u/2u, the test-mode switch on their drains rather than at VDD
+    (in series with the source it took 1 to 4 % of their current), and loads of six fingers of the
+    diode's finger, with the diode two fingers. The DC bench then read the common mode within -13 to
+    +5 mV of VOCM at nine corners and crossings (its tenth, ss_cold, fell back to the transient op),
+    and the loop bench -9.4 to +6.2 mV at ten, every one by Newton.
+  - The self-cascode mid node of stage 2 sat at 0.26 to 0.28 V when hot, so the output falling 160 mV
+    below the common mode left the upper device in triode. Its lower device went from 2u to 3u; 4u and
+    5u lowered AP far enough to cost the stage-1 loads their headroom (worst error 0.94 and 1.49 %
+    against 0.69 %).
+  - Tried and not kept (DC bench): plain stage-1 loads and a plain stage-2 device, worst secant gain
+    58 to 70 dB, because the self-cascodes carry the gain; a PMOS self-cascode on the stage-2 loads,
+    which left the worst corner where it was (0.485 against 0.486 %); moving the cascode gate divider
+    to 0.9 or 1.1 of its ratio, within 0.02 % of the present one.
+- **Common-mode loop margin.** A scratch copy of the OTA with the CMFB pairs' gates taken to their own
+  pins, driven from the outputs through a series source in the loop bench, gave the common-mode loop
+  gain. On the committed design it crossed at 0.6 to 0.8 MHz with 25 to 45 degrees (six corners). With
+  the new loads and 2 MOhm of degeneration it kept only 14 to 39 degrees; 4 MOhm gives 45 to 74
+  degrees at the four corners and six crossings (tt, ss and ff at 1.08 V and 125 C, ff with wcs
+  passives there, ss at -40 C and 1.32 V, ff at -40 C, tt at -40 C and 1.08 V), where the rhigh's own
+  capacitance adds a lead near 200 kHz. The common mode's accuracy now rests on the unit counts, so the lower CMFB gain
+  costs little.
+- **Test-mode common mode.** With the tail at a sixth and the old scheme of a test-mode diode beside
+  the CMFB diode, the diode ran at a sixth of its normal current density. Its upper device then had
+  only about 0.1 V across it, the loads conducted 8 % more than it at the same gate voltage, and the
+  test-mode common mode sat 60 to 160 mV high when hot (loop bench, test mode, scratch runs). Turning
+  five of each load's six fingers off at their gates kept the density but the off fingers leaked 40 nA
+  at ff_hot, a tenth of the test-mode current (+103 mV). Fix: the five fingers leave at their drains
+  through a minimum-length switch, which leaks 3 nA; the test-mode common mode then read -16 to
+  +0.3 mV at the same ten points, with the tail's test-mode switch at 1u (it is 2u now, Benches). The
+  test-mode diode is gone.
+- **Operating points at ss_cold.** With the new OTA the loop bench's operating point at ss_cold (and at
+  tt, -40 C, 1.08 V) fell back to ngspice's transient op and read the common mode 26 mV high. Two
+  nodesets were missing: the pair's drains and the cascodes' sources sit near VDD/6 + 0.4 V, not VDD/2,
+  and the latch detector has a second DC solution at its own threshold, where its hysteresis switch
+  holds it half on (LATN 0.54 V, LATCH 0.61 V at ss_cold); the reset and a supply ramp never reach it.
+  With both set, every corner and crossing converged by Newton and ss_cold read -9.4 mV. The same
+  nodesets went into the noise, highpass and dmdrop benches.
+- **Channel run at ss_cold with the new OTA.** The first two netlists stopped with "timestep too small,
+  trouble with node bp" at 62.6 us, on a quiet stretch, and at 1.02 ms, a CLK edge (channel bench,
+  scratch configuration). Scratch copies of the second: 1 fF or 5 fF of wire load on the new nodes
+  stopped at 10.3 us, a 2u XMTS or 2u XMQA ran through (31.34 and 31.33 V/V). XMTS is 2u wide. This is
+  the stop described under Benches, which comes and goes with small changes to the netlist.
+
 ## Loop bench
 
 - **Phase margin read past 180 degrees.** The planted fault that swaps the Miller capacitors onto the
@@ -478,14 +540,26 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   (ss_hot) degrees, crossover 356 to 504 kHz (`signoff sim` of the loop bench at the four corners,
   OTA on its schematic, choppers extracted). The margin falls as the source impedance falls, so it is
   stated with the bridge as source. The planted Miller fault reads -180 to -22 degrees.
-- **Test-mode operating point with the limiter on.** With the OTA and the limiter both in test mode
-  and CP and CN on the stimulus taps, Newton failed at tt and ngspice's transient fallback landed in the
-  latched state (outputs 0.87 V). Fix: the bench slows the OTA alone and keeps the limiter off, so the
-  bridge behind the isolation switches stands in for the ladder tap. With the limiter off its floating
-  nodes stopped Newton at ss_cold until they were given nodesets.
+- **Test-mode operating point.** With the OTA and the limiter both in test mode and CP and CN on the
+  stimulus taps, Newton failed at tt and ngspice's transient fallback landed in the latched state
+  (outputs 0.87 V). With the limiter off and the OTA alone in test mode it converged at 27 C, but not at
+  ss_cold or at tt, -40 C, 1.08 V once the OTA had its new loads. No row reads the test-mode loop, so
+  the bench measures normal mode only. The limiter's floating nodes stopped Newton at ss_cold until
+  they were given nodesets.
 
 ## Benches
 
+- **Stops with the unit-matched OTA (truncation tolerance).** `make signoff` on the working tree with
+  the OTA of the gain fix (started 17:55 UTC) stopped three runs with "timestep too small": offset
+  sample 8 at 27 C at the 0.62 ms CLK breakpoint, the startup bench's slow ramp at ss_cold at 6.94 ms,
+  and testmode at ss_cold at 10.31 us, in the power-on reset; every cmrr sample ran (69.0 to 83.5 dB).
+  Scratch copies of the three (testmode to 14 us, offset to 0.64 ms, the startup deck whole): itl4 of
+  200 or 300 and xmu 0.4 stopped at the same instant; trtol 1 or 3, maxord 1 and reltol 1e-3 ran
+  through. reltol 1e-3 is too coarse for the offset bench's microvolts, and maxord 1 took four to five
+  times as long. trtol 3 took 1.1 to 1.6 times as long and tightens the truncation-error control, so
+  the steps into each edge are shorter and the first Newton attempt starts closer to its solution.
+  Fix: trtol = 3 in the options of both configurations. The system run in that sign-off timed out at
+  30 minutes with the cores shared with scratch runs; its bench now allows 60.
 - **Timestep too small at chopper edges.** Whole-channel runs stopped with "timestep too small" at
   CLK edges (20, 120, 220 or 620 us, changing with every option) and the test-mode runs crawled.
   Options did not cure it: a smooth tanh clock with no breakpoints, xtrtol 7, itl4 100, abstol 1e-10,

@@ -10,7 +10,7 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 |---|---|---|---|
 | korbist_chopper_out | 54,867 um2 | no violation | 12 devices and 12 ports match |
 | korbist_chopper_in | 3,898 um2 | no violation | 40 devices and 22 ports match |
-| korbist_ota | 85,656 um2 | no violation | 74 devices and 13 ports match without the four cparasitic wire loads, which can't be drawn |
+| korbist_ota | 80,829 um2 | no violation | matches without the four cparasitic wire loads, which can't be drawn |
 
 ## Floor plan
 
@@ -26,21 +26,25 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 - In korbist_chopper_out each Rf is six 122.5 um rhigh segments in series (LVS merges them), and Crf
   is four 57.74 um cmim plates in a row, top plates FP FN FN FP from the left, so both nets see two
   top and two bottom plates. FP and FN rise to the array on Metal4 between the middle plates.
-- korbist_ota is drawn in rows from VDD down: the VBP current sources, the input pair in two rows, the
-  PMOS switches, cascodes and CMFB pairs, two NMOS rows, and the resistors, capacitors and kit
-  inverters at the bottom. Each row has a channel of Metal3 tracks below it, one per net; a terminal
+- korbist_ota is drawn in rows from VDD down: the VBP current sources (the twelve 1u tail units, the
+  two that stay on in test mode nearest the axis, with the test-mode switch on the axis), the input pair
+  in two rows, the PMOS switches, cascodes and CMFB pairs, two NMOS rows, and the resistors, capacitors
+  and kit inverters at the bottom. Each row has a channel of Metal3 tracks below it, one per net; a terminal
   leaves its device on a Metal3 bar and drops to its track on Metal4, and the tracks of one net in
   different channels are joined by Metal5 risers beyond the ends of the rows: the nets of the input
   pair's channels beyond the pair's rows, the others closer in.
 - Every device keeps its schematic's finger count, because the finger width sets the threshold (design
   notes, Layout). The input pair is eight 5-finger units of 10 um by 8 um, A B B A over B A A B with a
-  dummy at each end of both rows, so XMIP and XMIN share one centroid. The stage-1 loads are single
-  fingers, A and B mirrored about the axis between dummies, in the upper and lower row alike.
+  dummy at each end of both rows, so XMIP and XMIN share one centroid. Each stage-1 load is a fixed
+  finger next to the axis and a five-finger device beyond it, A and B mirrored about the axis, with a
+  dummy finger at the outer end, upper devices in one row and lower devices in the next. The CMFB
+  diode's two fingers are of the same width and length, its upper device on the right and its lower
+  one on the left.
 - Devices on their own wells (pair, switches, cascodes, CMFB pairs, MOS capacitors) take their ring to
   their source's drop; the others are tied to a VDD or VSS rail. The worst N+ point is 2.6 um from a
   tie.
 - The bias divider's 1 MOhm units (b = 2) are three 122.785 um rhigh segments each, the CMFB
-  degeneration six of 122.665 um, and Rz two rppd segments of 80 um. The inverters are the kit's
+  degeneration twelve of 122.665 um, and Rz two rppd segments of 80 um. The inverters are the kit's
   sg13g2_inv_1, read from its GDS in read-only mode.
 
 ## Extracted wiring
@@ -49,13 +53,14 @@ netgen, and `make rules` measures LU.b and the wide-metal spacing with `layout/r
 |---|---|---|
 | INA, INB | 60 fF | 411 fF each |
 | FP, FN | 150 fF | 141 fF, 139 fF |
-| AP, AN | 10 fF | 64 fF, 65 fF |
-| OUTP, OUTN | 20 fF | 53 fF, 50 fF |
+| AP, AN | 10 fF | 65 fF, 66 fF |
+| OUTP, OUTN | 20 fF | 49 fF, 47 fF |
 | INP, INN of korbist_ota | none | 366 fF, 351 fF |
 
 INA and INB join ten wide TGs, and their strips alone carry most of that capacitance. It loads the
-bridge's 2.5 kOhm, so its time constant stays near 1 ns. The OTA's figures come from its extraction
-in `signoff sim signoff/korbist.toml loop --corner tt -j 1` (cells.spice of the run). Of each
+bridge's 2.5 kOhm, so its time constant stays near 1 ns. The OTA's figures come from `signoff extract`
+of the present drawing in a scratch copy of the core's configuration that lists the OTA, against its
+schematic without the wire loads; 15 fF of AP's lies between it and ZP. Of each
 input's 0.36 pF, Magic puts 262 fF between it and the pair's NWell (TAIL) as one capacitor, which we
 have not traced to its shapes. TAIL follows the inputs' common mode, so for the signal it loads each virtual ground by
 under 1 % of Cin.
