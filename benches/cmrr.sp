@@ -22,7 +22,9 @@ VCMP INP BP pwl(0 0 500u 0 510u 0.1)
 VCMN INN BN pwl(0 0 500u 0 510u 0.1)
 
 * CONTROL PINS
-VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
+* 1 ns clock edges, as in the offset bench: with 10 ns edges sample 4 stopped on the CLK breakpoint at
+* 0.62 ms.
+VCLK CLKS 0 pulse(0 {vdd} 20u 1n 1n 99.999u 200u)
 RCLK CLKS CLK 100
 RTEST TEST 0 1k
 RPHASE PHASE 0 1k

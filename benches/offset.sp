@@ -19,7 +19,10 @@ VMP BRP INP 0
 VMN BRN INN 0
 
 * CONTROL PINS
-VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
+* 1 ns clock edges: with 10 ns edges three samples at 27 C stopped with "timestep too small" on the
+* CLK breakpoint at 0.62 ms, where ngspice's first step after a breakpoint, a tenth of the edge, spans the
+* clock generator's switching (design notes, Benches).
+VCLK CLKS 0 pulse(0 {vdd} 20u 1n 1n 99.999u 200u)
 RCLK CLKS CLK 100
 RTEST TEST 0 1k
 RPHASE PHASE 0 1k

@@ -488,6 +488,13 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
     58 to 70 dB, because the self-cascodes carry the gain; a PMOS self-cascode on the stage-2 loads,
     which left the worst corner where it was (0.485 against 0.486 %); moving the cascode gate divider
     to 0.9 or 1.1 of its ratio, within 0.02 % of the present one.
+- **Gain centring after the OTA change.** With the unit-matched OTA and 66.25 input units, the channel
+  read 32.81 V/V at ss, -40 C, 1.32 V with bcs passives (make crossings, channel part, working tree),
+  over 32.8, with out_at_power_up at 2.55 %, and 32.77 at ff_hot, 32.67 at tt and 31.34 at ss_cold
+  (make signoff, working tree). The ss_cold figure is low because the bench reads before the ripple
+  filter has settled at -40 C, not because the channel is. With 66.15 units the same four read 32.76,
+  32.72, 32.62 and 31.29 V/V, and tt and ff at 1.08 V and 125 C read 32.50 and 32.52 (`signoff sim
+  crossings/korbist_crossings.toml channel --corner ss_cold_hi,ss_cold,ff_hot,tt --samples 0`).
 - **Common-mode loop margin.** A scratch copy of the OTA with the CMFB pairs' gates taken to their own
   pins, driven from the outputs through a series source in the loop bench, gave the common-mode loop
   gain. On the committed design it crossed at 0.6 to 0.8 MHz with 25 to 45 degrees (six corners). With
@@ -560,6 +567,18 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   the steps into each edge are shorter and the first Newton attempt starts closer to its solution.
   Fix: trtol = 3 in the options of both configurations. The system run in that sign-off timed out at
   30 minutes with the cores shared with scratch runs; its bench now allows 60.
+- **Offset stops with trtol 3 (1 ns clock edges).** The clean-clone CI run of 71df29a, with trtol 3
+  and the 66.15-unit network, ran everything else through but stopped offset samples 1, 4 and 6 at
+  27 C on the 0.62 ms CLK breakpoint (cmrr sample 4 stopped there too). Scratch copies of the four
+  offset samples that had stopped (1, 4, 6 and 8) to 0.64 ms: trtol 5 stopped sample 4, the default
+  trtol ran sample 4 through, a 2 fF load on each new OTA node, the load swap held, or itl4 150 still
+  stopped it, and a smooth tanh clock with no breakpoints stopped all four earlier, at 20 to 520 us.
+  With 1 ns clock edges in place of 10 ns all four ran through. After a PULSE breakpoint ngspice's
+  first step is a tenth of the edge, 1 ns with 10 ns edges, and that step spans the clock generator's
+  switching; with 1 ns edges it is 0.1 ns. The channel bench at ss_cold with 1 ns edges stopped at
+  62.6 us instead, so the channel decks keep 10 ns. Fix: the offset and cmrr benches drive CLK with
+  1 ns edges; `signoff sim signoff/korbist.toml offset --corner tt -j 8` then ran all twenty samples
+  through (0.03 to 4.29 uV, worst 27 C sample 8), and the cmrr bench all four (69.0 to 83.4 dB).
 - **Timestep too small at chopper edges.** Whole-channel runs stopped with "timestep too small" at
   CLK edges (20, 120, 220 or 620 us, changing with every option) and the test-mode runs crawled.
   Options did not cure it: a smooth tanh clock with no breakpoints, xtrtol 7, itl4 100, abstol 1e-10,
@@ -1047,6 +1066,13 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   60 us).
 
 ## Open observations
+
+- **First test-mode window reads low when hot.** In the clean-clone CI run of 71df29a the first window
+  after the mode edge (phase 1, NMOS halves) read 114.0 kHz at ss_hot and 229.9 kHz at ff_hot, while
+  the other three windows read 198.9 to 199.3 and 290.3 to 290.6 kHz; at tt and ss_cold all four agree
+  within 9 %. It holds test_osc_ph1 (at least 50 kHz) and the spread rows are taken at 27 C, where the
+  windows agree. The first window follows the mode edge by 24 us, and the cause (the bias or common
+  mode still settling when hot) is not traced yet; a tester would discard it or wait longer.
 
 - **Reset loop rings after a mode edge.** During a test-mode reset the OTA works in unity feedback
   through the reset switches onto Cin. After a PHASE or HALF edge, which starts the reset with the
