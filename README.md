@@ -113,16 +113,18 @@ cores was not repeated for this design.
 The OTA and the input and output choppers are drawn by a Magic script of our own
 (`layout/korbist_core.tcl`, `make layout`) from the kit's device generators, with the TGs of each pair
 mirrored about the differential axis. The OTA's input pair is eight 5-finger units in two rows, A B B A
-over B A A B with dummies, and its stage-1 loads are mirrored about the axis between dummies; the kit's
+over B A A B with dummies; each stage-1 load is a fixed finger next to the axis and a five-finger
+device beyond it, mirrored about the axis; the twelve tail units stand in mirrored pairs; and the kit's
 inverters come from its standard-cell GDS. `signoff/korbist_core.toml` (kind analog) checks the drawn
 choppers with the kit's KLayout deck and with Magic and netgen, and runs the core_gain bench, the whole
 channel with both choppers as Magic extracts them. The models configuration simulates the same
 extraction with each device's parallel fingers merged (`make extracted`, `layout/merge_fingers.py`).
 The OTA is not in either configuration yet. Its schematic keeps four estimated wire loads, which LVS
-can't match, and with the OTA extracted in both configurations one offset sample at 27 C and core_gain
-at ss_cold stopped with "timestep too small" (signoff/pending). With the wire loads left out, a run of
-`signoff run signoff/korbist_core.toml --only drc,lvs` gave no DRC error and an LVS match for all
-three cells.
+can't match, and with the previous drawing of the OTA extracted in both configurations one offset
+sample at 27 C and core_gain at ss_cold stopped with "timestep too small" (signoff/pending); the
+present drawing has not been simulated extracted. With the wire loads left out, `signoff run
+signoff/korbist_core.toml --only drc,lvs` in a scratch configuration that lists the OTA gave no DRC
+error and an LVS match for all three cells, on the present drawing.
 `make rules` measures LU.b and the wide-metal spacing on the drawn GDS (`layout/rules.py`). The layout
 notes give the floor plan and the extracted loads.
 
@@ -130,7 +132,7 @@ notes give the floor plan and the extracted loads.
 |---|---|---|---|---|
 | korbist_chopper_in | 3,898 um2 | no violation | match | 2.94 um |
 | korbist_chopper_out | 54,867 um2 | no violation | match | 0.62 um |
-| korbist_ota | 85,656 um2 | no violation | match without its four wire loads (not in CI) | 2.55 um |
+| korbist_ota | 80,829 um2 | no violation | match without its four wire loads (not in CI) | 3.14 um |
 
 ![Drawn core: OTA and both choppers](doc/korbist_core_layout.png)
 
