@@ -125,8 +125,9 @@ Review of the first cut and of the revised input stage
 The first transistor cut missed the noise row by a factor of 18 to 28, and two of its misses traced
 back to the plan's budgets. The plan's input stage was revised, and a reading of the revision by hand
 calculation found five more faults (R13 to R17), which were fixed in the plan before the stage was
-built. The figures come from the sign-off run named in the README, on the schematics with the
-choppers extracted from their layouts.
+built. The figures come from the sign-off run named in the README, of the present design (the
+unit-matched OTA), on the schematics with the choppers extracted from their layouts, unless a row
+names an earlier run.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +145,7 @@ choppers extracted from their layouts.
      - critical
      - 200u/8u pair (1600 um2 per device), gate current taken out of each virtual ground by a
        thick-oxide sink set by a common-mode loop, sinks swapped on every QA/QB edge.
-     - noise row at every corner: 58.3 (tt), 54.1 (ss_cold), 67.1 (ff_hot), 69.9 (ss_hot) nV/rtHz,
+     - noise row at every corner: 55.7 (tt), 51.3 (ss_cold), 63.5 (ff_hot), 66.5 (ss_hot) nV/rtHz,
        met; own rows vg_cm_after_reset and dm_drop (below)
    * - R12
      - The pseudo-resistor chains follow the +-160 mV output swing at -40 C: gain 28.48 at ss_cold,
@@ -155,16 +156,16 @@ choppers extracted from their layouts.
        the off reset switch, which rectified the same swing; it is now two halves with their middle
        held at the outputs' common mode.
      - prchain at ff_hot: +2.62 and -1.99 pA at +-160 mV, 52 GOhm small-signal (the chain as it was:
-       7.8 and -0.35 pA, doc/pseudo_r_iv.png); highpass: droop 0.105 % and corner 2.37 Hz at ff_hot,
-       met; gain at ss_cold 31.25 V/V and out_at_power_up 1.66 % there, met (clean-clone run named in the
-       README)
+       7.8 and -0.35 pA, doc/pseudo_r_iv.png); highpass: droop 0.126 % and corner 3.47 Hz at ff_hot,
+       met; gain at ss_cold 31.29 V/V and out_at_power_up 1.56 % there, met
    * - R13
      - The stage-1 loads set how the tail splits, and the gate current follows the split: 2 to 3 pA
        of mismatch at ff_hot, 0.14 to 0.35 V at the output.
      - critical
      - Stage-1 loads swapped at CLK/2 in normal mode (make before break), held in test mode.
      - own row dm_drop (dmdrop bench, ten samples): 219 mV at ff_hot before this step; with the
-       cascodes swapped with the loads and the chains near 50 GOhm, 69.2 mV, *open* (R20 and R21 below)
+       cascodes swapped with the loads and the chains near 50 GOhm, 69.2 mV on the earlier OTA and
+       39.3 mV, met, with the unit-matched one (R20 and R21 below)
    * - R14
      - In test mode the chopper holds, so the sinks' and pair's mismatch ramps the output by 16 to
        18 mV/ms at ff_hot and latches the channel some 3.5 ms after the mode edge.
@@ -182,17 +183,17 @@ choppers extracted from their layouts.
    * - R16
      - Shot noise of the gate current and of the sinks, 32 to 50 nV/rtHz at ff_hot with Cin = 16 pF.
      - critical
-     - Cin = 33 pF (66.25 units), pair at the lowest Vsg its current allows.
-     - noise row at ff_hot, 67.1 nV/rtHz; runs/noise_sweep.txt prints the sinks' term, which the
-       reset-state operating point leaves out: at most 17.2 nV/rtHz at ff_hot, about 69.3 in place of
-       67.1 in quadrature
+     - Cin = 33 pF (66.15 units), pair at the lowest Vsg its current allows.
+     - noise row at ff_hot, 63.5 nV/rtHz; runs/noise_sweep.txt, on an earlier design, prints the
+       sinks' term, which the reset-state operating point leaves out: at most 17.2 nV/rtHz at ff_hot,
+       about 69.3 in place of 67.1 in quadrature there
    * - R17
      - Beta without the pair's gate capacitance overstates the loop's speed.
      - major
      - The loop bench injects at the OTA outputs, so the virtual grounds carry the whole pair; Cc
        unchanged, because beta fell only from 1/34 to about 1/38; stage 2 at 2 uA per side.
-     - phase_margin at every corner, by double injection with the 5 kOhm bridge as source: 67.9 (tt)
-       to 75.5 (ss_cold) degrees, crossover 356 to 504 kHz (``signoff sim`` of the loop bench, OTA on
+     - phase_margin at every corner, by double injection with the 5 kOhm bridge as source: 67.75
+       (ff_hot) to 75.85 (ss_cold) degrees, crossover 422 to 553 kHz (the README's sign-off run, OTA on
        its schematic)
 
 Review of the revised virtual-ground bias
@@ -236,15 +237,17 @@ sign-off run is named.
      - The stage-1 loads keep their swap, and each cascode now trades sides with its own load, because
        the cascode's Vsg sets the pair's drain voltage and the drain-overlap tunnelling follows it.
      - dmdrop over ten samples at ff_hot: averaged DM current 0.78 pA at most against 2.3 pA with the
-       cascodes fixed (old chains); *open* at 73.4 mV with the present chains (row dm_drop), 28.65 mV
-       with Cf at 3 pF and three chains per side (not kept, design notes)
+       cascodes fixed (old chains); with the present chains and the unit-matched OTA, 39.3 mV at worst
+       (row dm_drop, met, the README's sign-off run); 28.65 mV with Cf at 3 pF and three chains per side
+       on the earlier OTA (not kept, design notes)
    * - R21
      - Averaging the operating points of a bounded chain reads near zero on every die.
      - major
      - dmdrop averages the DM currents of the four arrangements and reads the drop from a probe
        chain's I-V at that current.
-     - dmdrop over ten samples: 5.6 to 73.4 mV at ff_hot, *open*, and 0.23 to 5.2 mV at ss_cold, every
-       operating point reached by Newton along a walked supply (design notes, Input stage)
+     - dmdrop over ten samples: 0.79 to 39.3 mV at ff_hot, met, and 0.08 to 7.1 mV at ss_cold (the
+       README's sign-off run), every operating point reached by Newton along a walked supply (design
+       notes, Input stage)
    * - R22
      - New thin-oxide gates on the virtual grounds or chain nodes tunnel picoamps there.
      - major
@@ -273,8 +276,14 @@ Findings from later runs
      - Double injection, bridge and next stage on the loop.
      - loop bench and tests/test_loopgain.py (a known loop)
    * - R24
-     - At 1.08 V and 125 C the gain fell to 30.4 (tt) and 28.3 V/V (ff): the CMFB's ratio errors put the
-       outputs 40 mV low, and both stages lost their headroom.
+     - At 1.08 V and 125 C the gain fell to 30.4 (tt) and 28.3 V/V (ff): CMFB errors put the
+       outputs 40 mV low, starving both stages.
      - major
      - Unit-matched tail, loads and diode; wider stage-2 lower device.
-     - rows gain_low_supply_hot and core_gain_low_supply_hot
+     - rows gain_low_supply_hot, core_gain_low_supply_hot
+   * - R25
+     - The first test-mode window after TEST rises read 114.0 kHz at ss_hot against 199 kHz, and 0
+       (no two periods) at two crossed ff corners.
+     - major
+     - None yet; the README tells testers not to judge it.
+     - testmode bench; make crossings

@@ -1,24 +1,32 @@
 # korbist
 
-korbist is a chopper-stabilised, capacitively coupled instrumentation amplifier for a 5 kOhm
-Wheatstone bridge on IHP SG13G2. It amplifies a +-10 mV bridge signal by 32, set by the ratio of
-cmim capacitors, from a 1.08 to 1.32 V supply over -40 to 125 C, on about 12 uW at typical. The bridge signal is
-chopped at 5 kHz ahead of the input capacitors, amplified by a fully differential two-stage Miller OTA,
+korbist is a chopper-stabilised, capacitively coupled instrumentation amplifier for a 5 kOhm Wheatstone
+bridge on IHP SG13G2. It amplifies a +-10 mV bridge signal by 32, set by the ratio of cmim capacitors,
+from a 1.08 to 1.32 V supply over -40 to 125 C, on about 12 uW at typical. The bridge signal is chopped
+at 5 kHz ahead of the input capacitors, amplified by a fully differential two-stage Miller OTA,
 demodulated after it and smoothed by an RC ripple filter, so the OTA's offset and 1/f noise are moved
-to 5 kHz. The input pair is large (1600 um2 per device) for the noise row; its gate current leaves
-the virtual grounds through thick-oxide sinks on a common-mode loop, which trade sides on every chopper
+to 5 kHz. The input pair is large (1600 um2 per device) for the noise row; its gate current leaves the
+virtual grounds through thick-oxide sinks on a common-mode loop, which trade sides on every chopper
 edge, and the OTA's stage-1 loads trade sides with their cascodes every second chopping period. The
 OTA's tail, its stage-1 loads and its CMFB diode are counts of equal units, so the output common mode
-stays within about 10 mV of its target at every corner and the stages keep their headroom at 1.08 V
-and 125 C. Each
-virtual ground is biased by a split pseudo-resistor chain of about 50 GOhm, whose output half takes its
-gate bias from a replica that follows the OTA output, so the chain does not rectify the output swing.
+stays within about 10 mV of its target at every corner and the stages keep their headroom at 1.08 V and
+125 C. Each virtual ground is biased by a split pseudo-resistor chain of about 50 GOhm, whose output
+half takes its gate bias from a replica that follows the OTA output, so the chain does not rectify the
+output swing.
 
 In test mode the input and output are isolated, the chopper holds one phase, and a Schmitt-trigger
-limiter closes a second loop through a small stimulus from a resistor ladder. The channel then runs
-as a relaxation oscillator near 250 kHz, whose frequency follows the closed-loop gain and bandwidth.
-A tester judges the channel by one count of a window counter (SystemVerilog) in each of four windows:
-two chopper phases, each with the NMOS and then the PMOS halves of the input TGs.
+limiter closes a second loop through a small stimulus from a resistor ladder. The channel then runs as
+a relaxation oscillator near 265 kHz at typical, whose frequency follows the closed-loop gain and
+bandwidth. A tester judges the channel by one count of a window counter (SystemVerilog) in each of four
+windows: two chopper phases, each with the NMOS and then the PMOS halves of the input TGs. The first
+window after TEST rises (PHASE 0, HALF 0) reads low when hot: 114.0 kHz at ss_hot and 229.9 kHz at
+ff_hot, against 198.9 to 199.3 and 290.3 to 290.6 kHz in the other three (testmode bench in the
+sign-off run under Results), because the reset that TEST's edge starts ends while the OTA's output
+common mode is still settling and leaves the virtual grounds low until the next mode edge. At two
+crossed corners outside CI, ff with wcs passives at 125 C and 1.08 V and at -40 C and 1.2 V, that
+window does not give two periods within its 24 us at all (`make crossings`; its cause there is not
+traced), while the other three read 192.6 to 241.7 kHz. Until the first window is mended a tester
+should not judge it by the band of the other three, nor fail a channel on it.
 
 ```
             TEST, HALF          PHASE, CLK, reset pulses
@@ -34,79 +42,92 @@ two chopper phases, each with the NMOS and then the PMOS halves of the input TGs
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 29ff8a5 with shared/ beside it and an
-empty HOME, on 8 cores (started 2026-12-26 06:33 UTC): `make test` gave 32 passed, and `signoff run`
-of `signoff/korbist.toml` and then of `signoff/korbist_core.toml` ended SIGNOFF OPEN for both, with
-every failing item on the list in `signoff/pending`. A second clean-clone run, of c68f610 (started
-07:34 UTC, 54 min 50 s), gave the same verdicts and the same text for every row of the models
-configuration; the commits after 29ff8a5 change documents, pending rows, a Makefile comment and the
-layout script's code, whose GDS is unchanged (XOR of all three cells). In the models configuration the two choppers are simulated from their extracted
-layouts (Magic's netlist with the parallel fingers merged, `make extracted`), everything else from the
-schematics; the core's configuration simulates Magic's netlist of the choppers as it is and the OTA's
-schematic, since the drawn OTA is not in either configuration yet (Layout). Every figure that the
-earlier clean-clone run of c627936 also made came out the same, since the netlists of every bench but
-dmdrop are unchanged.
+The figures below come from `.ci/run` on a clean clone of commit c39be05 with shared/ beside it and an
+empty HOME, on 8 cores (started 2026-12-27 01:41 UTC, 56 min 39 s): `make test` gave 38 passed, and
+`signoff run` of `signoff/korbist.toml` and then of `signoff/korbist_core.toml` ended SIGNOFF OPEN for
+both, with every failing item on the list in `signoff/pending`. The commits after c39be05 change
+documents, pending rows and `runs/crossings.txt` only. In the models configuration the two choppers
+are simulated from their extracted layouts (Magic's netlist with the parallel fingers merged, `make
+extracted`), everything else from the schematics; the core's configuration simulates Magic's netlist of
+the choppers as it is and the OTA's schematic, since the drawn OTA is not in either configuration yet
+(Layout).
 
 | Row | Limit | Figure (worst, where) | Status |
 |---|---|---|---|
-| gain | 31.2 to 32.8 V/V | 31.25 ss_cold, 31.59 ss_hot, 32.42 ff_hot, 32.66 tt | met |
-| offset | at most 50 uV | 2.14 uV (tt, 27 C, sample 5 of 10); 1.37 uV at 125 C (sample 4) | met |
-| power | at most 24 uW | 12.03 uW (tt) | met |
-| noise | at most 80 nV/rtHz | 58.3 tt, 54.2 ss_cold, 67.2 ff_hot, 70.2 ss_hot | met |
-| phase_margin | at least 55 deg | 84.3 (tt) to 90.2 (ff_hot) | met |
-| startup_time | at most 100 us | 4.00 us (ss_cold) | met |
-| startup_current | at least 2 uA | 6.87 uA (ss_cold) | met |
-| hp_corner | at most 5 Hz | 2.37 Hz (ff_hot, 125 C) | met |
-| droop | at most 0.5 % | 0.105 % (ff_hot, 125 C) | met |
-| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 178.7 (ss_hot) to 260.5 kHz; every window oscillates at every corner | met |
-| test_f_typ | at least 50 kHz | 249.3 kHz (tt) | met |
-| test_f_low, test_f_high | 50 kHz to 100 MHz | 200.3 to 295.2 kHz over all four windows (27 C, 1.08 to 1.32 V) | met |
-| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.803 / 1.184 | met |
-| function_typ | at most 2.5 % | 1.33 % (tt) | met |
-| obist_typ | at least 2 | 2 (counts 13 and 12, band 10 to 16) | met |
-| cmrr (stretch) | at least 90 dB | 63.1 to 79.2 dB (samples 1 to 3); sample 4 stops at 0.62 ms | missed, stretch |
+| gain | 31.2 to 32.8 V/V | 31.29 ss_cold, 32.22 ss_hot, 32.62 tt, 32.72 ff_hot; at -40 C the bench's window ends before the ripple filter has settled, so ss_cold reads low | met |
+| gain_low_supply_hot (own) | 31.2 to 32.8 V/V | 32.50 tt and 32.52 ff, both at 1.08 V and 125 C | met |
+| offset | at most 50 uV | 4.29 uV (tt, 27 C, sample 8 of 10); 1.02 uV at 125 C (sample 3) | met |
+| power | at most 24 uW | 12.42 uW (tt) | met |
+| noise | at most 80 nV/rtHz | 55.7 tt, 51.3 ss_cold, 63.5 ff_hot, 66.5 ss_hot | met |
+| phase_margin | at least 55 deg | 67.86 tt, 75.85 ss_cold, 67.75 ff_hot, 69.48 ss_hot; crossover 422 to 553 kHz; by double injection with the 5 kOhm bridge as source | met |
+| startup_time | at most 100 us | 4.01 us (ss_cold) | met |
+| startup_current | at least 2 uA | 7.09 uA (ss_cold) | met |
+| hp_corner | at most 5 Hz | 3.47 Hz (ff_hot, 125 C); 2.65 to 2.89 Hz at the other corners | met |
+| droop | at most 0.5 % | 0.126 % (ff_hot, 125 C) | met |
+| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 114.0 kHz (ss_hot, the first window after TEST rises, PHASE 0, HALF 0); 195.3 kHz the lowest of the other three (ss_cold, PHASE 1, HALF 1); every window oscillates at every corner of the configuration; at two crossed corners outside CI the first does not (above) | met |
+| test_f_typ | at least 50 kHz | 266.6 kHz (tt) | met |
+| test_f_low, test_f_high | 50 kHz to 100 MHz | 211.1 to 324.3 kHz over all four windows (27 C, 1.08 to 1.32 V) | met |
+| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.792 / 1.216 | met |
+| function_typ | at most 2.5 % | 1.19 % (tt) | met |
+| obist_typ | at least 2 | 2 (counts 14 and 13, band 10 to 16) | met |
+| cmrr (stretch) | at least 90 dB | 69.0 to 83.4 dB (all four samples) | missed, stretch |
 | fault_coverage (stretch) | at least 90 % | 100 % of a fixed subset of 7 faults | met, stretch |
-| out_at_power_up (own) | at most 2.5 % | 2.15 % tt, 1.66 % ss_cold, 1.22 % ff_hot, 1.18 % ss_hot | met |
-| vg_cm_after_reset (own) | -20 to 20 mV | 9.5 mV ss_cold, -1.6 to 5.1 mV elsewhere | met |
-| dm_drop (own) | at most 50 mV | 73.4 mV (ff_hot, sample 10 of 10, five samples over); 0.23 to 5.2 mV at ss_cold | open |
-| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 7.31 ms (ss_cold) | open |
+| out_at_power_up (own) | at most 2.5 % | 2.25 % ff_hot, 2.02 % tt, 1.56 % ss_cold, 0.82 % ss_hot | met |
+| vg_cm_after_reset (own) | -20 to 20 mV | 10.9 mV ss_hot, 0.1 to 6.5 mV elsewhere | met |
+| dm_drop (own) | at most 50 mV | 39.3 mV (ff_hot, sample 2 of 10); 0.08 to 7.1 mV at ss_cold | met |
+| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 7.84 ms (ss_cold) | open |
 | tg_ron (own) | at most 1 kOhm | 0.784 kOhm (ss_cold) | met |
 | prchain_r (own, stretch) | at least 32 GOhm | 48.8 (ss_cold) to 56.8 GOhm (tt) | met, stretch |
-| core_gain (core configuration) | 31.2 to 32.8 V/V | 31.25 ss_cold to 32.66 tt, OTA on its schematic | open (OTA not drawn) |
+| core_gain, core_gain_low_supply_hot (core configuration) | 31.2 to 32.8 V/V | 32.22 ss_hot to 32.72 V/V ff_hot, and 32.50 to 32.52 V/V at 1.08 V and 125 C, with the OTA on its schematic; the ss_cold run stops with "timestep too small" at 62.6 us | open (OTA drawn, not in the configuration; ss_cold stops) |
 | model_gain, rtl_*, flow_* | | not built yet | open |
 
+The power row binds at typical. At ff_hot the channel run reads 42.6 uW with the input at +10 mV, the
+only sign at which the bench reads power; at 125 C the power depends on the input's sign, because the
+disabled limiter leaks current with one sign of its input (found in a whole-channel run at both
+signs that is not one of this project's benches).
+
+The phase margin falls as the source impedance falls, so the figures above hold with the 5 kOhm bridge
+as source: the loop bench drives the virtual grounds through the input chopper from 2.5 kOhm per side,
+loads each OTA output with its next stage and 1 pF, and combines a voltage and a current injection at
+the same break (Middlebrook's double injection, `korbist/loopgain.py`).
+
 The dmdrop bench also prints the output ripple at full scale that the static drop and 34 times the
-OTA offset leave after the ripple filter, an upper bound right after a reset: 25.5 to 106.2 mV peak to
-peak at ff_hot and 3.2 to 32.5 mV at ss_cold over the ten samples.
+OTA offset leave after the ripple filter, an upper bound right after a reset: 9.0 to 47.6 mV peak to
+peak at ff_hot and 7.5 to 30.5 mV at ss_cold over the ten samples.
 
 The core's configuration also gave no kit DRC error and an LVS match for both choppers (the drawn OTA
 is not in it), and its planted layout fault (a demodulator gate on the wrong phase bus) failed LVS as
 it should; the models configuration's planted fault (the Miller capacitors on the wrong stage-2 gate)
-failed phase_margin as it should.
+failed phase_margin as it should, at -34.2 to -28.7 deg.
 
-Outside CI, on this design: `make mismatch` ran the test mode over ten fixed-seed samples at tt and
-1.2 V, and every window of every sample oscillated (206.3 to 259.9 kHz, runs/testmode_mismatch.txt);
-`make hold_window` held one window 2 ms after its mode edge at ff_hot, where it still read 260.5 kHz
-(runs/hold_window.txt); `make noise_sweep` rewrote runs/noise_sweep.txt (54 to 67 nV/rtHz from 1200
-to 2400 um2 per device).
+Outside CI: `make crossings` was rerun on c39be05 (runs/crossings.txt, `signoff/pending` row
+crossings). At the three crossed corners every row is met except the first test-mode window at two of
+them (above) and the supply power, 25.8 uW at ff, 125 C, 1.08 V, which the specification binds at
+typical only; gain 31.31 to 32.76 V/V, noise at most 65.3 nV/rtHz, phase margin 66.5 to 70.1 deg. `make
+mismatch`, `make hold_window` and `make noise_sweep` were last run on earlier designs, before the
+unit-matched OTA, and were not rerun on this one; runs/testmode_mismatch.txt, runs/hold_window.txt and
+runs/noise_sweep.txt still hold those runs (206.3 to 259.9 kHz over ten mismatch samples at tt; 260.5
+kHz 2 ms after the mode edge at ff_hot; 54 to 67 nV/rtHz from 1200 to 2400 um2 per device).
 
 Time of each bench in that run, from the times its deck and its log were written (each run one ngspice
-on one core, the runs sharing the 8 cores with a few scratch ngspice runs outside CI, two of them for
-about five minutes):
+on one core, on 8 cores; `make crossings` ran beside it from 02:24 UTC, during the system run's last
+three minutes and the whole of the core's configuration):
 
 | Bench | Runs | Sum | Longest run |
 |---|---|---|---|
-| channel | 4 | 1232 s | 325 s (tt) |
-| channel_slow | 1 | 148 s (stops) | |
-| offset | 20 | 2900 s | 203 s |
-| noise, loop, highpass, startup, tg, prchain, dmdrop | 41 | 89 s | 8 s |
-| testmode | 13 | 6492 s | 704 s (ff, 27 C, 1.2 V) |
-| system | 1 | 1363 s | 1363 s |
-| cmrr | 4 | 804 s | 293 s |
+| channel | 6 | 1649 s | 361 s (tt, 1.08 V, 125 C) |
+| channel_slow | 1 | 196 s (stops) | |
+| offset | 20 | 2766 s | 151 s |
+| noise, loop, highpass, startup, tg, prchain, dmdrop | 41 | 125 s | 22 s |
+| testmode | 13 | 9071 s | 1089 s (ff, 27 C, 1.32 V) |
+| system | 1 | 1536 s | 1536 s |
+| cmrr | 4 | 1024 s | 338 s |
+| faults (command) | 8 | 4669 s | 893 s (the fault-free run) |
+| core_gain (core configuration) | 6 | 3114 s | 656 s (tt) |
 
-The system run and several testmode runs are over the 10 minutes allowed for one run, and the whole
-CI took 52 min 33 s against the 30 minutes it aims at (signoff/pending, run_time). The run pinned to 2
-cores was not repeated for this design.
+The system run, eight of the thirteen testmode runs, five of the fault runs and three core_gain runs
+are over the 10 minutes allowed for one run, and the whole CI took 56 min 39 s against the 30 minutes
+it aims at (signoff/pending, run_time). The run pinned to 2 cores was not repeated for this design.
 
 ## Layout
 

@@ -25,11 +25,11 @@ rows that are still missed.
 ## Input stage
 
 The input stage was rebuilt for the noise row. The pair is 200u/8u per device (1600 um2), Cin is
-66.25 units and Cf 2 units per side, the gate current leaves each virtual ground through a thick-oxide
+66.15 units and Cf 2 units per side, the gate current leaves each virtual ground through a thick-oxide
 sink that a common-mode loop sets, the sinks trade sides on every QA/QB edge, and the stage-1 loads
-trade sides every second chopping period. Noise bench in the sign-off run named in the README: 58.3
-nV/rtHz at tt, 54.1 at ss_cold, 67.1 at ff_hot and 69.9 at ss_hot, against 1460 to 2254 in the first
-cut.
+trade sides every second chopping period. Noise bench in the clean-clone run of c39be05, with the
+unit-matched OTA and Cin of 66.15 units: 55.7 nV/rtHz at tt, 51.3 at ss_cold, 63.5 at ff_hot and 66.5
+at ss_hot, against 1460 to 2254 in the first cut.
 
 - **Pair area.** make noise_sweep (runs/noise_sweep.txt, doc/noise_area.png) gives 54 to 67 nV/rtHz
   from 1200 to 2400 um2 per device over ss_cold, tt and ff_hot, with the minimum near 1600 um2: beyond
@@ -103,7 +103,7 @@ cut.
 
 - **Static DM drop of the gate-current mismatch (row dm_drop).** After the load swap the two
   arrangements' average still left up to 2.3 pA of DM current at ff_hot, 219 mV across the chains
-  (dmdrop bench, ten samples, sign-off run named in the README before this work). Scratch copies of
+  (dmdrop bench, ten samples, an earlier sign-off run). Scratch copies of
   sample 1 of that run with the nets of the pair, of the cascodes and of stage 2 exchanged between the
   two sides split the current into 1.33 pA from the cascodes, whose Vsg sets the pair's drain voltage
   and with it the drain-overlap tunnelling, 0.5 pA from the pair's own devices and 0.39 pA from the
@@ -157,9 +157,9 @@ cut.
   step onto the virtual grounds. The network went back to 66.25 against 2 units with one chain per side.
   This way needs an OTA that settles faster at ss_cold (more stage-1 current, with the loads and the
   CMFB diode scaled, or less Cc, whose share of MOS capacitance sets the test-mode spread), and the
-  stops mended first. The bench, walked and averaged, reads 5.6 to 73.4 mV at ff_hot and 0.23 to
-  5.2 mV at ss_cold with the network as it is (`signoff sim signoff/korbist.toml dmdrop --corner CORNER
-  --samples 10 -j 2`), so the row stays open at ff_hot.
+  stops mended first. The bench, walked and averaged, read 5.6 to 73.4 mV at ff_hot and 0.23 to
+  5.2 mV at ss_cold with that OTA and network (`signoff sim signoff/korbist.toml dmdrop --corner CORNER
+  --samples 10 -j 2`), so the row stayed open at ff_hot until the unit-matched OTA (below).
 - **dmdrop's operating point at ss_cold.** Each `op` of the bench started afresh from the nodesets,
   and at ss_cold sample 3 the two load-swapped arrangements and the probe sweep, and sample 9 the
   fourth arrangement, came only from ngspice's transient fallback. Sample 3's probe then read -7.7 pA
@@ -202,7 +202,8 @@ cut.
   and one chain per side, `make signoff` on the working tree (started 17:55 UTC) read dm_drop 0.79 to
   39.3 mV at ff_hot (sample 2) and 0.08 to 7.1 mV at ss_cold, every sample under 50 mV, where the
   committed OTA read up to 73.4 mV. The output ripple that the same runs print reached 47.6 mV peak to
-  peak at ff_hot and 30.5 mV at ss_cold.
+  peak at ff_hot and 30.5 mV at ss_cold. The clean-clone run of c39be05, with Cin at 66.15 units, read
+  the same figures.
 
 ## Layout
 
@@ -348,7 +349,7 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   element that conducts has the outer terminal as its source, and that terminal is the one that swings,
   so a gate that follows the shared well does not hold its Vsg. Not kept. Next: a gate for each element
   that follows that element's own outer terminal. With stage 2 at 2 uA per side and Cin of 66.25 units
-  the channel at ss_cold read 31.32 (the sign-off run before the one in the README), inside the row by
+  the channel at ss_cold read 31.32 (an earlier sign-off run), inside the row by
   0.12, while tt read 32.72; the chains still cost some 4 % at ss_cold against tt.
 - **Replica could not raise R.** A diode replica with its source at VOCM cannot push R above its
   Vsg = 0 value, 0.5 GOhm at ff_hot. Fix: the replica source is lifted above VOCM by a PTAT step (a
@@ -546,7 +547,9 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   channel sees it, through the bridge, it reads 67.9 (tt), 75.5 (ss_cold), 68.3 (ff_hot) and 71.0
   (ss_hot) degrees, crossover 356 to 504 kHz (`signoff sim` of the loop bench at the four corners,
   OTA on its schematic, choppers extracted). The margin falls as the source impedance falls, so it is
-  stated with the bridge as source. The planted Miller fault reads -180 to -22 degrees.
+  stated with the bridge as source. The planted Miller fault reads -180 to -22 degrees. With the
+  unit-matched OTA, in the clean-clone run of c39be05: 67.86 (tt), 75.85 (ss_cold), 67.75 (ff_hot) and
+  69.48 (ss_hot) degrees, crossover 422 to 553 kHz, and the planted Miller fault -34.2 to -28.7 degrees.
 - **Test-mode operating point.** With the OTA and the limiter both in test mode and CP and CN on the
   stimulus taps, Newton failed at tt and ngspice's transient fallback landed in the latched state
   (outputs 0.87 V). With the limiter off and the OTA alone in test mode it converged at 27 C, but not at
@@ -579,6 +582,12 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   62.6 us instead, so the channel decks keep 10 ns. Fix: the offset and cmrr benches drive CLK with
   1 ns edges; `signoff sim signoff/korbist.toml offset --corner tt -j 8` then ran all twenty samples
   through (0.03 to 4.29 uV, worst 27 C sample 8), and the cmrr bench all four (69.0 to 83.4 dB).
+- **core_gain at ss_cold stops at 62.6 us (row core_gain, open).** In the clean-clone run of c39be05
+  the core's configuration stopped its ss_cold run with "timestep too small" at 62.6 us, the instant
+  at which the channel deck with 1 ns clock edges stopped (bullet above), while the models
+  configuration's channel run at ss_cold, the same deck on Magic's netlist with the parallel fingers
+  merged, ran through (31.29 V/V). The two netlists differ only in how the choppers' fingers are
+  written; the cause is not traced. Not mended; listed in signoff/pending.
 - **Timestep too small at chopper edges.** Whole-channel runs stopped with "timestep too small" at
   CLK edges (20, 120, 220 or 620 us, changing with every option) and the test-mode runs crawled.
   Options did not cure it: a smooth tanh clock with no breakpoints, xtrtol 7, itl4 100, abstol 1e-10,
@@ -1068,11 +1077,28 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
 ## Open observations
 
 - **First test-mode window reads low when hot.** In the clean-clone CI run of 71df29a the first window
-  after the mode edge (phase 1, NMOS halves) read 114.0 kHz at ss_hot and 229.9 kHz at ff_hot, while
-  the other three windows read 198.9 to 199.3 and 290.3 to 290.6 kHz; at tt and ss_cold all four agree
-  within 9 %. It holds test_osc_ph1 (at least 50 kHz) and the spread rows are taken at 27 C, where the
-  windows agree. The first window follows the mode edge by 24 us, and the cause (the bias or common
-  mode still settling when hot) is not traced yet; a tester would discard it or wait longer.
+  after TEST rises (PHASE 0, HALF 0) read 114.0 kHz at ss_hot and 229.9 kHz at ff_hot, while the other
+  three windows read 198.9 to 199.3 and 290.3 to 290.6 kHz; at tt and ss_cold all four agree within
+  9 %; the clean-clone run of c39be05 read the same. Cause, traced in a whole-channel run with the OTA
+  and both choppers extracted that is not one of this project's benches, where the period stayed the
+  same through the window (10.07 us at ss_hot), so the window is not settling: TEST's edge cuts the
+  tail and the stage-1 loads to a sixth and starts a reset at the same time. The
+  outputs' common mode falls from 0.35 to 0.15 V at ss_hot and the reset switches take the virtual
+  grounds with it; it climbs back at some 6 mV/us, so when the reset ends about 14 us later the virtual
+  grounds are left near 0.23 V, some 110 mV below the outputs' common mode, until the next mode edge's
+  reset (PHASE or HALF), which starts from a settled common mode and restores them. Before the
+  unit-matched OTA the four windows agreed within 2 % at ss_hot. It holds test_osc_ph1 (at least 50 kHz),
+  and the frequency and spread rows are taken at 27 C, where every window, the first included, stays
+  within 25 % of typical (211.1 to 324.3 kHz against 266.6). Not mended: the README
+  tells a tester not to judge that window by the band of the other three. A reset that starts only
+  after the common mode has settled in test mode is the fix this points to.
+- **First test-mode window at two crossed corners (crossings, open).** make crossings on c39be05 read
+  the first window (PHASE 0, HALF 0) as 0 at ff with wcs passives at 125 C, 1.08 V and at -40 C,
+  1.2 V: no two periods within its 24 us (at -40 C the first rise came 22 us into the window and the
+  third 54 us in). The other three windows read 192.6 to 241.7 kHz there, and the same corners read
+  194.1 and 216.3 kHz in that window before the unit-matched OTA. The run saves no node but OSC, the
+  limiter and the chopper outputs, so whether the same reset leaves the virtual grounds low at -40 C is
+  not traced. Not mended; signoff/pending, row crossings.
 
 - **Reset loop rings after a mode edge.** During a test-mode reset the OTA works in unity feedback
   through the reset switches onto Cin. After a PHASE or HALF edge, which starts the reset with the

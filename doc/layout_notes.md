@@ -97,6 +97,6 @@ merged netlists as the choppers' `extracted` views, and signoff matches them aga
 as it does Magic's. With them the testmode runs at ss_cold took 6.6 to 7.3 minutes, and those at
 ff_hot and at ff, 27 C, 8.8 to 9.7 minutes (eight runs sharing the cores). The core's configuration
 keeps Magic's netlist as it is. In the sign-off run named in the README both configurations ran the
-whole channel with both choppers extracted at tt, ss_hot and ff_hot (32.72, 31.72 and 32.35 V/V in
-either), and both runs at ss_cold stopped with "timestep too small" at a CLK breakpoint (design notes,
-Benches).
+whole channel with both choppers extracted at tt, ss_hot and ff_hot (32.62, 32.22 and 32.72 V/V in
+either); at ss_cold the models configuration's run read 31.29 V/V and the core's stopped with
+"timestep too small" at 62.6 us (design notes, Benches).
