@@ -101,7 +101,8 @@ it should; the models configuration's planted fault (the Miller capacitors on th
 failed phase_margin as it should, at -34.2 to -28.7 deg.
 
 Outside CI: `make crossings` was rerun on c39be05 (runs/crossings.txt, `signoff/pending` row
-crossings). At the three crossed corners every row is met except the first test-mode window at two of
+crossings), with the models configuration's views: the choppers extracted, everything else on its
+schematic. At the three crossed corners every row is met except the first test-mode window at two of
 them (above) and the supply power, 25.8 uW at ff, 125 C, 1.08 V, which the specification binds at
 typical only; gain 31.31 to 32.76 V/V, noise at most 65.3 nV/rtHz, phase margin 66.5 to 70.1 deg. `make
 mismatch`, `make hold_window` and `make noise_sweep` were last run on earlier designs, before the
