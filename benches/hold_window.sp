@@ -36,15 +36,15 @@ let half = v(ref)[0] / 2
 let vota = v(xdut.op) - v(xdut.on)
 
 * FREQUENCY AT THE START AND 2 MS AFTER THE EDGE
-* Two periods each, timed from 24 us after the edge and from 2 ms after it. A window that has stopped
-* reads 0.
+* Two periods each, timed from 72 us after the edge, once its wait and reset are over, and from 2 ms
+* after it. A window that has stopped reads 0.
 let f_start_khz = 0
 let f_late_khz = 0
 let t1 = -1
 let t3 = -1
-meas tran t1 when v(osc)=half rise=1 td=64u
-meas tran t3 when v(osc)=half rise=3 td=64u
-if t1 > 0 & t3 > t1 & t3 < 88u
+meas tran t1 when v(osc)=half rise=1 td=112u
+meas tran t3 when v(osc)=half rise=3 td=112u
+if t1 > 0 & t3 > t1 & t3 < 136u
   let f_start_khz = 2 / (t3 - t1) / 1e3
 end
 let t1 = -1

@@ -25,15 +25,16 @@ VSIGN BN INN 5m
 * CHANNEL PINS
 * Normal mode up to 0.6 ms. Then two windows: phase 1 with the NMOS halves (PHASE = 0, HALF = 0) and
 * phase 2 with the PMOS halves (PHASE = 1, HALF = 1), so each phase and each TG half is counted once.
-* Each START comes 24 us after its pin edge, once the reset pulse that the edge starts is over and the
-* loop oscillates. The testmode bench times all four combinations.
+* The first START comes 60 us after TEST's edge, once the wait and the reset that the edge starts are
+* over (about 40 us at tt) and the loop oscillates, the second 24 us after the PHASE and HALF edges. The
+* testmode bench times all four combinations.
 VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
 RCLK CLKS CLK 100
 VTEST TESTS 0 pwl(0 0 0.6m 0 0.60001m {vdd})
 RTEST TESTS TEST 100
-VPHASE PHASES 0 pwl(0 0 0.69m 0 0.69001m {vdd})
+VPHASE PHASES 0 pwl(0 0 0.72m 0 0.72001m {vdd})
 RPHASE PHASES PHASE 100
-VHALF HALFS 0 pwl(0 0 0.69m 0 0.69001m {vdd})
+VHALF HALFS 0 pwl(0 0 0.72m 0 0.72001m {vdd})
 RHALF HALFS HALF 100
 
 * Bond pad, ESD and board load on each input pin
@@ -51,13 +52,13 @@ CLN OUTN 0 2p
 * take 15.5 minutes. It stays an analog source because its edges must be analog time points: a digital
 * d_osc clock let an analog step that spanned clock events be rejected after Icarus had run past them
 * ("time reversal").
-VTCLK1 TCLK TCLKM pulse(0 {vdd} 0.622m 10n 10n 15n 50n 1100)
-VTCLK2 TCLKM 0 pulse(0 {vdd} 0.712m 10n 10n 15n 50n 1100)
+VTCLK1 TCLK TCLKM pulse(0 {vdd} 0.658m 10n 10n 15n 50n 1100)
+VTCLK2 TCLKM 0 pulse(0 {vdd} 0.742m 10n 10n 15n 50n 1100)
 * RSTN starts high and falls at 0.5 ms: Icarus takes its first value as no edge, and with RSTN low from
 * the start and no clock during it, the counter was never reset and DONE never rose (design notes).
 VRSTN RSTN 0 pwl(0 {vdd} 0.5m {vdd} 0.50001m 0 0.56m 0 0.56001m {vdd})
-VSTART START 0 pwl(0 0 0.624m 0 0.62401m {vdd} 0.6245m {vdd} 0.62451m 0
-+ 0.714m 0 0.71401m {vdd} 0.7145m {vdd} 0.71451m 0)
+VSTART START 0 pwl(0 0 0.66m 0 0.66001m {vdd} 0.6605m {vdd} 0.66051m 0
++ 0.744m 0 0.74401m {vdd} 0.7445m {vdd} 0.74451m 0)
 VHI HI 0 {vdd}
 VLO LO 0 0
 
@@ -79,7 +80,7 @@ AOUT [c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 dpass ddone]
 
 .control
 save v(hi) v(outp) v(outn) v(osc) v(pass) v(done) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 50n 0.768m 0 100n
+tran 50n 0.798m 0 100n
 let supply = v(hi)[0]
 let half = supply / 2
 

@@ -19,14 +19,16 @@ RB3 EXC INN 5k
 RB4 INN 0 5k
 
 * CONTROL PINS
-* Windows (PHASE, HALF) = (0, 0), (0, 1), (1, 0), (1, 1), 48 us each, each opened by a pin edge and the
-* reset pulse that the edge starts. TEST rises at 40 us, after the power-up reset.
+* Windows (PHASE, HALF) = (0, 0), (0, 1), (1, 0), (1, 1), each opened by a pin edge and the reset that
+* the edge starts. TEST rises at 40 us, at the end of the power-on reset, which at ss_hot and ss_cold is
+* still running; its window lasts 96 us, because TEST's reset waits for the OTA to settle on its test-mode
+* tail. The others last 48 us.
 RCLK CLK 0 1k
 VTEST TESTS 0 pwl(0 0 40u 0 40.01u {vdd})
 RTEST TESTS TEST 100
-VPHASE PHASES 0 pwl(0 0 136u 0 136.01u {vdd})
+VPHASE PHASES 0 pwl(0 0 184u 0 184.01u {vdd})
 RPHASE PHASES PHASE 100
-VHALF HALFS 0 pwl(0 0 88u 0 88.01u {vdd} 136u {vdd} 136.01u 0 184u 0 184.01u {vdd})
+VHALF HALFS 0 pwl(0 0 136u 0 136.01u {vdd} 184u {vdd} 184.01u 0 232u 0 232.01u {vdd})
 RHALF HALFS HALF 100
 
 * DEVICE AND LOADS
@@ -43,21 +45,21 @@ save v(ref) v(osc) v(xdut.lim) v(xdut.cp) v(xdut.cn) v(vdd)
 * Largest step 50 ns. A first cut stopped at ss_cold with 50 ns and ran with 20 ns; with the
 * configuration's charge tolerance and node shunts it runs with 50 ns, which takes about a tenth off each
 * run (design notes, Benches).
-tran 10n 232u 0 50n
+tran 10n 280u 0 50n
 let half = v(ref)[0] / 2
 let vcp = v(xdut.cp) - v(xdut.cn)
 
 * FOUR WINDOWS
-* Each window skips 24 us after its edge for the reset pulse (about 20 us at tt) and the start of the
-* oscillation, then times two periods within the 24 us left, so it reads down to about 83 kHz. A window
-* that does not oscillate, or oscillates slower than that, reads 0.
+* Each window times two periods within its last 24 us, so it reads down to about 83 kHz; a window that
+* does not oscillate, or oscillates slower than that, reads 0. The first skips 72 us after TEST's edge
+* for the wait, the reset and the start of the oscillation, the others 24 us for their reset.
 let f_w = vector(4) * 0
 let lag_w = vector(4) * 0
 let starts = vector(4)
-let starts[0] = 64u
-let starts[1] = 112u
-let starts[2] = 160u
-let starts[3] = 208u
+let starts[0] = 112u
+let starts[1] = 160u
+let starts[2] = 208u
+let starts[3] = 256u
 let k = 0
 while k < 4
   let ts = starts[k]

@@ -60,9 +60,9 @@ XMTLP TESTLATEB TEST VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 $ long, for a delay 
 XMTLN TESTLATEB TEST VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
 XMTFP TESTLATE TESTB VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1
 XMTFN TESTLATE TESTB VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
-XMTR1 RAMPEDGE TEST TESTRISE VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTR1 RAMPTEDGE TEST TESTRISE VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMTR2 TESTRISE TESTLATEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMTF1 RAMPEDGE TESTB TESTFALL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTF1 RAMPTEDGE TESTB TESTFALL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMTF2 TESTFALL TESTLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPLP PHASELATEB PHASE VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1
 XMPLN PHASELATEB PHASE VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
@@ -81,13 +81,33 @@ XMHR2 HALFRISE HALFLATEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMHF1 RAMPEDGE HALFB HALFFALL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMHF2 HALFFALL HALFLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* TEST EDGE WAIT
+* A TEST edge drops any reset and holds RAMPMODE empty for a wait of about 9 us at ff, 1.08 V, 125 C,
+* 20 us at tt and 29 us at ss_cold, and the reset starts when the wait ends. On entry to test mode the
+* stage-1 loads drop to a sixth at once, but the tail node, held by the input pair's gate area, needs
+* some 8 us to follow, and meanwhile the outputs' common mode falls below 60 mV. A reset in that time
+* took the virtual grounds down with it and left them 115 mV low, which starved the input pair. The edge
+* pairs empty a small ramp, which then empties the larger one. RAMPLO keeps both full through power-up.
+XMRTEI RAMPTEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ as XMREI
+XMRTEP RAMPTEDGE RAMPLO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XCRTE RAMPTEDGE VSS cap_cmim w=8.8u l=8.8u $ as XCRE
+XIRTE TEDGEREQ RAMPTEDGE VDD VSS sg13g2_inv_1
+XMRTI RAMPTEST VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ as XMRMI
+XMRTP RAMPTEST RAMPLO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMRTC RAMPTEST TEDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRME
+XCRT RAMPTEST VSS cap_cmim w=18u l=18u $ 1.25 times XCRM, for 9 us at ff, 1.08 V, 125 C where the tail needs 8
+XIRT0 TESTWAIT0 RAMPTEST VDD VSS sg13g2_inv_1
+XIRT1 TESTWAITB TESTWAIT0 VDD VSS sg13g2_inv_1
+XIRT2 TESTWAIT TESTWAITB VDD VSS sg13g2_inv_1
+XMRMW RAMPMODE TESTWAIT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRME
+
 * MODE EDGE RESET
 XMREI RAMPEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1
 XCRE RAMPEDGE VSS cap_cmim w=8.8u l=8.8u $ about 4.5 us; small, so that the edge pair empties it within its 10 to 40 ns
 XIRE EDGEREQ RAMPEDGE VDD VSS sg13g2_inv_1
 
 * RESET COMBINE
-XRN RUN PORREQ MODEREQ VDD VSS sg13g2_nor2_1 $ MODEREQ is high while EDGEREQ is
+XRN RUN PORREQ MODEREQ TESTWAITB VDD VSS sg13g2_o21ai_1 $ MODEREQ is high while EDGEREQ is
 XRST RST RUN VDD VSS sg13g2_inv_2
 XBRLO RSTLO RSTLOREQ VDD VSS sg13g2_buf_2
 
