@@ -25,9 +25,11 @@ VSIGN BN INN 5m
 * CHANNEL PINS
 * Normal mode up to 0.6 ms. Then two windows: phase 1 with the NMOS halves (PHASE = 0, HALF = 0) and
 * phase 2 with the PMOS halves (PHASE = 1, HALF = 1), so each phase and each TG half is counted once.
-* The first START comes 60 us after TEST's edge, once the wait and the reset that the edge starts are
-* over (about 40 us at tt) and the loop oscillates, the second 24 us after the PHASE and HALF edges. The
-* testmode bench times all four combinations.
+* The first START comes 64 us after TEST's edge, once the wait and the reset that the edge starts are
+* over (32 us at tt) and the loop oscillates, the second 24 us after the PHASE and HALF edges. The
+* testmode bench times all four combinations. With the first START at 0.66 ms the co-simulation
+* reported "time reversal" as that window closed, which voids the run; at 0.66037, 0.66113 and 0.664 ms
+* it ran through, with counts of 13 or 14 in the first window and 13 in the second.
 VCLK CLKS 0 pulse(0 {vdd} 20u 10n 10n 99.99u 200u)
 RCLK CLKS CLK 100
 VTEST TESTS 0 pwl(0 0 0.6m 0 0.60001m {vdd})
@@ -52,12 +54,12 @@ CLN OUTN 0 2p
 * take 15.5 minutes. It stays an analog source because its edges must be analog time points: a digital
 * d_osc clock let an analog step that spanned clock events be rejected after Icarus had run past them
 * ("time reversal").
-VTCLK1 TCLK TCLKM pulse(0 {vdd} 0.658m 10n 10n 15n 50n 1100)
+VTCLK1 TCLK TCLKM pulse(0 {vdd} 0.662m 10n 10n 15n 50n 1100)
 VTCLK2 TCLKM 0 pulse(0 {vdd} 0.742m 10n 10n 15n 50n 1100)
 * RSTN starts high and falls at 0.5 ms: Icarus takes its first value as no edge, and with RSTN low from
 * the start and no clock during it, the counter was never reset and DONE never rose (design notes).
 VRSTN RSTN 0 pwl(0 {vdd} 0.5m {vdd} 0.50001m 0 0.56m 0 0.56001m {vdd})
-VSTART START 0 pwl(0 0 0.66m 0 0.66001m {vdd} 0.6605m {vdd} 0.66051m 0
+VSTART START 0 pwl(0 0 0.664m 0 0.66401m {vdd} 0.6645m {vdd} 0.66451m 0
 + 0.744m 0 0.74401m {vdd} 0.7445m {vdd} 0.74451m 0)
 VHI HI 0 {vdd}
 VLO LO 0 0
