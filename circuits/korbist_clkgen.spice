@@ -86,7 +86,7 @@ XMHF2 HALFFALL HALFLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * 20 us at tt and 29 us at ss_cold, and the reset starts when the wait ends. On entry to test mode the
 * stage-1 loads drop to a sixth at once, but the tail node, held by the input pair's gate area, needs
 * some 8 us to follow, and meanwhile the outputs' common mode falls below 60 mV. A reset in that time
-* took the virtual grounds down with it and left them 115 mV low, which starved the input pair. The edge
+* took the virtual grounds down with it and left them 113 mV low, which starved the input pair. The edge
 * pairs empty a small ramp, which then empties the larger one. RAMPLO keeps both full through power-up.
 XMRTEI RAMPTEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ as XMREI
 XMRTEP RAMPTEDGE RAMPLO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

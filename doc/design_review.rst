@@ -282,8 +282,8 @@ Findings from later runs
      - Unit-matched tail, loads and diode; wider stage-2 lower device.
      - rows gain_low_supply_hot, core_gain_low_supply_hot
    * - R25
-     - The first test-mode window after TEST rises read 114.0 kHz at ss_hot against 199 kHz, and 0
-       (no two periods) at two crossed ff corners.
+     - Reset during the OTA's common-mode fall at TEST's edge left the virtual grounds low; the first
+       window stalled at ff, 1.08 V, 125 C.
      - major
-     - None yet; the README tells testers not to judge it.
-     - testmode bench; make crossings
+     - Reset waits for the OTA.
+     - row test_osc_low_supply_hot; make crossings

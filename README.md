@@ -15,18 +15,14 @@ half takes its gate bias from a replica that follows the OTA output, so the chai
 output swing.
 
 In test mode the input and output are isolated, the chopper holds one phase, and a Schmitt-trigger
-limiter closes a second loop through a small stimulus from a resistor ladder. The channel then runs as
-a relaxation oscillator near 265 kHz at typical, whose frequency follows the closed-loop gain and
+limiter closes a second loop through a small stimulus from a resistor ladder. The channel then runs as a
+relaxation oscillator near 265 kHz at typical, whose frequency follows the closed-loop gain and
 bandwidth. A tester judges the channel by one count of a window counter (SystemVerilog) in each of four
-windows: two chopper phases, each with the NMOS and then the PMOS halves of the input TGs. The first
-window after TEST rises (PHASE 0, HALF 0) reads low when hot: 114.0 kHz at ss_hot and 229.9 kHz at
-ff_hot, against 198.9 to 199.3 and 290.3 to 290.6 kHz in the other three (testmode bench in the
-sign-off run under Results), because the reset that TEST's edge starts ends while the OTA's output
-common mode is still settling and leaves the virtual grounds low until the next mode edge. At two
-crossed corners outside CI, ff with wcs passives at 125 C and 1.08 V and at -40 C and 1.2 V, that
-window does not give two periods within its 24 us at all (`make crossings`; its cause there is not
-traced), while the other three read 192.6 to 241.7 kHz. Until the first window is mended a tester
-should not judge it by the band of the other three, nor fail a channel on it.
+windows: two chopper phases, each with the NMOS and then the PMOS halves of the input TGs. Each pin edge
+starts a reset that stores the OTA's test-mode balance on the virtual grounds. TEST's edge first waits
+until the OTA has settled on its test-mode tail, because its output common mode falls far while the tail
+follows (a wait of 9.3 us at ff, 1.08 V, 125 C to 28.9 us at ss_cold in scratch copies of the testmode
+deck on ef39310). A count may start 72 us after TEST's edge and 24 us after a PHASE or HALF edge.
 
 ```
             TEST, HALF          PHASE, CLK, reset pulses
@@ -42,21 +38,24 @@ should not judge it by the band of the other three, nor fail a channel on it.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit c39be05 with shared/ beside it and an
-empty HOME, on 8 cores (started 2026-12-27 01:41 UTC, 56 min 39 s): `make test` gave 38 passed, and
-`signoff run` of `signoff/korbist.toml` and then of `signoff/korbist_core.toml` ended SIGNOFF OPEN for
-both, with every failing item on the list in `signoff/pending`. The commits after c39be05 change
-documents, pending rows and `runs/crossings.txt` only. In the models configuration the two choppers
-are simulated from their extracted layouts (Magic's netlist with the parallel fingers merged, `make
-extracted`), everything else from the schematics; the core's configuration simulates Magic's netlist of
-the choppers as it is and the OTA's schematic, since the drawn OTA is not in either configuration yet
-(Layout).
+The figures below come from `.ci/run` on a clean clone of commit ef39310 with shared/ beside it and an
+empty HOME, on 8 cores (started 2026-12-27 09:01 UTC), unless a row names another run. That run failed.
+`make test` gave 38 passed and `signoff/korbist_core.toml` ended SIGNOFF OPEN, but
+`signoff/korbist.toml` ended SIGNOFF FAIL on two kinds of run that gave no figure. The three testmode
+runs at ff and 27 C timed out at 30 minutes while `make crossings` shared the cores, and the system run
+was voided by the co-simulation's "time reversal" error when its first count window closed. The next
+commit, eb617bd, gives the testmode bench 60 minutes and moves the system bench's first count window.
+The rows that those runs feed (test_f_low, test_f_high, the spread goals, function_typ, obist_typ) come
+from the runs named in the table. In the models configuration the two choppers are simulated from their
+extracted layouts (Magic's netlist with the parallel fingers merged, `make extracted`), everything else
+from the schematics; the core's configuration simulates Magic's netlist of the choppers as it is and the
+OTA's schematic, since the drawn OTA is not in either configuration yet (Layout).
 
 | Row | Limit | Figure (worst, where) | Status |
 |---|---|---|---|
 | gain | 31.2 to 32.8 V/V | 31.29 ss_cold, 32.22 ss_hot, 32.62 tt, 32.72 ff_hot; at -40 C the bench's window ends before the ripple filter has settled, so ss_cold reads low | met |
 | gain_low_supply_hot (own) | 31.2 to 32.8 V/V | 32.50 tt and 32.52 ff, both at 1.08 V and 125 C | met |
-| offset | at most 50 uV | 4.29 uV (tt, 27 C, sample 8 of 10); 1.02 uV at 125 C (sample 3) | met |
+| offset | at most 50 uV | 2.32 uV (tt, 27 C, sample 6 of 10); 1.12 uV at 125 C (sample 10) | met |
 | power | at most 24 uW | 12.42 uW (tt) | met |
 | noise | at most 80 nV/rtHz | 55.7 tt, 51.3 ss_cold, 63.5 ff_hot, 66.5 ss_hot | met |
 | phase_margin | at least 55 deg | 67.86 tt, 75.85 ss_cold, 67.75 ff_hot, 69.48 ss_hot; crossover 422 to 553 kHz; by double injection with the 5 kOhm bridge as source | met |
@@ -64,24 +63,25 @@ the choppers as it is and the OTA's schematic, since the drawn OTA is not in eit
 | startup_current | at least 2 uA | 7.09 uA (ss_cold) | met |
 | hp_corner | at most 5 Hz | 3.47 Hz (ff_hot, 125 C); 2.65 to 2.89 Hz at the other corners | met |
 | droop | at most 0.5 % | 0.126 % (ff_hot, 125 C) | met |
-| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 114.0 kHz (ss_hot, the first window after TEST rises, PHASE 0, HALF 0); 195.3 kHz the lowest of the other three (ss_cold, PHASE 1, HALF 1); every window oscillates at every corner of the configuration; at two crossed corners outside CI the first does not (above) | met |
-| test_f_typ | at least 50 kHz | 266.6 kHz (tt) | met |
-| test_f_low, test_f_high | 50 kHz to 100 MHz | 211.1 to 324.3 kHz over all four windows (27 C, 1.08 to 1.32 V) | met |
-| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.792 / 1.216 | met |
-| function_typ | at most 2.5 % | 1.19 % (tt) | met |
-| obist_typ | at least 2 | 2 (counts 14 and 13, band 10 to 16) | met |
-| cmrr (stretch) | at least 90 dB | 69.0 to 83.4 dB (all four samples) | missed, stretch |
+| test_osc_ph1, test_osc_ph2 | at least 50 kHz | 195.6 and 195.3 kHz (ss_cold, the PMOS halves); the four windows agree within 0.5 % at tt, ss_hot and ff_hot, and the first window after TEST rises reads 199.4 kHz at ss_hot | met |
+| test_osc_low_supply_hot, test_osc_ph2_low_supply_hot (own) | at least 50 kHz | 233.9 and 233.2 kHz at tt, 266.9 kHz at ff, both at 1.08 V and 125 C | met |
+| test_f_typ | at least 50 kHz | 266.8 kHz (tt) | met |
+| test_f_low, test_f_high | 50 kHz to 100 MHz | 211.1 kHz (ss, 1.08 V) to 324.3 kHz (ff, 1.32 V) over all four windows at 27 C; the three ff runs from `signoff sim` of the testmode bench on eb617bd | met |
+| goal test_spread_low / high | at least 0.75 / at most 1.25 | 0.791 / 1.215, from the figures above | met |
+| function_typ | at most 2.5 % | 1.19 % (tt), from a copy of that run's system deck with the first count at 0.664 ms, as on eb617bd | met |
+| obist_typ | at least 2 | 2 (counts 13 and 13, band 10 to 16), same run | met |
+| cmrr (stretch) | at least 90 dB | 75.1 to 99.1 dB (three of four samples under 90) | missed, stretch |
 | fault_coverage (stretch) | at least 90 % | 100 % of a fixed subset of 7 faults | met, stretch |
 | out_at_power_up (own) | at most 2.5 % | 2.25 % ff_hot, 2.02 % tt, 1.56 % ss_cold, 0.82 % ss_hot | met |
 | vg_cm_after_reset (own) | -20 to 20 mV | 10.9 mV ss_hot, 0.1 to 6.5 mV elsewhere | met |
 | dm_drop (own) | at most 50 mV | 39.3 mV (ff_hot, sample 2 of 10); 0.08 to 7.1 mV at ss_cold | met |
-| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 7.84 ms (ss_cold) | open |
+| gain_slow_ramp (own) | 31.2 to 32.8 V/V | run stops at 6.42 ms (ss_cold) | open |
 | tg_ron (own) | at most 1 kOhm | 0.784 kOhm (ss_cold) | met |
 | prchain_r (own, stretch) | at least 32 GOhm | 48.8 (ss_cold) to 56.8 GOhm (tt) | met, stretch |
-| core_gain, core_gain_low_supply_hot (core configuration) | 31.2 to 32.8 V/V | 32.22 ss_hot to 32.72 V/V ff_hot, and 32.50 to 32.52 V/V at 1.08 V and 125 C, with the OTA on its schematic; the ss_cold run stops with "timestep too small" at 62.6 us | open (OTA drawn, not in the configuration; ss_cold stops) |
+| core_gain, core_gain_low_supply_hot (core configuration) | 31.2 to 32.8 V/V | 32.22 ss_hot to 32.72 V/V ff_hot, and 32.50 to 32.52 V/V at 1.08 V and 125 C, with the OTA on its schematic; the ss_cold run stops with "timestep too small" at 0.62 ms | open (OTA drawn, not in the configuration; ss_cold stops) |
 | model_gain, rtl_*, flow_* | | not built yet | open |
 
-The power row binds at typical. At ff_hot the channel run reads 42.6 uW with the input at +10 mV, the
+The power row binds at typical. At ff_hot the channel run reads 42.7 uW with the input at +10 mV, the
 only sign at which the bench reads power; at 125 C the power depends on the input's sign, because the
 disabled limiter leaks current with one sign of its input (found in a whole-channel run at both
 signs that is not one of this project's benches).
@@ -100,35 +100,37 @@ is not in it), and its planted layout fault (a demodulator gate on the wrong pha
 it should; the models configuration's planted fault (the Miller capacitors on the wrong stage-2 gate)
 failed phase_margin as it should, at -34.2 to -28.7 deg.
 
-Outside CI: `make crossings` was rerun on c39be05 (runs/crossings.txt, `signoff/pending` row
-crossings), with the models configuration's views: the choppers extracted, everything else on its
-schematic. At the three crossed corners every row is met except the first test-mode window at two of
-them (above) and the supply power, 25.8 uW at ff, 125 C, 1.08 V, which the specification binds at
-typical only; gain 31.31 to 32.76 V/V, noise at most 65.3 nV/rtHz, phase margin 66.5 to 70.1 deg. `make
-mismatch`, `make hold_window` and `make noise_sweep` were last run on earlier designs, before the
-unit-matched OTA, and were not rerun on this one; runs/testmode_mismatch.txt, runs/hold_window.txt and
-runs/noise_sweep.txt still hold those runs (206.3 to 259.9 kHz over ten mismatch samples at tt; 260.5
-kHz 2 ms after the mode edge at ff_hot; 54 to 67 nV/rtHz from 1200 to 2400 um2 per device).
+Outside CI: `make crossings` was rerun on eb617bd (runs/crossings.txt, `signoff/pending` row crossings),
+with the models configuration's views: the choppers extracted, everything else on its schematic. At the
+three crossed corners every row is met except the supply power, 25.8 uW at ff, 125 C, 1.08 V, which the
+specification binds at typical only; gain 31.31 to 32.76 V/V, noise at most 65.3 nV/rtHz, phase margin
+66.5 to 70.1 deg. The first test-mode window reads 324.9, 200.8 and 206.3 kHz at ss_cold_hi, ff_hot_lo
+and ff_cold, where it read 0 at the last two before the TEST wait, and every window of the 27 C runs
+lies between 227.6 and 316.2 kHz. `make mismatch`, `make hold_window` and `make noise_sweep` were last
+run on earlier designs, before the unit-matched OTA, and were not rerun on this one;
+runs/testmode_mismatch.txt, runs/hold_window.txt and runs/noise_sweep.txt still hold those runs (206.3
+to 259.9 kHz over ten mismatch samples at tt; 260.5 kHz 2 ms after the mode edge at ff_hot; 54 to 67
+nV/rtHz from 1200 to 2400 um2 per device).
 
 Time of each bench in that run, from the times its deck and its log were written (each run one ngspice
-on one core, on 8 cores; `make crossings` ran beside it from 02:24 UTC, during the system run's last
-three minutes and the whole of the core's configuration):
+on one core, on 8 cores; `make crossings` ran beside it at the lowest priority from 09:01 UTC until
+10:37, and the whole CI took 93 min):
 
 | Bench | Runs | Sum | Longest run |
 |---|---|---|---|
-| channel | 6 | 1649 s | 361 s (tt, 1.08 V, 125 C) |
-| channel_slow | 1 | 196 s (stops) | |
-| offset | 20 | 2766 s | 151 s |
-| noise, loop, highpass, startup, tg, prchain, dmdrop | 41 | 125 s | 22 s |
-| testmode | 13 | 9071 s | 1089 s (ff, 27 C, 1.32 V) |
-| system | 1 | 1536 s | 1536 s |
-| cmrr | 4 | 1024 s | 338 s |
-| faults (command) | 8 | 4669 s | 893 s (the fault-free run) |
-| core_gain (core configuration) | 6 | 3114 s | 656 s (tt) |
+| channel | 6 | 2786 s | 676 s (tt, 1.08 V, 125 C) |
+| channel_slow | 1 | 133 s (stops) | |
+| offset | 20 | 4421 s | 234 s |
+| noise, loop, highpass, startup, tg, prchain, dmdrop | 41 | 139 s | 26 s |
+| testmode | 12 that finished | 13618 s | 1430 s (tt, 1.08 V, 125 C); three more timed out at 1800 s |
+| system | 1 | 2531 s (voided) | 2531 s |
+| cmrr | 4 | 1161 s | 350 s |
+| faults (command) | 8 | 8235 s | 1709 s (the fault-free run) |
+| core_gain (core configuration) | 6 | 4915 s | 925 s (tt) |
 
-The system run, eight of the thirteen testmode runs, five of the fault runs and three core_gain runs
-are over the 10 minutes allowed for one run, and the whole CI took 56 min 39 s against the 30 minutes
-it aims at (signoff/pending, run_time). The run pinned to 2 cores was not repeated for this design.
+The system run, all twelve finished testmode runs, five of the eight fault runs, five of the six
+core_gain runs and two channel runs are over the 10 minutes allowed for one run, and the whole CI took
+93 min against the 30 minutes it aims at (signoff/pending, run_time).
 
 ## Layout
 

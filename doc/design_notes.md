@@ -996,6 +996,15 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
 - **Spread rows blind to one TG half.** The testmode bench gave the spread rows the lower window of each
   phase, so a half that oscillated at twice the frequency (as the PMOS half did at ff_hot, see Clock
   generator) passed. Fix: `f_khz` carries all four windows.
+- **Test-mode runs timed out and a system run voided (clean-clone CI of ef39310).** The TEST wait (Clock
+  generator) lengthened the testmode deck from 232 to 280 us. The three runs at ff and 27 C then passed
+  the default 30 minutes while make crossings shared the cores, and gave no figure for test_f_low,
+  test_f_high and the spread goals. Fix: the testmode bench has 60 minutes, as the system bench has. The
+  system run, with its first count window moved to 0.66 ms for the wait, printed its counts (13 and 13)
+  but ngspice also printed "time reversal in Icarus Shim VPI" as that window closed, which voids the
+  run. Copies of its deck with the window at 0.66037, 0.66113 and 0.664 ms ran through with no such
+  message (counts 13, 14 and 13 in the first window, 13 in the second). Fix: the first window starts at
+  0.664 ms. The co-simulation can't step back, so another window time could meet the same error.
 
 ## Clock generator
 
@@ -1074,31 +1083,20 @@ Failures met while drawing korbist_ota, each found with `make layout` and then
   sits at VDD once the supply is up, and at ff_hot the detector lets go at about 0.68 V (scratch run,
   60 us).
 
-## Open observations
+- **Reset during the OTA's test-mode transition (row test_osc_low_supply_hot).** The first window
+  after TEST rises read 0 at ff, 1.08 V, 125 C (testmode bench) and 114.0 kHz at ss_hot against 199 kHz
+  in the other windows. Cause: TEST's edge cuts the OTA's tail and stage-1 loads to a sixth and also
+  started the reset. The loads drop at once, but the tail node, held by the input pair's gate area, needs
+  some 8 us to follow, so the outputs' common mode fell to 163 mV and the reset switches took the
+  virtual grounds with it. The reset ended with them 113 mV below the settled common mode, where the
+  input pair sat 32 mV from its cascode and the output settled inside the limiter's thresholds. At
+  ss_hot and tt the edge also fell inside the power-on reset, which ended the same way. Fix: a TEST edge
+  stops any reset for a wait on a ramp of its own (9.3 us at ff, 1.08 V, 125 C, 28.9 us at ss_cold), and
+  the mode reset follows it. All four windows then agree within 0.5 % at tt, ss_hot, ff_hot and at
+  1.08 V, 125 C (266.9 kHz at ff), and the first reads 200.8 and 206.3 kHz at the two crossed ff
+  corners where it read 0 (signoff sim of the testmode bench on ef39310).
 
-- **First test-mode window reads low when hot.** In the clean-clone CI run of 71df29a the first window
-  after TEST rises (PHASE 0, HALF 0) read 114.0 kHz at ss_hot and 229.9 kHz at ff_hot, while the other
-  three windows read 198.9 to 199.3 and 290.3 to 290.6 kHz; at tt and ss_cold all four agree within
-  9 %; the clean-clone run of c39be05 read the same. Cause, traced in a whole-channel run with the OTA
-  and both choppers extracted that is not one of this project's benches, where the period stayed the
-  same through the window (10.07 us at ss_hot), so the window is not settling: TEST's edge cuts the
-  tail and the stage-1 loads to a sixth and starts a reset at the same time. The
-  outputs' common mode falls from 0.35 to 0.15 V at ss_hot and the reset switches take the virtual
-  grounds with it; it climbs back at some 6 mV/us, so when the reset ends about 14 us later the virtual
-  grounds are left near 0.23 V, some 110 mV below the outputs' common mode, until the next mode edge's
-  reset (PHASE or HALF), which starts from a settled common mode and restores them. Before the
-  unit-matched OTA the four windows agreed within 2 % at ss_hot. It holds test_osc_ph1 (at least 50 kHz),
-  and the frequency and spread rows are taken at 27 C, where every window, the first included, stays
-  within 25 % of typical (211.1 to 324.3 kHz against 266.6). Not mended: the README
-  tells a tester not to judge that window by the band of the other three. A reset that starts only
-  after the common mode has settled in test mode is the fix this points to.
-- **First test-mode window at two crossed corners (crossings, open).** make crossings on c39be05 read
-  the first window (PHASE 0, HALF 0) as 0 at ff with wcs passives at 125 C, 1.08 V and at -40 C,
-  1.2 V: no two periods within its 24 us (at -40 C the first rise came 22 us into the window and the
-  third 54 us in). The other three windows read 192.6 to 241.7 kHz there, and the same corners read
-  194.1 and 216.3 kHz in that window before the unit-matched OTA. The run saves no node but OSC, the
-  limiter and the chopper outputs, so whether the same reset leaves the virtual grounds low at -40 C is
-  not traced. Not mended; signoff/pending, row crossings.
+## Open observations
 
 - **Reset loop rings after a mode edge.** During a test-mode reset the OTA works in unity feedback
   through the reset switches onto Cin. After a PHASE or HALF edge, which starts the reset with the
