@@ -20,9 +20,9 @@ RB4 INN 0 5k
 
 * CONTROL PINS
 * Windows (PHASE, HALF) = (0, 0), (0, 1), (1, 0), (1, 1), each opened by a pin edge and the reset that
-* the edge starts. TEST rises at 40 us, at the end of the power-on reset, which at ss_hot and ss_cold is
-* still running; its window lasts 96 us, because TEST's reset waits for the OTA to settle on its test-mode
-* tail. The others last 48 us.
+* the edge starts. TEST rises at 40 us, at the end of the power-on reset, which at tt, ss_hot and ss_cold
+* is still running; its window lasts 96 us, because TEST's reset waits for the OTA to settle on its
+* test-mode tail. The others last 48 us.
 RCLK CLK 0 1k
 VTEST TESTS 0 pwl(0 0 40u 0 40.01u {vdd})
 RTEST TESTS TEST 100

@@ -19,7 +19,7 @@ limiter closes a second loop through a small stimulus from a resistor ladder. Th
 relaxation oscillator near 265 kHz at typical, whose frequency follows the closed-loop gain and
 bandwidth. A tester judges the channel by one count of a window counter (SystemVerilog) in each of four
 windows: two chopper phases, each with the NMOS and then the PMOS halves of the input TGs. Each pin edge
-starts a reset that stores the OTA's test-mode balance on the virtual grounds. TEST's edge first waits
+starts a reset that stores the OTA's balance on the virtual grounds. TEST's edge first waits
 until the OTA has settled on its test-mode tail, because its output common mode falls far while the tail
 follows (a wait of 9.3 us at ff, 1.08 V, 125 C to 28.9 us at ss_cold in scratch copies of the testmode
 deck on ef39310). A count may start 72 us after TEST's edge and 24 us after a PHASE or HALF edge.
