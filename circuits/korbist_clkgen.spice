@@ -89,11 +89,11 @@ XMHF2 HALFFALL HALFLATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * took the virtual grounds down with it and left them 113 mV low, which starved the input pair. The edge
 * pairs empty a small ramp, which then empties the larger one. RAMPLO keeps both full through power-up.
 XMRTEI RAMPTEDGE VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ as XMREI
-XMRTEP RAMPTEDGE RAMPLO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMRTEP RAMPTEDGE RAMPLO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small: it has the whole RSTLO time to fill the ramp, and its leakage only speeds the charge
 XCRTE RAMPTEDGE VSS cap_cmim w=8.8u l=8.8u $ as XCRE
 XIRTE TEDGEREQ RAMPTEDGE VDD VSS sg13g2_inv_1
 XMRTI RAMPTEST VBP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 $ as XMRMI
-XMRTP RAMPTEST RAMPLO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMRTP RAMPTEST RAMPLO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as XMRTEP
 XMRTC RAMPTEST TEDGEREQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMRME
 XCRT RAMPTEST VSS cap_cmim w=18u l=18u $ 1.25 times XCRM, for 9 us at ff, 1.08 V, 125 C where the tail needs 8
 XIRT0 TESTWAIT0 RAMPTEST VDD VSS sg13g2_inv_1
